@@ -1,0 +1,47 @@
+# ARLIC build: layouts and netlists into build/, then sign-off
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+TECH := $(KIT)/libs.tech/magic/ihp-sg13g2.tech
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC ?= magic
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+export PDK_ROOT
+
+PARAMS := $(sort $(wildcard prims/*.params))
+CELLS := $(notdir $(basename $(PARAMS)))
+LIBRARY := $(wildcard lib/arlic/*.tcl)
+CONFIGS := signoff/prims.toml
+
+.PHONY: all kit layout schematics signoff test clean
+
+all: signoff
+
+kit:
+	@test -f "$(TECH)" || { echo "ARLIC: the kit's Magic tech file $(TECH) is missing; set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 2; }
+
+layout: build/gds/.stamp
+
+build/gds/.stamp: $(PARAMS) $(LIBRARY) scripts/build_layout.tcl | kit
+	@mkdir -p build/gds build/mag build/log
+	ARLIC_BUILD=build ARLIC_PARAMS="$(PARAMS)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		scripts/build_layout.tcl > build/log/layout.log 2>&1 || { tail -n 20 build/log/layout.log >&2; exit 1; }
+	@touch $@
+
+schematics: build/schematic/.stamp
+
+build/schematic/.stamp: $(PARAMS) $(LIBRARY) scripts/write_schematic.tcl | kit
+	$(TCLSH) scripts/write_schematic.tcl build/schematic $(PARAMS)
+	@touch $@
+
+signoff: layout schematics
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+test: | kit
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf build

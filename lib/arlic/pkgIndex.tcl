@@ -1,0 +1,1 @@
+package ifneeded arlic 0.1 [list source [file join $dir arlic.tcl]]

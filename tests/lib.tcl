@@ -1,0 +1,92 @@
+# Test helpers shared by tests/*.test.tcl
+
+namespace eval ::t {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable passed 0
+    variable failed 0
+    variable missed 0
+    variable listed {}
+}
+
+lappend auto_path [file join $::t::root lib]
+package require arlic
+
+# Test names listed as misses in signoff/pending (rows tests:NAME)
+proc ::t::load_listed {} {
+    variable root
+    variable listed
+    set path [file join $root signoff pending]
+    if {![file exists $path]} {
+        return
+    }
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^tests:(\S+)} $line -> name]} {
+            lappend listed $name
+        }
+    }
+    close $channel
+}
+
+proc ::t::report {name ok detail} {
+    variable passed
+    variable failed
+    variable missed
+    variable listed
+    if {$ok} {
+        incr passed
+        puts "PASS $name"
+    } elseif {$name in $listed} {
+        incr missed
+        puts "MISS $name (listed in signoff/pending): $detail"
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc ::t::assert {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "assertion failed: $message"
+    }
+}
+
+# Passes when the script runs without error.
+proc ::t::ok {name script} {
+    if {[catch {uplevel 1 $script} message]} {
+        report $name 0 $message
+    } else {
+        report $name 1 ""
+    }
+}
+
+# Passes when the script fails with a message that matches the glob pattern.
+proc ::t::fails {name pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        report $name 0 "no error (expected '$pattern')"
+    } elseif {![string match $pattern $message]} {
+        report $name 0 "message '$message' does not match '$pattern'"
+    } else {
+        report $name 1 ""
+    }
+}
+
+proc ::t::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs a command; returns {exit_code output}.
+proc ::t::run {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    if {$status == 0} {
+        return [list 0 $output]
+    }
+    set code [lindex [dict get $options -errorcode] 2]
+    if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        set code -1
+    }
+    return [list $code $output]
+}

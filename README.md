@@ -1,0 +1,54 @@
+# ARLIC
+
+ARLIC is a library of layout primitives for the thick-oxide 3.3 V devices of
+IHP SG13G2, written in Magic Tcl. We are proving it on a 2.4 GHz
+injection-locked Class-E transmitter stage for a duty-cycled sensor-node
+radio, together with its supply regulator and enable sequencer. It is meant
+for radio designers who tape out on a shuttle and care about enable-to-power
+time and standby current as much as about efficiency.
+
+Each primitive is a Tcl namespace under `lib/arlic` with a `defaults`, a
+`check`, a `draw` and a `netlist` proc that all take the same parameter dict.
+The generators paint their own geometry and call no device generator, PCell
+or cell of the kit. A key that is missing, unknown, garbled or out of range
+stops the build with a message that names the key and its range.
+
+| primitive | parameters | built |
+|---|---|---|
+| switch | type (n or p), fingers, finger_width, length, strap_current_ma | yes |
+| guard_ptap | inner_width, inner_height, ring_width | yes |
+| cmim_array, rppd, inductor, guard_ntap, pair, mirror | see the plan | not yet |
+
+The parameter dicts of the signed-off cells are in `prims/*.params`, and
+their schematics, written from the dict by `scripts/write_schematic.tcl`
+apart from the layout, are in `prims/*.spice`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 with the kit's `ihp-sg13g2.tech` | drawing every layout and writing GDS |
+| ngspice 45, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` | benches and the project's simulation tests |
+| KLayout and its Python module (`klayout.db`) | the kit's DRC deck, and our own guard-ring check `rules/guard.py` |
+| netgen | layout against schematic |
+| Tcl 8.6 (`tclsh`) and GNU make | the build and the test runner |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+
+Magic, ngspice, netgen, KLayout, the kit under `PDK_ROOT` and `signoff` come
+with the machine image, since no package registry that we reach serves them.
+`.ci/run` installs the Debian and PyPI packages it needs and stops with a
+message when one of the image's tools is missing.
+
+## Use
+
+On a fresh machine, from the repository root:
+
+    make test   # our own tests; the last line reads "N passed, N failed"
+    make        # layouts and netlists into build/, then signoff run on each configuration
+
+`make` stops at once with a message when `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech`
+is missing. `make layout` draws only the layouts.
+
+What is not met yet is listed, with its reason, in `signoff/pending`, which
+CI prints. The specification tables in `signoff/*.limits.toml` are locked
+copies and are never edited here.
