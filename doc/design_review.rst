@@ -68,8 +68,11 @@ Findings of the first review
        2.4 GHz on the switch_max schematic against its extracted netlist,
        which must agree within 10 % in gate capacitance and 2 mS in gate
        conductance.
-     - Test written with the switch primitive. The AC read in the sizing code
-       is open until the sizing code is built.
+     - The test passes. The extracted switch_max gives 7.34 pF and 5.70 mS
+       against 7.23 pF and 3.94 mS for its schematic (tt, 27 C, gate at
+       0.9 V), after the layout gained a gate strap (see the primitives
+       document). The AC read in the sizing code is open until the sizing
+       code is built.
    * - R4
      - With a choke feed the drain side gives the gate at most 5.7 mS of
        negative conductance at tt and 3.0 mS at ss_hot, while the gate tank at
@@ -330,5 +333,4 @@ This table is kept with the design, and a row's status changes to passed or
 failed only when its part is built and its test runs. Building the sizing
 code, preamplifier and inductor model moves R1, R4 to R7 and case 2, the
 benches and faults move R8, R9 and cases 4 and 6, the control RTL moves R10 and
-cases 1, 5 and 6, the regulator moves cases 3 and 5, the timed CI run moves R2,
-and the first run of tests/gate_admittance.test.tcl moves R3.
+cases 1, 5 and 6, the regulator moves cases 3 and 5, and the timed CI run moves R2.

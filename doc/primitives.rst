@@ -39,9 +39,39 @@ Each source and drain is 0.38 um of diffusion, just the contact and its two
 contact-to-gate spaces, with a column of contacts, 0.22 um of Metal1, Via1
 cuts and 0.22 um of Metal2 over it. Drain columns run up on Metal2 to the
 drain strap above the fingers, and source columns run down on Metal2, over
-the gate strip, to the source strap below. The gates are joined under the
-diffusion by a poly strip that is contacted along its whole length and
-covered by Metal1, which is the G port.
+the gate bus, to the source strap below. The gates are joined under the
+diffusion by a poly strip that is contacted along its whole length to a
+Metal1 gate bus.
+
+The gate bus feeds a gate strap on Metal3 to Metal5, and on TopMetal1 where
+the strap is at least 2.5 um each way, which covers the fingers and the bus.
+Risers of Via1 and Via2 cuts, one in every drain position, join the bus to
+the strap, and the strap's own vias sit in a 2.4 um band under the bus,
+because Magic replaces a lower via that a higher one is painted over. The G
+port is at the middle of the strap. This feed matters at 2.4 GHz. On
+switch_max (160 fingers of 10 um at L = 1.0 um, 7.2 pF of gate) every 0.1 ohm
+in series with the gate adds about 1.2 mS of gate conductance. The
+figures below are the gate conductance of the extracted switch less that of
+the schematic, from the test `tests/gate_admittance.test.tcl` (tt, 27 C,
+gate at 0.9 V), run on each version of the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate feed
+     - extra G (mS)
+   * - 0.26 um Metal1 bus, fed from one end
+     - 16.0
+   * - strap on Metal3 to TopMetal1, fed from one end, one cut a riser
+     - 7.1
+   * - the same, fed from the middle
+     - 4.0
+   * - the same, with risers of 14 cuts each
+     - 1.75
+
+The design review asks for at most 2 mS (finding R3). A TopMetal2 layer on
+the strap raised the last figure to 2.2 mS in Magic's extraction, so it is
+not drawn.
 
 The drain and source straps are drawn on every metal from Metal1 to Metal5,
 tied by Via1 to Via4 arrays. Each layer's strap is wide enough to carry the
@@ -64,14 +94,18 @@ carry 38 mA before the columns ran out. The check refuses a strap current
 above what the columns carry and names the range for that finger count and
 width.
 
-The switch sits in a closed tap ring 1.5 um clear of everything it holds: a
-substrate ring for an n switch, and an n-well ring with its well for a p
-switch. The ports are D and S on Metal5 at the left end of the straps, G on
-the gate strip and B on the ring.
+The switch sits in a closed tap ring 1.5 um clear of everything it holds, a
+substrate ring for an n switch and an n-well ring with its well for a p
+switch. The ports are D and S on Metal5 at the left end of their straps, G
+on the top layer of the gate strap and B on the ring.
 
 The schematic is written from the same dict, one instance per finger as
 Magic extracts it, because the kit's model adds its gate resistance once per
-instance. A shared source or drain is split evenly between its two fingers.
+instance. A shared source or drain is split evenly between its two fingers
+in area and in perimeter. Magic gives each finger W plus 0.38 um of
+perimeter instead, so the extracted drain junctions carry more sidewall
+capacitance than the schematic's, and the sizing code will have to take
+drain capacitance from the extracted switch.
 
 Substrate guard ring
 --------------------

@@ -3,6 +3,7 @@
 namespace eval ::gate_admittance {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable bench prims/benches/gate_admittance.sp
+    variable config signoff/prims.toml
     variable figures {g_ms c_pf}
     variable c_limit_pct 10.0
     variable g_limit_ms 2.0
@@ -38,19 +39,33 @@ proc ::gate_admittance::in_root {args} {
     }
 }
 
-# Extracted netlist, refreshed from the GDS
+proc ::gate_admittance::older {path sources} {
+    if {![file isfile $path]} {
+        return 1
+    }
+    foreach source $sources {
+        if {[file mtime $path] < [file mtime $source]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Extracted netlist, refreshed from the GDS and the sign-off configuration
 proc ::gate_admittance::extracted {cell} {
+    variable config
     set layout [path build/gds/$cell.gds]
     set netlist [path build/extracted/$cell.spice]
     if {![file isfile $layout]} {
         error "no layout build/gds/$cell.gds (run make layout)"
     }
-    if {![file isfile $netlist] || [file mtime $netlist] < [file mtime $layout]} {
-        if {[catch {in_root signoff extract signoff/prims.toml $cell} output]} {
+    set sources [list $layout [path $config]]
+    if {[older $netlist $sources]} {
+        if {[catch {in_root signoff extract $config $cell} output]} {
             error "signoff extract $cell failed: $output"
         }
     }
-    if {![file isfile $netlist] || [file mtime $netlist] < [file mtime $layout]} {
+    if {[older $netlist $sources]} {
         error "signoff extract left no fresh build/extracted/$cell.spice"
     }
     return $netlist

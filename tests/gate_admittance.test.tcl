@@ -84,3 +84,35 @@ ok gate_admittance_hand_capacitance {
     # C by under 10 %, while a lost finger or a wrong oxide is off by 2 or more.
     assert {abs($ratio - 1) < 0.3} "schematic C is $ratio times the hand figure"
 }
+
+# Second method for G: 1 ohm in series with the schematic's gate must move
+# the admittance exactly as 1 / (R + 1/Y) says, which fixes the sign and
+# the scale of the conductance that the extracted comparison judges.
+ok gate_admittance_series_resistance {
+    set folder [file join $root $admittance_runs series_netlist]
+    file delete -force $folder
+    file mkdir $folder
+    set core [string map {".subckt switch_max " ".subckt switch_core " ".ends switch_max" ".ends switch_core"} \
+        [read_file [file join $root prims switch_max.spice]]]
+    set channel [open [file join $folder switch_series.spice] w]
+    puts $channel $core
+    puts $channel ".subckt switch_max D G S B\nRseries G inner 1\nXcore D inner S B switch_core\n.ends switch_max"
+    close $channel
+
+    set plain [gate_admittance::measure $admittance_runs/series_plain prims/switch_max.spice]
+    set series [gate_admittance::measure $admittance_runs/series \
+        $admittance_runs/series_netlist/switch_series.spice]
+
+    set omega [expr {2 * acos(-1) * 2.4e9}]
+    set conductance [expr {[dict get $plain g_ms] * 1e-3}]
+    set susceptance [expr {$omega * [dict get $plain c_pf] * 1e-12}]
+    set magnitude [expr {$conductance ** 2 + $susceptance ** 2}]
+    set real [expr {1.0 + $conductance / $magnitude}]
+    set imaginary [expr {-$susceptance / $magnitude}]
+    set total [expr {$real ** 2 + $imaginary ** 2}]
+    set hand_ms [expr {1e3 * $real / $total}]
+    set error_ms [expr {abs([dict get $series g_ms] - $hand_ms)}]
+    puts [format "  1 ohm in series: G %.3f mS simulated, %.3f mS by hand" \
+        [dict get $series g_ms] $hand_ms]
+    assert {$error_ms < 0.2} "simulated [dict get $series g_ms] mS against $hand_ms mS"
+}

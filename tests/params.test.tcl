@@ -47,15 +47,19 @@ set limits {
     length 0.395 0.40 1.0 1.005
     strap_current_ma 0.095 0.1 14.0 14.005
 }
-set wide {type p fingers 160 finger_width 10.0 length 0.40 strap_current_ma 0.1}
-foreach {key below low high above} $limits {
-    ok switch_at_low_$key [list arlic::check switch [dict replace $wide $key $low]]
-    ok switch_at_high_$key [list arlic::check switch [dict replace $wide $key $high]]
-    fails switch_below_$key "switch: $key = $below is out of range*" \
-        [list arlic::check switch [dict replace $wide $key $below]]
-    fails switch_above_$key "switch: $key = $above is out of range*" \
-        [list arlic::check switch [dict replace $wide $key $above]]
+proc limit_cases {primitive base limits} {
+    foreach {key below low high above} $limits {
+        ok ${primitive}_at_low_$key [list arlic::check $primitive [dict replace $base $key $low]]
+        ok ${primitive}_at_high_$key [list arlic::check $primitive [dict replace $base $key $high]]
+        fails ${primitive}_below_$key "$primitive: $key = $below is out of range*" \
+            [list arlic::check $primitive [dict replace $base $key $below]]
+        fails ${primitive}_above_$key "$primitive: $key = $above is out of range*" \
+            [list arlic::check $primitive [dict replace $base $key $above]]
+    }
 }
+
+set wide {type p fingers 160 finger_width 10.0 length 0.40 strap_current_ma 0.1}
+limit_cases switch $wide $limits
 fails switch_n_length "switch: length = 0.445 is out of range (range 0.45 to 1.0 for type n)" \
     [list arlic::check switch [dict replace $wide type n length 0.445]]
 ok switch_n_length_low [list arlic::check switch [dict replace $wide type n length 0.45]]
@@ -67,14 +71,7 @@ set ring_limits {
     inner_height 0.995 1.0 1200.0 1200.005
     ring_width 0.295 0.30 5.0 5.005
 }
-foreach {key below low high above} $ring_limits {
-    ok guard_ptap_at_low_$key [list arlic::check guard_ptap [dict replace $ring_good $key $low]]
-    ok guard_ptap_at_high_$key [list arlic::check guard_ptap [dict replace $ring_good $key $high]]
-    fails guard_ptap_below_$key "guard_ptap: $key = $below is out of range*" \
-        [list arlic::check guard_ptap [dict replace $ring_good $key $below]]
-    fails guard_ptap_above_$key "guard_ptap: $key = $above is out of range*" \
-        [list arlic::check guard_ptap [dict replace $ring_good $key $above]]
-}
+limit_cases guard_ptap $ring_good $ring_limits
 
 # Strap current against the column rating. One finger of 0.30 um has one
 # contact (0.3 mA derated to 0.15 mA), which sets its column's rating.

@@ -16,6 +16,8 @@ namespace eval arlic::switch {
     variable column_nm 220
     variable min_strap_um 1.0
     variable gap_nm 1000
+    variable via_band_nm 2400
+    variable riser_nm 680
     variable ring_nm 600
     variable clearance_nm 1500
 }
@@ -88,6 +90,8 @@ proc arlic::switch::draw {name params} {
     variable sd_nm
     variable column_nm
     variable gap_nm
+    variable via_band_nm
+    variable riser_nm
     variable ring_nm
     variable clearance_nm
 
@@ -109,6 +113,8 @@ proc arlic::switch::draw {name params} {
     set pitch [expr {$length + $sd_nm}]
     set x_end [expr {$fingers * $pitch + $sd_nm}]
     set half_column [expr {$column_nm / 2}]
+    set gate_bus_y0 -1210
+    set gate_y0 [expr {$gate_bus_y0 - $via_band_nm}]
 
     # diffusion and gates
     arlic::paint_box $diffusion 0 0 $x_end $width
@@ -125,18 +131,66 @@ proc arlic::switch::draw {name params} {
     set gate_x1 [expr {$x_end - $sd_nm}]
     arlic::paint_box poly $gate_x0 -630 $gate_x1 -330
     arlic::paint_box pc [expr {$gate_x0 + 70}] -560 [expr {$gate_x1 - 70}] -400
-    arlic::paint_box metal1 [expr {$gate_x0 + 20}] -610 [expr {$gate_x1 - 20}] -350
+    arlic::paint_box metal1 0 $gate_y0 $x_end -350
 
-    # drain strap above, source strap below
     set strap_max [tcl::mathfunc::max {*}[dict values $straps]]
     set drain_y0 [expr {$width + 60 + $gap_nm}]
-    set source_y1 [expr {-610 - $gap_nm}]
-    foreach layer {metal1 metal2 metal3 metal4 metal5} {
+    set source_y1 [expr {$gate_y0 - $gap_nm}]
+
+    # Source and drain columns; even regions are sources. Vias are painted
+    # from the lowest level up, because Magic replaces a lower via that a
+    # higher one is painted over.
+    for {set region 0} {$region <= $fingers} {incr region} {
+        set center [expr {$region * $pitch + $sd_nm / 2}]
+        set cx0 [expr {$center - $half_column}]
+        set cx1 [expr {$center + $half_column}]
+        arlic::paint_box metal1 $cx0 -60 $cx1 [expr {$width + 60}]
+        arlic::paint_box $contact [expr {$center - 80}] 70 [expr {$center + 80}] [expr {$width - 70}]
+        if {$region % 2 == 0} {
+            arlic::paint_box metal2 $cx0 $source_y1 $cx1 [expr {$width + 60}]
+        } else {
+            arlic::paint_box metal2 $cx0 -60 $cx1 $drain_y0
+
+            # Riser from the gate bus to the gate strap. Its cuts, not the
+            # strap, set most of the gate resistance of a wide switch.
+            set riser_x0 [expr {$center - $riser_nm / 2}]
+            set riser_x1 [expr {$center + $riser_nm / 2}]
+            arlic::paint_box metal2 [expr {$riser_x0 - 60}] [expr {$gate_y0 + 40}] \
+                [expr {$riser_x1 + 60}] -640
+            arlic::paint_box via1 $riser_x0 [expr {$gate_y0 + 100}] $riser_x1 -700
+            arlic::paint_box via2 $riser_x0 [expr {$gate_y0 + 100}] $riser_x1 -700
+        }
+        arlic::paint_box via1 [expr {$center - 100}] 0 [expr {$center + 100}] $width
+    }
+
+    # Gate strap on Metal3 to Metal5, and TopMetal1 where it fits, over the
+    # gate strip and the fingers, with its vias in a band below the gate
+    # bus. A thin gate bus fed from one end adds several mS of gate
+    # conductance at 2.4 GHz on a wide switch.
+    set gate_y1 [expr {$width + 60}]
+    foreach layer {metal3 metal4 metal5} {
+        arlic::paint_box $layer 0 $gate_y0 $x_end $gate_y1
+    }
+    foreach level {3 4} {
+        arlic::paint_box via$level 300 [expr {$gate_y0 + 100}] \
+            [expr {$x_end - 300}] [expr {$gate_bus_y0 - 140}]
+    }
+    set gate_top metal5
+    set gate_height [expr {$gate_y1 - $gate_y0}]
+    if {$gate_height >= 2500 && $x_end >= 2500} {
+        arlic::paint_box metal6 0 $gate_y0 $x_end $gate_y1
+        arlic::paint_box via5 500 [expr {$gate_y0 + 320}] \
+            [expr {$x_end - 500}] [expr {$gate_bus_y0 - 160}]
+        set gate_top metal6
+    }
+
+    # drain strap above, source strap below
+    set layers {metal1 metal2 metal3 metal4 metal5}
+    foreach layer $layers {
         set height [dict get $straps $layer]
         arlic::paint_box $layer 0 $drain_y0 $x_end [expr {$drain_y0 + $height}]
         arlic::paint_box $layer 0 [expr {$source_y1 - $height}] $x_end $source_y1
     }
-    set layers {metal1 metal2 metal3 metal4 metal5}
     for {set level 1} {$level <= 4} {incr level} {
         set below [lindex $layers [expr {$level - 1}]]
         set above [lindex $layers $level]
@@ -145,21 +199,6 @@ proc arlic::switch::draw {name params} {
             [expr {$x_end - 300}] [expr {$drain_y0 + $overlap - 100}]
         arlic::paint_box via$level 300 [expr {$source_y1 - $overlap + 100}] \
             [expr {$x_end - 300}] [expr {$source_y1 - 100}]
-    }
-
-    # source and drain columns; even regions are sources
-    for {set region 0} {$region <= $fingers} {incr region} {
-        set center [expr {$region * $pitch + $sd_nm / 2}]
-        set cx0 [expr {$center - $half_column}]
-        set cx1 [expr {$center + $half_column}]
-        arlic::paint_box metal1 $cx0 -60 $cx1 [expr {$width + 60}]
-        if {$region % 2 == 0} {
-            arlic::paint_box metal2 $cx0 $source_y1 $cx1 [expr {$width + 60}]
-        } else {
-            arlic::paint_box metal2 $cx0 -60 $cx1 $drain_y0
-        }
-        arlic::paint_box $contact [expr {$center - 80}] 70 [expr {$center + 80}] [expr {$width - 70}]
-        arlic::paint_box via1 [expr {$center - 100}] 0 [expr {$center + 100}] $width
     }
 
     # tap ring, and the n-well of a p switch
@@ -178,7 +217,8 @@ proc arlic::switch::draw {name params} {
     set top_drain [expr {$drain_y0 + [dict get $straps metal5]}]
     set bottom_source [expr {$source_y1 - [dict get $straps metal5]}]
     arlic::port_label D metal5 1 0 $drain_y0 200 $top_drain
-    arlic::port_label G metal1 2 [expr {$gate_x0 + 20}] -610 [expr {$gate_x0 + 220}] -350
+    set middle [expr {$x_end / 2}]
+    arlic::port_label G $gate_top 2 [expr {$middle - 100}] $gate_y0 [expr {$middle + 100}] $gate_y1
     arlic::port_label S metal5 3 0 $bottom_source 200 $source_y1
     arlic::port_label B metal1 4 $ox0 $oy0 $ox1 $inner_y0
     return $name

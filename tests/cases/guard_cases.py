@@ -8,12 +8,8 @@ import sys
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "rules"))
+from guard import ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, PSD  # noqa: E402
 
 
 def open_cell(path):
