@@ -217,7 +217,7 @@ proc arlic::switch::draw {name params} {
     set top_drain [expr {$drain_y0 + [dict get $straps metal5]}]
     set bottom_source [expr {$source_y1 - [dict get $straps metal5]}]
     arlic::port_label D metal5 1 0 $drain_y0 200 $top_drain
-    set middle [expr {$x_end / 2}]
+    set middle [expr {$x_end / 10 * 5}]
     arlic::port_label G $gate_top 2 [expr {$middle - 100}] $gate_y0 [expr {$middle + 100}] $gate_y1
     arlic::port_label S metal5 3 0 $bottom_source 200 $source_y1
     arlic::port_label B metal1 4 $ox0 $oy0 $ox1 $inner_y0
