@@ -3,9 +3,20 @@
 source [file join $root scripts gate_admittance.tcl]
 set admittance_runs build/tests/gate_admittance
 
+# schematic at 0.9 V, measured once for the tests that need it
+proc schematic_figures {} {
+    variable admittance_runs
+    variable schematic_cache
+    if {![info exists schematic_cache]} {
+        set schematic_cache [gate_admittance::measure $admittance_runs/schematic \
+            prims/switch_max.spice]
+    }
+    return $schematic_cache
+}
+
 # schematic against extracted at the 0.9 V gate bias
 ok gate_admittance_schematic_vs_extracted {
-    set schematic [gate_admittance::measure $admittance_runs/schematic prims/switch_max.spice]
+    set schematic [schematic_figures]
     set extracted [gate_admittance::measure $admittance_runs/extracted \
         [gate_admittance::extracted switch_max]]
     puts [format "  schematic C %.4f pF G %.4f mS, extracted C %.4f pF G %.4f mS" \
@@ -99,7 +110,7 @@ ok gate_admittance_series_resistance {
     puts $channel ".subckt switch_max D G S B\nRseries G inner 1\nXcore D inner S B switch_core\n.ends switch_max"
     close $channel
 
-    set plain [gate_admittance::measure $admittance_runs/series_plain prims/switch_max.spice]
+    set plain [schematic_figures]
     set series [gate_admittance::measure $admittance_runs/series \
         $admittance_runs/series_netlist/switch_series.spice]
 
