@@ -8,9 +8,12 @@ errors and mode changes, and one for the budgets. Each finding was checked
 against the plan and the kit's models, and the plan was changed as the table
 states. No requirement was eased.
 
-At this stage only the switch primitive, written finger by finger in its
-schematic, and the substrate guard ring exist. Every other part named below is
-still to be built.
+At this stage the switch primitive, written finger by finger in its
+schematic, the substrate guard ring, the MIM capacitor array and the rppd
+resistor exist. Every other part named below is still to be built. The MIM
+array covers the plan's VDDPA decoupling of at least 20 pF, which case 5 and
+C2 below rely on: its largest size gives 78.9 pF extracted at cap_bcs (see the
+primitives document), but the bank itself is drawn only with the block.
 
 Findings of the first review
 ----------------------------
@@ -325,6 +328,62 @@ design takes on, which is not always what the case suggested.
        ready count puts ready before lock, and in which injection is absent,
        must both leave settle_us unmeasured.
      - Not built yet (sequencer, enable bench).
+
+Cases from the review of the changes
+------------------------------------
+
+One more reading, of the answers to the second review, looked for faults at
+mode changes and against the budgets. The lock gained the rows
+vd_peak_enable_system_v (binding) and vdg_peak_enable_system_v (stretch) for
+it, and the plan changed as listed. No limit changed. Nothing here is built
+yet, so every status is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - What fails
+     - Rule the design takes on
+     - Row or test
+   * - C1
+     - EN_REG and EN_BIAS rise together, so VDDPA has almost no load while
+       the regulator starts. A saturated op-amp slews the pass gate, and a
+       regulator that cannot sink overshoots towards VDDH, with the drain at
+       up to 3.6 V and the gate near 0 V.
+     - The regulator's reference ramps up from 0 V at EN_REG. enable_ldo
+       starts from the standby DC state and prints the drain and drain-gate
+       peaks of the enable.
+     - vd_peak_enable_system_v, vdg_peak_enable_system_v and the regulator's
+       enable step at zero load.
+   * - C2
+     - Calibrate went straight to off and dropped EN_REG and EN_BIAS on one
+       edge. If the bias falls first, 9 mA into 20 pF takes VDDPA from 0.9 V
+       to 3.6 V at the end of every calibration.
+     - Every state with EN_REG high leaves through stop.
+     - Icarus test of every path into off, and vd_peak_disable_v as the
+       worse of a disable from on and from calibrate.
+   * - C3
+     - Edge requests lose an enable raised during calibrate and a calibrate
+       raised during on.
+     - Both requests are levels, calibrate wins, on goes to stop when
+       calibrate rises, and a request still high at the end of stop starts
+       again.
+     - Icarus tests of each of these sequences and of both requests on one
+       clock.
+   * - C4
+     - A Q stated at 27 C rises to 20.3 at -40 C, and to 22.5 with the low
+       sheet resistance, above the 20 that the requirement allows.
+     - The stated Q, at most 20, is the model's highest, at -40 C with
+       rmetal = -1.
+     - The model test at -40, 27 and 125 C checks that no corner's Q exceeds
+       the stated value.
+   * - C5
+     - enable_ldo with its search and disables ran to 1.55 us, past the
+       8-minute limit for a single run.
+     - The disables are separate short runs from .ic states, and an enable
+       run still too long ends 0.1 us after the latest allowed ready.
+     - Timed signoff run of ilpa with each run's time recorded.
 
 Keeping this table
 ------------------

@@ -107,6 +107,198 @@ perimeter instead, so the extracted drain junctions carry more sidewall
 capacitance than the schematic's, and the sizing code will have to take
 drain capacitance from the extracted switch.
 
+MIM capacitor array
+-------------------
+
+``cmim_array`` draws a rows by columns array of square ``cap_cmim`` units.
+The units share one Metal5 bottom plate, which encloses each of them by
+0.6 um (MIM.c), and their top plates are joined by one TopMetal1 sheet over
+the whole array. Each unit carries its own field of Vmim cuts, drawn as the
+Magic contact ``mimcc`` 0.2 um inside the unit, which Magic fills with
+0.42 um squares on a 0.84 um pitch starting 0.36 um in. The cuts therefore
+clear the MIM edge by 0.56 um against the 0.36 um of MIM.d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - range
+     - meaning
+   * - rows, columns
+     - 1 to 8
+     - units in each direction
+   * - unit_size
+     - 2.0 to 30.0 um
+     - side of one square unit, the range of the kit's own cap_cmim
+       generator
+   * - spacing
+     - 0.60 to 5.0 um
+     - MIM to MIM space between neighbouring units (MIM.b is 0.60 um)
+
+We strap the top plates with a full sheet rather than with separate TopMetal1
+straps. Straps with less than 1.64 um between them would break TM1.b, and
+the sheet leaves no TopMetal1 edge facing a MIM edge, which is what MIM.e
+measures. Under the units the sheet and the bottom plate need no slits,
+because the slit rules leave MIM out (Slt.e1), and the strips between units
+are far narrower than the 30 um of Slt.c. Nothing in the generator paints
+the p-well block layer. Over a MIM that layer makes Magic extract a
+``cap_rfcmim``, as the kit's own generator does with its guard ring.
+
+The port T is on the TopMetal1 sheet at the lower left unit and B on the
+bottom plate's lower margin. The schematic has one kit ``cap_cmim`` a unit,
+top plate first, with w and l equal to unit_size. It has no multiplier.
+
+The capacitance is 1.5 fF/um2 of area plus 0.04 fF/um of edge at the typical
+corner, from the kit's cmim model, and the cap_bcs and cap_wcs corners scale
+the area term by 0.9 and 1.1. The test ``tests/cmim.test.tcl`` checks
+cmim_max (64 units of 30 um) against that hand figure of 86.71 pF. Its
+schematic gives 86.71 pF and its extracted netlist 87.54 pF at 1 MHz with the
+substrate grounded, because the extraction adds the TopMetal1 sheet's
+wiring capacitance to the bottom plate and the substrate. At cap_bcs the
+extracted cmim_max gives 78.90 pF, so the largest array covers the 20 pF
+VDDPA decoupling bank four times over. A bank of 20 pF at cap_bcs needs
+17 units of 30 um, for example 3 by 6 units (24.4 pF typical and 22.0 pF at
+cap_bcs by the hand figure).
+
+Poly resistor
+-------------
+
+``rppd`` draws a serpentine of the kit's unsalicided p+ poly resistor, made
+of straight segments joined by bends, with a contacted head at each end and
+a closed substrate tap ring around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - range
+     - meaning
+   * - segments
+     - 1 to 20
+     - number of straight segments
+   * - width
+     - 0.50 to 1.00 um
+     - width of the poly strip
+   * - length
+     - 0.50 to 20.0 um
+     - length of one straight segment, bends not included
+
+With the typical sheet resistance of 260 ohm/sq the range spans 198 ohm (one
+segment of 0.50 um at 1.00 um width) to 212 kohm (20 segments of 20 um at
+0.50 um width). The lower limits are those of SG13G2 Layout Rules, section
+6.3 (Rppd.a and Rppd.e), and the upper ones put rppd_max, with every key at
+its top, near 100 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - where
+   * - PLUS
+     - Metal1
+     - head below the first segment
+   * - MINUS
+     - Metal1
+     - head at the free end of the last segment, above for an odd number of
+       segments and below for an even one
+   * - B
+     - Metal1
+     - lower side of the tap ring, the model's bn
+
+The segments are vertical, at a pitch of the width plus 0.40 um. A bend is a
+strip of the full width that spans two neighbouring segments, on top after
+an even segment and at the bottom after an odd one, so each bend adds two
+corner squares and the 0.40 um gap. The body is painted as Magic's ``pres``,
+and Magic draws the SalBlock 0.20 um beside the body and flush with its
+ends, and pSD 0.18 um around all of the poly. We keep 0.40 um between
+segments, although the kit allows 0.18 um, because a bend next to a head
+would otherwise bring its SalBlock closer than 0.20 um to the head's poly
+and contacts (Sal.d, Sal.e, Rppd.c). At 0.40 um every head clears the bends
+beside it at any length, so no limit on length follows from the bends.
+
+Each head is 0.43 um of salicided poly past the end of the body, as wide as
+the strip. Its contact row starts exactly 0.20 um from the SalBlock
+(Rppd.c), and 0.07 um of poly is left past the 0.16 um cuts. The cuts are
+plain square contacts, one at 0.50 um width and three at 1.00 um, and never
+a ContBar. Metal1 covers the head across its width and 0.05 um past the cuts
+along the strip.
+
+Magic writes no EXTBlock (111/0) for a resistor whose heads hold contacts.
+The generator therefore sets a ``MASKHINTS_EXTBLOCK`` property with one box
+0.18 um around the whole resistor, and Magic adds that box to the GDS. Note
+that the kit's KLayout deck does not notice a missing EXTBlock. A copy of
+the test cell drawn without the hint passed drc and failed signoff's lvs,
+which found no device there. Magic does not keep the hint in the .mag that
+it saves, so the GDS must be written in the session that draws the cell, as
+``scripts/build_layout.tcl`` does.
+
+The ring is a 0.60 um substrate tap ring, 1.0 um clear of the resistor and
+its heads on every side. It ties the substrate under the body, which is the
+model's bulk terminal.
+
+The schematic is one kit ``rppd`` written from the same dict, for example
+
+::
+
+    XR1 PLUS MINUS B rppd w=0.5u l=2u b=2 ps=0.4u
+
+with l the length of one segment, b = segments - 1 and ps the 0.40 um gap.
+This is the form the kit's model expects. It counts a bend as
+2 (w + 0.006 um) / 1.85 + ps of length, a corner square being 0.54 squares.
+Magic extracts the resistor's centre line, (b + 1) l + b (2 w + ps), and
+signoff's extraction turns it back into l with the schematic's b and ps. On
+rppd_min, rppd_max and the test cell the extracted l equals the drawn one.
+Magic also puts the capacitance of the body on a node of its own (58 fF on
+rppd_max), which signoff holds with 1e15 ohm to ground, so that capacitance
+does not reach the ends. The model carries its own body capacitance to B.
+
+By hand, with all lengths in um,
+
+::
+
+    R = 260 ohm/sq x [(b + 1) l + b (2 (w + 0.006) / 1.85 + ps)] / (w + 0.012) + 2 x 35 ohm um / w
+
+The last term is the two heads. The model widens the strip by 0.006 um in
+its subcircuit and by 0.006 um again in its model card, so a hand figure
+that uses the drawn width comes out about 2 % high at 0.50 um. For the test
+cell of ``tests/rppd.test.tcl`` (3 segments of 2.0 um at 0.50 um) this gives
+15.418 squares and 4148.7 ohm. The test runs ngspice at DC with 0.1 V across
+the ends (res_typ, 27 C) on the schematic and on the extracted netlist, and
+both give 4148.7 ohm. It allows 1 %, which still catches a lost bend
+(11.6 %) or a lost head (1.7 %).
+
+The generator gives this figure as ``arlic::rppd::resistance_ohm``. For
+rppd_min and rppd_max the area below is signoff's lvs figure, and the
+resistance is the formula's, which the same test holds the DC run of each
+schematic to within 1 %. The extracted values were read from one DC run of
+each extracted netlist while the cells were drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - segments
+     - width (um)
+     - length (um)
+     - area (um2)
+     - R formula (ohm)
+     - R extracted (ohm)
+   * - rppd_min
+     - 1
+     - 0.50
+     - 0.50
+     - 21.62
+     - 393.9
+     - 393.9
+   * - rppd_max
+     - 20
+     - 1.00
+     - 20.0
+     - 806.69
+     - 110098
+     - 110098
+
 Substrate guard ring
 --------------------
 

@@ -67,7 +67,7 @@ ok guard_cases_written {
     assert {$cases_code == 0} "case writer failed: $cases_output"
 }
 
-foreach cell {switch_min switch_max guard_ptap_min guard_ptap_max} {
+foreach cell {switch_min switch_max guard_ptap_min guard_ptap_max rppd_min rppd_max} {
     ok guard_passes_$cell [list apply {{root gds_dir cell} {
         lassign [run [python_exe] [file join $root rules guard.py] [file join $gds_dir $cell.gds]] code output
         assert {$code == 0} "guard.py: $output"

@@ -90,3 +90,33 @@ proc ::t::run {args} {
     }
     return [list $code $output]
 }
+
+# At and just past each limit of a key: {key below low high above} rows
+proc ::t::limit_cases {primitive base limits} {
+    foreach {key below low high above} $limits {
+        ok ${primitive}_at_low_$key [list arlic::check $primitive [dict replace $base $key $low]]
+        ok ${primitive}_at_high_$key [list arlic::check $primitive [dict replace $base $key $high]]
+        fails ${primitive}_below_$key "$primitive: $key = $below is out of range*" \
+            [list arlic::check $primitive [dict replace $base $key $below]]
+        fails ${primitive}_above_$key "$primitive: $key = $above is out of range*" \
+            [list arlic::check $primitive [dict replace $base $key $above]]
+    }
+}
+
+# Each key missing, one unknown key, a list that is no dict, and garbled
+# values given as {key value message} rows
+proc ::t::key_cases {name primitive good unknown garbled} {
+    foreach key [dict keys $good] {
+        fails ${name}_missing_$key "$primitive: $key is missing (range *)" \
+            [list arlic::check $primitive [dict remove $good $key]]
+    }
+    fails ${name}_unknown_key "$primitive: unknown key '$unknown'*" \
+        [list arlic::check $primitive [dict replace $good $unknown 1]]
+    fails ${name}_not_a_dict "$primitive: parameters are not a Tcl dict" \
+        [list arlic::check $primitive [lrange $good 0 2]]
+    set index 0
+    foreach {key value message} $garbled {
+        fails ${name}_garbled_[incr index]_$key "$primitive: $key = '$value' $message" \
+            [list arlic::check $primitive [dict replace $good $key $value]]
+    }
+}

@@ -7,22 +7,7 @@ ok switch_defaults { arlic::check switch [arlic::switch::defaults] }
 ok guard_ptap_defaults { arlic::check guard_ptap [arlic::guard_ptap::defaults] }
 
 # missing, unknown and garbled keys
-foreach key [dict keys $switch_good] {
-    fails switch_missing_$key "switch: $key is missing (range *)" \
-        [list arlic::check switch [dict remove $switch_good $key]]
-}
-foreach key [dict keys $ring_good] {
-    fails guard_ptap_missing_$key "guard_ptap: $key is missing (range *)" \
-        [list arlic::check guard_ptap [dict remove $ring_good $key]]
-}
-fails switch_unknown_key "switch: unknown key 'gate_width'*" \
-    [list arlic::check switch [dict replace $switch_good gate_width 1.0]]
-fails guard_ptap_unknown_key "guard_ptap: unknown key 'shield'*" \
-    [list arlic::check guard_ptap [dict replace $ring_good shield 1]]
-fails switch_not_a_dict "switch: parameters are not a Tcl dict" \
-    {arlic::check switch {type n fingers}}
-
-set garbled {
+key_cases switch switch $switch_good gate_width {
     fingers abc "is not an integer (range 1 to 160)"
     fingers 4.0 "is not an integer (range 1 to 160)"
     fingers -3 "is not an integer (range 1 to 160)"
@@ -32,13 +17,9 @@ set garbled {
     strap_current_ma 1e1 "is not a number (range 0.1 to 14.0)"
     type q "is not allowed (range one of n, p)"
 }
-set index 0
-foreach {key value message} $garbled {
-    fails switch_garbled_[incr index]_$key "switch: $key = '$value' $message" \
-        [list arlic::check switch [dict replace $switch_good $key $value]]
+key_cases guard_ptap guard_ptap $ring_good shield {
+    ring_width wide "is not a number (range 0.30 to 5.0)"
 }
-fails guard_ptap_garbled_ring_width "guard_ptap: ring_width = 'wide' is not a number*" \
-    [list arlic::check guard_ptap [dict replace $ring_good ring_width wide]]
 
 # just past and just at each limit
 set limits {
@@ -46,16 +27,6 @@ set limits {
     finger_width 0.295 0.30 10.0 10.005
     length 0.395 0.40 1.0 1.005
     strap_current_ma 0.095 0.1 14.0 14.005
-}
-proc limit_cases {primitive base limits} {
-    foreach {key below low high above} $limits {
-        ok ${primitive}_at_low_$key [list arlic::check $primitive [dict replace $base $key $low]]
-        ok ${primitive}_at_high_$key [list arlic::check $primitive [dict replace $base $key $high]]
-        fails ${primitive}_below_$key "$primitive: $key = $below is out of range*" \
-            [list arlic::check $primitive [dict replace $base $key $below]]
-        fails ${primitive}_above_$key "$primitive: $key = $above is out of range*" \
-            [list arlic::check $primitive [dict replace $base $key $above]]
-    }
 }
 
 set wide {type p fingers 160 finger_width 10.0 length 0.40 strap_current_ma 0.1}

@@ -2,14 +2,14 @@
 
 namespace eval arlic {
     variable grid_nm 5
-    variable primitives {switch guard_ptap}
+    variable primitives {switch guard_ptap cmim_array rppd}
 }
 
 # Parameter checks
 #
 # A parameter table maps each key to {kind low high}: kind is int, real or
-# enum (low then holds the allowed words). Real values are in um and must lie
-# on the 5 nm manufacturing grid.
+# enum (low then holds the allowed words). Real values must lie on a 0.005
+# step, which for lengths in um is the 5 nm manufacturing grid.
 
 proc arlic::range_text {row} {
     lassign $row kind low high
@@ -62,6 +62,9 @@ proc arlic::check_params {primitive table params} {
         }
         if {$value < $low || $value > $high} {
             fail $primitive $key $row "= $value is out of range"
+        }
+        if {$kind eq "real"} {
+            nm $primitive $key $value
         }
     }
 }
@@ -192,6 +195,8 @@ set arlic_dir [file dirname [file normalize [info script]]]
 source [file join $arlic_dir geometry.tcl]
 source [file join $arlic_dir guard.tcl]
 source [file join $arlic_dir switch.tcl]
+source [file join $arlic_dir cmim.tcl]
+source [file join $arlic_dir rppd.tcl]
 unset arlic_dir
 
 package provide arlic 0.1

@@ -19,6 +19,18 @@ proc arlic::port_label {name layer index x0 y0 x1 y1} {
     port make $index
 }
 
+# Boxes in nm that Magic adds to a GDS layer of the edit cell
+proc arlic::mask_hint {layer boxes} {
+    set values {}
+    foreach value $boxes {
+        lappend values [format %.3f [expr {$value / 1000.0}]]
+    }
+    set saved [units]
+    units microns
+    property MASKHINTS_$layer [join $values]
+    units {*}$saved
+}
+
 proc arlic::new_cell {name} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         error "arlic: cell $name exists already"

@@ -15,9 +15,6 @@ proc arlic::guard_ptap::defaults {} {
 proc arlic::guard_ptap::check {params} {
     variable table
     arlic::check_params guard_ptap $table $params
-    foreach key {inner_width inner_height ring_width} {
-        arlic::nm guard_ptap $key [dict get $params $key]
-    }
     return $params
 }
 

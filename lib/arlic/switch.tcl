@@ -59,9 +59,6 @@ proc arlic::switch::check {params} {
     variable table
     variable min_length
     arlic::check_params switch $table $params
-    foreach key {finger_width length strap_current_ma} {
-        arlic::nm switch $key [dict get $params $key]
-    }
 
     set type [dict get $params type]
     set low [dict get $min_length $type]

@@ -17,7 +17,9 @@ stops the build with a message that names the key and its range.
 |---|---|---|
 | switch | type (n or p), fingers, finger_width, length, strap_current_ma | yes |
 | guard_ptap | inner_width, inner_height, ring_width | yes |
-| cmim_array, rppd, inductor, guard_ntap, pair, mirror | see the plan | not yet |
+| cmim_array | rows, columns, unit_size, spacing | yes |
+| rppd | segments, width, length | yes |
+| inductor, guard_ntap, pair, mirror | see the plan | not yet |
 
 The parameter dicts of the signed-off cells are in `prims/*.params`, and
 their schematics, written from the dict by `scripts/write_schematic.tcl`
