@@ -38,14 +38,6 @@ proc arlic::cmim_array::capacitance_ff {params} {
     return [expr {$units * ($area_ff_um2 * $size * $size + $perimeter_ff_um * 4.0 * $size)}]
 }
 
-# Lower left corner (nm) of the MIM of the unit at row, column
-proc arlic::cmim_array::unit_origin {params row column} {
-    set size [arlic::nm cmim_array unit_size [dict get $params unit_size]]
-    set spacing [arlic::nm cmim_array spacing [dict get $params spacing]]
-    set pitch [expr {$size + $spacing}]
-    return [list [expr {$column * $pitch}] [expr {$row * $pitch}]]
-}
-
 proc arlic::cmim_array::draw {name params} {
     variable plate_enclosure_nm
     variable via_inset_nm
@@ -56,6 +48,7 @@ proc arlic::cmim_array::draw {name params} {
     set spacing [arlic::nm cmim_array spacing [dict get $params spacing]]
     set width [expr {$columns * $size + ($columns - 1) * $spacing}]
     set height [expr {$rows * $size + ($rows - 1) * $spacing}]
+    set pitch [expr {$size + $spacing}]
     set edge $plate_enclosure_nm
 
     arlic::new_cell $name
@@ -68,7 +61,8 @@ proc arlic::cmim_array::draw {name params} {
     # makes Magic extract a cap_rfcmim.
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            lassign [unit_origin $params $row $column] x0 y0
+            set x0 [expr {$column * $pitch}]
+            set y0 [expr {$row * $pitch}]
             set x1 [expr {$x0 + $size}]
             set y1 [expr {$y0 + $size}]
             arlic::paint_box mimcap $x0 $y0 $x1 $y1
