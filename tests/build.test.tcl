@@ -22,15 +22,8 @@ ok build_stops_without_kit {
 ok build_stops_on_bad_dict {
     set out [file join $root build tests bad_dict]
     file delete -force $out
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set env_before [array get ::env]
-    set ::env(ARLIC_BUILD) $out
-    set ::env(ARLIC_PARAMS) [file join $root tests cases switch_too_many_fingers.params]
-    set current [pwd]
-    cd $root
-    lassign [run magic -dnull -noconsole -rcfile $rc scripts/build_layout.tcl] code output
-    cd $current
-    unset ::env(ARLIC_BUILD) ::env(ARLIC_PARAMS)
+    lassign [magic_build $out [file join $root tests cases switch_too_many_fingers.params]] \
+        code output
     assert {$code != 0} "Magic build exited 0"
     assert {[string first "switch: fingers = 161 is out of range (range 1 to 160)" $output] >= 0} \
         "output was: $output"

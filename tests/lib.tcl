@@ -120,3 +120,20 @@ proc ::t::key_cases {name primitive good unknown garbled} {
             [list arlic::check $primitive [dict replace $good $key $value]]
     }
 }
+
+# Magic's layout build of the given .params files into the folder out;
+# returns {exit_code output}
+proc ::t::magic_build {out params} {
+    variable root
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set ::env(ARLIC_BUILD) $out
+    set ::env(ARLIC_PARAMS) $params
+    set current [pwd]
+    cd $root
+    try {
+        return [run magic -dnull -noconsole -rcfile $rc scripts/build_layout.tcl]
+    } finally {
+        cd $current
+        unset ::env(ARLIC_BUILD) ::env(ARLIC_PARAMS)
+    }
+}

@@ -106,16 +106,9 @@ ok rppd_hand_drawn {
         primitive params
     spice::write_text $folder/schematic/$rppd_cell.spice [arlic::netlist rppd $rppd_cell $params]
 
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set ::env(ARLIC_BUILD) $folder/layout
-    set ::env(ARLIC_PARAMS) [file join $root tests cases $rppd_cell.params]
-    try {
-        set failed [catch {spice::in_root magic -dnull -noconsole -rcfile $rc \
-            scripts/build_layout.tcl} output]
-    } finally {
-        unset ::env(ARLIC_BUILD) ::env(ARLIC_PARAMS)
-    }
-    assert {!$failed} "Magic build failed: $output"
+    lassign [magic_build $folder/layout [file join $root tests cases $rppd_cell.params]] \
+        code output
+    assert {$code == 0} "Magic build failed: $output"
     assert {[file isfile $folder/layout/gds/$rppd_cell.gds]} "no GDS: $output"
 
     spice::write_text [file join $root $rppd_config] [format {include = "signoff/prims.limits.toml"
