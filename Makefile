@@ -7,14 +7,15 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
-export PDK_ROOT
+PYTHON_EXE ?= python3
+export PDK_ROOT PYTHON_EXE
 
 PARAMS := $(sort $(wildcard prims/*.params))
 CELLS := $(notdir $(basename $(PARAMS)))
 LIBRARY := $(wildcard lib/arlic/*.tcl)
 CONFIGS := signoff/prims.toml
 
-.PHONY: all kit layout schematics signoff test clean
+.PHONY: all kit layout schematics guard signoff test clean
 
 all: signoff
 
@@ -23,7 +24,7 @@ kit:
 
 layout: build/gds/.stamp
 
-build/gds/.stamp: $(PARAMS) $(LIBRARY) scripts/build_layout.tcl | kit
+build/gds/.stamp: $(PARAMS) $(LIBRARY) scripts/build_layout.tcl scripts/gds_extra.py | kit
 	@mkdir -p build/gds build/mag build/log
 	ARLIC_BUILD=build ARLIC_PARAMS="$(PARAMS)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 		scripts/build_layout.tcl > build/log/layout.log 2>&1 || { tail -n 20 build/log/layout.log >&2; exit 1; }
@@ -34,6 +35,11 @@ schematics: build/schematic/.stamp
 build/schematic/.stamp: $(PARAMS) $(LIBRARY) scripts/write_schematic.tcl | kit
 	$(TCLSH) scripts/write_schematic.tcl build/schematic $(PARAMS)
 	@touch $@
+
+# our own guard-ring and shield check on the drawn cells as they are in
+# build/gds; it does not redraw them, so that a damaged copy stays damaged
+guard:
+	$(PYTHON_EXE) rules/guard.py $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 signoff: layout schematics
 	@status=0; for config in $(CONFIGS); do \

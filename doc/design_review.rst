@@ -240,7 +240,14 @@ design takes on, which is not always what the case suggested.
        checks R against the formula within 1 %. The sizing code prints Q at
        every corner, so the ss_hot rows of pout_dbm, de_pct and pae_pct and
        the start-up margin of R4 see the hot loss.
-     - Not built yet (inductor model, sizing code).
+     - Partly built. The model (doc/inductor.rst) states Q = 17 for the
+       7.8 nH feed at -40 C and the low end of the sheet resistance, from the
+       metal's Q of 19.9 there with a 13 % allowance, and no geometry gets
+       more than its metal gives. R does not follow temperature and corner
+       yet. Scaled as the RF sheet resistance, Q = 17 becomes 10.8 at 27 C
+       typical and 7.0 at ss_hot, well under the 15 of the second study, so
+       the start-up margin of R4 is at risk until the sizing code is run
+       with this model.
    * - 3
      - The regulator has no enable. Left on between packets, its op-amp alone
        breaks the standby limit, and gated from outside, its start adds to the
@@ -335,8 +342,10 @@ Cases from the review of the changes
 One more reading, of the answers to the second review, looked for faults at
 mode changes and against the budgets. The lock gained the rows
 vd_peak_enable_system_v (binding) and vdg_peak_enable_system_v (stretch) for
-it, and the plan changed as listed. No limit changed. Nothing here is built
-yet, so every status is open.
+it, and the plan changed as listed. No limit changed. Every case is still
+open. C4 is answered in part: the stated Q of 17 is the model's figure at
+-40 C and the low end of the sheet resistance (doc/inductor.rst), but the
+test across temperatures waits for R to follow them.
 
 .. list-table::
    :header-rows: 1

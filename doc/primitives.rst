@@ -299,12 +299,106 @@ each extracted netlist while the cells were drawn.
      - 110098
      - 110098
 
-Substrate guard ring
---------------------
+Spiral inductor
+---------------
+
+``inductor`` draws an octagonal spiral on TopMetal2. The inner end drops
+through TopVia2 to a TopMetal1 underpass that runs straight down under the
+turns to the port LB, and the outer end leaves on TopMetal2 beside it to the
+port LA. A closed substrate tap ring (port VSS) surrounds the kit's inductor
+marker 5 um out, and with ``shield 1`` a patterned ground shield of Metal1
+strips lies under the spiral. Each strip runs at right angles to the side
+of the spiral above it, 1 um wide with 0.5 um slots, and the strips of the
+four sectors are joined only at their outer ends, where they meet the ring,
+so the shield holds no loop for eddy currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - range
+     - meaning
+   * - turns
+     - 2 to 6
+     - full turns, the outer lead's run not counted
+   * - width
+     - 2.0 to 15.0 um
+     - width of the TopMetal2 turns and of the underpass
+   * - spacing
+     - 2.0 to 10.0 um
+     - space between turns
+   * - inner_diameter
+     - 16.5 to 250.0 um
+     - inner edge of the innermost turn, across flats, a multiple of 0.01 um
+   * - shield
+     - 0 or 1
+     - patterned Metal1 ground shield under the spiral
+
+Turn k (k = 0 innermost) has its orthogonal sides at the apothem
+inner_diameter / 2 + k (width + spacing) and its diagonal sides on the lines
+x +- y = const, with width and spacing times the square root of 2 rounded up
+to the 5 nm grid, so every corner is on the grid and no diagonal run comes
+out narrower or closer than drawn. Each turn is a regular octagon except
+where its last side runs down to the next turn's bottom side. Two checks go
+beyond the table. The innermost turn must hold the via pad and leave room
+for the outer lead beside the underpass, which sets a least inner_diameter
+for each width, spacing and turn count (18.11 um for two turns of 2 um at
+2 um); the message gives it. The marker also writes GatPoly:nofill, which
+GFil.i caps at 400 um by 400 um (SG13G2 Layout Rules, section 5.9), so the
+spiral's outer diameter plus its bottom lead run must stay under 390 um. The
+largest inductance in the range is therefore not at the top of every key.
+
+Magic has no layers for the marker's pins and texts, so the build adds them
+to the GDS with ``scripts/gds_extra.py`` (SG13G2 Layout Rules, section 6.12):
+IND:pin boxes where the leads cross the marker's lower edge, the IND:text
+labels LA and LB on them, and on TEXT the device text ``inductor2`` and a
+parameter label such as ``turns=6 width=8.00 spacing=2.00 diameter=250.00
+shield=1``, which the guard check reads.
+
+The schematic is one ``inductor2`` instance of our model, with the w, s and
+d that the kit's LVS deck measures on the drawn spiral, nr_r = 1, our turn
+count and each end's capacitance (doc/inductor.rst). signoff's lvs runs the
+kit's KLayout deck on these cells, which extracts the spiral as a
+three-terminal inductor2 with VSS as its substrate. Magic can't extract an
+inductor, so each cell names its own extracted netlist, written by
+``scripts/write_schematic.tcl`` as prims/NAME.ext.spice: the same instance
+with cs = 0 and the two end capacitances as explicit wiring capacitors, which
+signoff weighs against Magic's capacitance of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - turns, width, spacing, inner_diameter, shield
+     - area (um2)
+     - L, Wheeler / current sheet (nH)
+     - model Q at 2.4 GHz
+     - cs, each end (fF)
+   * - inductor_min
+     - 2, 2.0, 2.0, 18.11, 0
+     - 4096.1
+     - 0.1448 / 0.1447
+     - 1.72
+     - 3.01
+   * - inductor_max
+     - 6, 8.0, 2.0, 250.0, 1
+     - 169664
+     - 18.79 / 18.67
+     - 17.0
+     - 124.0
+
+The areas are signoff's figures, L and cs come from ``lib/arlic/inductance.tcl``
+and Q from the model's ngspice run in tests/inductor_model.test.tcl. The
+range reaches from 0.14 nH to 18.8 nH, which covers the 1 nH to 15 nH that
+the transmitter's feed, L0, L_x and L_t need.
+
+Guard rings
+-----------
 
 ``guard_ptap`` draws a closed ring of substrate diffusion around an inner
-rectangle, fully contacted and covered by Metal1, with the port B on its
-lower side.
+rectangle, and ``guard_ntap`` the same ring in n+ diffusion with its own
+n-well. Both are fully contacted and covered by Metal1, and they share their
+parameters and checks.
 
 .. list-table::
    :header-rows: 1
@@ -316,16 +410,70 @@ lower side.
    * - ring_width
      - 0.30 to 5.0 um
 
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - port
+     - connects to
+   * - guard_ptap
+     - B
+     - substrate, on the lower side of the ring
+   * - guard_ntap
+     - VDD
+     - the n-well's supply, on the lower side of the ring
+
 The contact rows of the sides stop 0.18 um short of the top and bottom rows,
 so that no two cuts come closer than the contact spacing at the corners.
+
+The well of guard_ntap is one NWell box over the ring and everything inside
+it, 0.62 um past the ring's outer edge (SG13G2 Layout Rules, NW.e1). A well
+with a hole would need the same 0.62 um inside the ring, which the smallest
+inner box of 1.0 um can't give. The ring is therefore meant for p-channel
+devices in that well and can't serve as a collector ring around n-channel
+devices. guard_ntap_min covers 8.07 um2 and guard_ntap_max 1.467 mm2, which
+are signoff's figures for the cells.
 
 Guard-ring check
 ----------------
 
 ``rules/guard.py`` reads a GDS and fails when a tap diffusion is not a
 closed ring, is not covered by Metal1, has a stretch more than 1 um from a
-contact, has no Metal1 label, or has the wrong implant for its well, and when
-a MOS gate is not inside a closed ring of the right kind. It exits with 2
-when a file can't be read. It also stands in for the layout-versus-schematic
-check of the lone guard rings, which the sign-off command does not run on a
-cell without devices.
+contact, has no Metal1 label, or has the wrong implant for its well. p+ rings
+outside NWell and n+ rings inside it are checked alike. It also fails when a
+MOS gate is not inside a closed ring of the right kind and when the cell
+holds no shapes, and it exits with 2 when a file can't be read. A cell
+without Activ, such as a MIM array, passes. The check stands in for the
+layout-versus-schematic check of the lone guard rings, which the sign-off
+command does not run on a cell without devices. ``make guard`` runs it on
+every cell in build/gds, and ``make test`` runs it on every cell and on the
+damaged copies of tests/cases/guard_cases.py.
+
+Every IND marker must hold the texts "inductor2" and the parameter label,
+because the shield= word of the label says whether a shield belongs there.
+When it says shield=1, Metal1 must cover at least 50 % of the octagonal hull
+of the spiral's TopMetal2, counting all Metal1 and again counting only the
+Metal1 that is joined to a clean p+ ring, and no piece of it may be wider
+than 4 um in every direction (a plate would carry eddy currents). The hull
+is taken from the top and sides of the spiral and mirrored downwards, since
+the leads leave at the bottom. The figures below are from
+tests/guard.test.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - shield cover
+     - result
+   * - inductor_max
+     - 65.7 %
+     - pass
+   * - inductor_max with two strips removed
+     - 65.6 %
+     - pass
+   * - inductor_max with every other strip removed
+     - 32.9 %
+     - fail
+   * - inductor_max with the slots filled
+     - 100 %
+     - fail

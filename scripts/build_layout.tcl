@@ -4,6 +4,26 @@ lappend auto_path [file normalize lib]
 package require arlic
 
 set build [file normalize $env(ARLIC_BUILD)]
+set python python3
+if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+    set python $env(PYTHON_EXE)
+}
+set extra_script [file normalize scripts/gds_extra.py]
+
+# layers that Magic does not write go in by KLayout
+proc write_extra {base} {
+    global python extra_script
+    file delete $base.extra
+    if {![llength $arlic::gds_extra]} {
+        return
+    }
+    set channel [open $base.extra w]
+    foreach item $arlic::gds_extra {
+        puts $channel [join $item " "]
+    }
+    close $channel
+    exec $python $extra_script $base.gds $base.extra
+}
 file mkdir $build/mag $build/gds
 set status 0
 foreach path $env(ARLIC_PARAMS) {
@@ -16,6 +36,7 @@ foreach path $env(ARLIC_PARAMS) {
         save $name
         cd $here
         gds write $build/gds/$name.gds
+        write_extra $build/gds/$name
     } message]} {
         puts stderr "build_layout: $name: $message"
         set status 1

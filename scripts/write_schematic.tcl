@@ -14,4 +14,13 @@ foreach path [lrange $argv 1 end] {
     puts $channel "* $name: written by scripts/write_schematic.tcl from prims/$name.params"
     puts -nonewline $channel $text
     close $channel
+
+    # cells that Magic can't extract carry their own extracted netlist
+    if {[info commands ::arlic::${primitive}::extracted] ne ""} {
+        arlic::${primitive}::check $params
+        set channel [open [file join $out $name.ext.spice] w]
+        puts $channel "* $name: written by scripts/write_schematic.tcl from prims/$name.params, as its extracted netlist"
+        puts -nonewline $channel [arlic::${primitive}::extracted $name $params]
+        close $channel
+    }
 }

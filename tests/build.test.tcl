@@ -1,11 +1,4 @@
-# Build steps: kit check, generator stops, schematics, guard rings
-
-proc python_exe {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    return python3
-}
+# Build steps: kit check, generator stops, schematics, layouts
 
 # a kit folder without the Magic tech file
 ok build_stops_without_kit {
@@ -37,61 +30,17 @@ ok schematics_up_to_date {
     set params [lsort [glob -directory [file join $root prims] *.params]]
     lassign [run tclsh [file join $root scripts write_schematic.tcl] $out {*}$params] code output
     assert {$code == 0} "generator failed: $output"
-    foreach path $params {
-        set name [file rootname [file tail $path]]
-        set committed [read_file [file join $root prims $name.spice]]
-        set fresh [read_file [file join $out $name.spice]]
-        assert {$committed eq $fresh} "prims/$name.spice differs from the generator's output"
+    set written [lsort [glob -tails -directory $out *.spice]]
+    set committed [lsort [glob -tails -directory [file join $root prims] *.spice]]
+    assert {$written eq $committed} "prims holds $committed, the generator writes $written"
+    foreach name $written {
+        set text [read_file [file join $root prims $name]]
+        assert {$text eq [read_file [file join $out $name]]} "prims/$name differs from the generator's output"
     }
 }
 
-# guard-ring check on the built primitives and on damaged copies
+# layouts into build/gds, which the later test files read
 lassign [run make -C $root layout] layout_code layout_output
 ok layout_builds {
     assert {$layout_code == 0} "make layout failed: $layout_output"
-}
-
-set gds_dir [file join $root build gds]
-set case_dir [file join $root build tests guard]
-file delete -force $case_dir
-lassign [run [python_exe] [file join $root tests cases guard_cases.py] $gds_dir $case_dir] \
-    cases_code cases_output
-ok guard_cases_written {
-    assert {$cases_code == 0} "case writer failed: $cases_output"
-}
-
-foreach cell {switch_min switch_max guard_ptap_min guard_ptap_max rppd_min rppd_max} {
-    ok guard_passes_$cell [list apply {{root gds_dir cell} {
-        lassign [run [python_exe] [file join $root rules guard.py] [file join $gds_dir $cell.gds]] code output
-        assert {$code == 0} "guard.py: $output"
-    } ::t} $root $gds_dir $cell]
-}
-
-set damaged {
-    gap 1 "*is not a closed ring*"
-    wrong_implant 1 "*is of the wrong implant for its well*"
-    no_label 1 "*has no Metal1 label*"
-    no_contacts 1 "*has a stretch with no contact within 1.0 um*"
-    no_ring 1 "*p MOS gate at * is not inside a closed n+ ring*"
-}
-foreach {name expected_code pattern} $damaged {
-    ok guard_fails_$name [list apply {{root path expected_code pattern} {
-        lassign [run [python_exe] [file join $root rules guard.py] $path] code output
-        assert {$code == $expected_code} "exit $code: $output"
-        assert {[string match $pattern $output]} "output: $output"
-    } ::t} $root [file join $case_dir $name.gds] $expected_code $pattern]
-}
-
-ok guard_fails_garbled_file {
-    lassign [run [python_exe] [file join $root rules guard.py] [file join $root tests cases guard_garbled.txt]] code output
-    assert {$code == 2} "exit $code: $output"
-    assert {[string match "*can't read*" $output]} "output: $output"
-}
-ok guard_fails_missing_file {
-    lassign [run [python_exe] [file join $root rules guard.py] [file join $root build tests no_such.gds]] code output
-    assert {$code == 2} "exit $code: $output"
-}
-ok guard_fails_without_input {
-    lassign [run [python_exe] [file join $root rules guard.py]] code output
-    assert {$code == 2} "exit $code: $output"
 }

@@ -78,6 +78,14 @@ proc ::t::read_file {path} {
     return $text
 }
 
+# The Python that has the klayout module
+proc ::t::python_exe {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
 # Runs a command; returns {exit_code output}.
 proc ::t::run {args} {
     set status [catch {exec {*}$args 2>@1} output options]

@@ -2,7 +2,7 @@
 
 namespace eval arlic {
     variable grid_nm 5
-    variable primitives {switch guard_ptap cmim_array rppd}
+    variable primitives {switch guard_ptap guard_ntap cmim_array rppd inductor}
 }
 
 # Parameter checks
@@ -197,6 +197,8 @@ source [file join $arlic_dir guard.tcl]
 source [file join $arlic_dir switch.tcl]
 source [file join $arlic_dir cmim.tcl]
 source [file join $arlic_dir rppd.tcl]
+source [file join $arlic_dir inductance.tcl]
+source [file join $arlic_dir inductor.tcl]
 unset arlic_dir
 
 package provide arlic 0.1

@@ -31,10 +31,31 @@ proc arlic::mask_hint {layer boxes} {
     units {*}$saved
 }
 
+# Shapes and texts on GDS layers that Magic has no type for, added to the
+# written GDS by scripts/gds_extra.py
+namespace eval arlic {
+    variable gds_extra {}
+}
+
+proc arlic::gds_box {layer datatype x0 y0 x1 y1} {
+    variable gds_extra
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "arlic: empty $layer/$datatype box $x0 $y0 $x1 $y1"
+    }
+    lappend gds_extra [list box $layer $datatype $x0 $y0 $x1 $y1]
+}
+
+proc arlic::gds_text {layer datatype x y text} {
+    variable gds_extra
+    lappend gds_extra [list text $layer $datatype $x $y $text]
+}
+
 proc arlic::new_cell {name} {
+    variable gds_extra
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         error "arlic: cell $name exists already"
     }
+    set gds_extra {}
     cellname create $name
     load $name
     select top cell

@@ -19,11 +19,16 @@ stops the build with a message that names the key and its range.
 | guard_ptap | inner_width, inner_height, ring_width | yes |
 | cmim_array | rows, columns, unit_size, spacing | yes |
 | rppd | segments, width, length | yes |
-| inductor, guard_ntap, pair, mirror | see the plan | not yet |
+| guard_ntap | inner_width, inner_height, ring_width | yes |
+| inductor | turns, width, spacing, inner_diameter, shield | yes |
+| pair, mirror | see the plan | not yet |
 
 The parameter dicts of the signed-off cells are in `prims/*.params`, and
 their schematics, written from the dict by `scripts/write_schematic.tcl`
-apart from the layout, are in `prims/*.spice`.
+apart from the layout, are in `prims/*.spice`. The inductor cells also
+carry their extracted netlists there (`prims/*.ext.spice`), because Magic
+can't extract a spiral; the model they use is `models/inductor.lib`
+(doc/inductor.rst).
 
 ## Tools
 
@@ -49,7 +54,8 @@ On a fresh machine, from the repository root:
     make        # layouts and netlists into build/, then signoff run on each configuration
 
 `make` stops at once with a message when `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech`
-is missing. `make layout` draws only the layouts.
+is missing. `make layout` draws only the layouts, and `make guard` runs
+our guard-ring and shield check `rules/guard.py` on the drawn cells.
 
 What is not met yet is listed, with its reason, in `signoff/pending`, which
 CI prints. The specification tables in `signoff/*.limits.toml` are locked
