@@ -82,18 +82,7 @@ ok inductor_model_end_capacitance {
 
 # The stated Q, from its one place in the library
 proc inductor_model_stated_q {root} {
-    set path [file join $root models inductor.lib]
-    if {![file isfile $path]} {
-        error "missing $path"
-    }
-    set lines [regexp -all -inline -line {^\.param\s+arlic_inductor_q\s*=.*$} [spice::read_text $path]]
-    if {[llength $lines] != 1} {
-        error "[llength $lines] lines set arlic_inductor_q in $path"
-    }
-    if {![regexp {=\s*([0-9]+(\.[0-9]+)?)\s*$} [lindex $lines 0] -> value]} {
-        error "unparsed Q in $path: '[lindex $lines 0]'"
-    }
-    return [expr {double($value)}]
+    return [arlic::inductor::model_param arlic_inductor_q]
 }
 
 # no higher than 20, nor than the feed's metal at -40 C and the low end of RSTM2

@@ -92,22 +92,20 @@ proc arlic::inductor::dc_ohm {params} {
     return [expr {[sheet_ohm] * [wire_length_um $params] / $width}]
 }
 
-# Sheet resistance at a frequency (ohm/sq), with the current in a skin
-# depth under one face of the metal
-proc arlic::inductor::ac_sheet_ohm {frequency {rmetal 0} {temperature 27.0}} {
-    variable tm2_thickness_um
-    set thickness [expr {$tm2_thickness_um * 1e-6}]
-    set resistivity [expr {[sheet_ohm $rmetal $temperature] * $thickness}]
-    set depth [expr {sqrt($resistivity / (acos(-1) * $frequency * [mu0]))}]
-    set effective [expr {$depth * (1.0 - exp(-$thickness / $depth))}]
-    return [expr {$resistivity / $effective}]
-}
-
 # Skin depth (um)
 proc arlic::inductor::skin_depth_um {frequency {rmetal 0} {temperature 27.0}} {
     variable tm2_thickness_um
     set resistivity [expr {[sheet_ohm $rmetal $temperature] * $tm2_thickness_um * 1e-6}]
     return [expr {1e6 * sqrt($resistivity / (acos(-1) * $frequency * [mu0]))}]
+}
+
+# Sheet resistance at a frequency (ohm/sq), with the current in a skin
+# depth under one face of the metal
+proc arlic::inductor::ac_sheet_ohm {frequency {rmetal 0} {temperature 27.0}} {
+    variable tm2_thickness_um
+    set depth [skin_depth_um $frequency $rmetal $temperature]
+    set effective [expr {$depth * (1.0 - exp(-$tm2_thickness_um / $depth))}]
+    return [expr {[sheet_ohm $rmetal $temperature] * $tm2_thickness_um / $effective}]
 }
 
 # Series resistance of the turns at a frequency (ohm)

@@ -277,13 +277,12 @@ proc arlic::inductor::parameter_text {params} {
 # d as the outer diameter less two widths, so the instance gives nr_r = 1,
 # that d, and our turn count in turns, which the deck does not compare.
 proc arlic::inductor::instance {params end_capacitance} {
-    set turns [scan [dict get $params turns] %d]
     set width [dict get $params width]
-    set spacing [dict get $params spacing]
-    set outer [expr {[dict get $params inner_diameter] + 2.0 * $turns * $width + 2.0 * ($turns - 1) * $spacing}]
+    lassign [diameters_um $params] inner outer
     return [format "XL1 LA LB VSS inductor2 w=%s s=%s d=%s nr_r=1 turns=%d cs=%s" \
-        [arlic::spice_um $width] [arlic::spice_um $spacing] \
-        [arlic::spice_um [expr {$outer - 2.0 * $width}]] $turns $end_capacitance]
+        [arlic::spice_um $width] [arlic::spice_um [dict get $params spacing]] \
+        [arlic::spice_um [expr {$outer - 2.0 * $width}]] [scan [dict get $params turns] %d] \
+        $end_capacitance]
 }
 
 proc arlic::inductor::capacitance_text {params} {
