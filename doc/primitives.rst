@@ -107,6 +107,12 @@ perimeter instead, so the extracted drain junctions carry more sidewall
 capacitance than the schematic's, and the sizing code will have to take
 drain capacitance from the extracted switch.
 
+switch_ilpa is the power switch of the transmitter stage, 90 fingers of
+10 um at L = 0.45 um with straps for 14 mA, and its extraction gives the
+stage's sizing the drain capacitance of that geometry. In a run of
+``signoff run signoff/prims.toml`` it passed drc, lvs and pex, with 6099 um2
+of area and 546.9 fF of extracted wiring capacitance.
+
 MIM capacitor array
 -------------------
 
