@@ -35,8 +35,8 @@ nr_r = 1 and takes d as the outer diameter across flats less two widths.
 The netlists therefore give nr_r = 1 and that d, and carry our turn count in
 ``turns``, which the deck does not compare. From w, s, d and turns the
 subcircuit finds the inner and outer diameters, L by the modified Wheeler
-formula and the two resistances as below. Between LA and LB it places R_dc,
-a small L_a and the full L with R_p across it, and one capacitor of cs from
+formula and the two resistances as below. Between LA and LB it places R_dc
+in series with L_p, which has R_p across it, and one capacitor of cs from
 each of LA and LB to SUB. For example, the DC-feed geometry below is written
 as
 
@@ -90,7 +90,8 @@ against 1.27, 1.09 and 1.07). Across corners would give 0.90, 0.95 and
 
 ``inductance_h`` gives the modified Wheeler figure, which the model uses,
 and ``inductance_sheet_h`` gives the current-sheet figure as a check. The
-feed is the geometry we propose for the transmitter's 7.8 nH DC feed.
+feed is the 7.8 nH DC feed of the stage's earlier network. The stage no
+longer draws it, but the tests keep it as their reference geometry.
 
 .. list-table::
    :header-rows: 1
@@ -188,32 +189,159 @@ two skin depths thick and the RF sheet resistance (14.1, 22.1 and
 Stated Q
 --------
 
-The stated Q is 17. It is the model's best, for TopMetal2 at -40 C and the
-low end of its sheet resistance, and it must be no higher than 20 and no
-higher than the metal-limited Q of the feed at that corner, 19.87. We take
-13 % more resistance than the turns' metal for what that figure leaves out:
+The stated Q is 17 (``arlic_inductor_q`` in the library). It is the model's
+best, for TopMetal2 at -40 C and the low end of its sheet resistance, and it
+may not exceed 20. At that corner the model's R is the larger of
+2 pi f L / 17 and the allowance a times the turns' own R at 2.4 GHz, so a
+spiral whose metal supports less than 17 is simulated at its own figure,
+and no spiral with a better Q than its metal supports. The allowance adds to the
+turns' metal what that figure leaves out.
 
-- 3 % for the TopMetal1 underpass and the leads. About 65 um of TopMetal1
-  at the spiral's width (15 mohm/sq at the low end, 3700 ppm/K and 2.0 um,
-  sections 2.13 and 2.16) and 15 um of TopMetal2 lead add 0.19 ohm at 2.4 GHz
-  to the turns' 5.92 ohm.
-- 5 % for the shield and the substrate. With the shield, the end
-  capacitances return through Metal1 strips of a few ohm each, but some of
-  the field passes through the slots into the substrate, and the strips carry
-  small eddy currents.
+- The TopMetal1 underpass and the TopMetal2 lead, for each geometry. The
+  underpass runs at the spiral's width from the centre of the via at the
+  inner end across all turns and on to the port, turns (w + s) + w / 2 +
+  15 um. The lead runs from the centre of the outer turn to the port,
+  w / 2 + 15 um. The 15 um is the run that the generator draws past the
+  spiral's outer edge, through the marker margin, the ring clearance and
+  the ring, and the leads' overhang (``lead_um``). TopMetal1 has 15 mohm/sq
+  at the low end, 3700 ppm/K and a thickness of 2.0 um (SG13G2 Process
+  Specification, sections 2.13 and 2.16). At -40 C its skin depth is
+  1.54 um and its sheet resistance at 2.4 GHz is 20.13 mohm/sq, against
+  14.08 mohm/sq for TopMetal2. ``leads_ohm`` gives the two together.
+- 5 % for the shield and the substrate (``arlic_inductor_substrate``). With
+  the shield, the end capacitances return through Metal1 strips of a few
+  ohm each, but some of the field passes through the slots into the
+  substrate, and the strips carry small eddy currents.
 - 5 % for current crowding that the effective thickness does not cover,
-  mainly at the corners of the octagon and at the transitions between turns.
+  mainly at the corners of the octagon and at the transitions between turns
+  (``arlic_inductor_crowding``).
 
-That gives 19.87 / 1.13 = 17.6, which we round down to 17. The test
-``inductor_model_stated_q_bound`` checks both limits against the figure in
-``models/inductor.lib``.
+::
 
-A spiral with less metal than the feed can't reach 17, so at -40 C and
-rmetal -1 the model's R is the larger of 2 pi f L / 17 and 1.13 times the
-turns' own R at 2.4 GHz (``arlic_inductor_allowance`` in the library). No
-geometry is simulated with a better Q than its metal allows. The default
-cell (3 turns of 8 um at 2 um round 150 um, 2.9 nH) gets 12.5 there, and
-inductor_min 1.72.
+    a = 1 + R_leads / R_ac(-40 C, rmetal -1) + 0.05 + 0.05
+
+The library computes a from the instance's w, s and turns, and
+``allowance`` does the same in Tcl. The supported Q is the metal Q over a
+(``supported_q``). The table gives the stage's spirals, all of 15 um at
+2 um spacing with the shield, and the tank at both ends of its range and at
+the 90 um of ``blocks/ilpa/ilpa.params``. The figures were computed by
+``supported_q`` and the procs that it calls, and test
+``inductor_model_ilpa_spirals`` prints them for the spirals of that file,
+with the model's Q from an ngspice run of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - spiral
+     - turns
+     - d_in (um)
+     - L (nH)
+     - wire (um)
+     - metal Q, -40 C, rmetal -1
+     - underpass and lead
+     - allowance
+     - supported Q
+     - model's Q
+   * - feed
+     - 3
+     - 120
+     - 2.119
+     - 1680.1
+     - 20.26
+     - 7.6 %
+     - 1.176
+     - 17.23
+     - 17.00
+   * - tank
+     - 3
+     - 80
+     - 1.398
+     - 1282.4
+     - 17.51
+     - 10.0 %
+     - 1.200
+     - 14.60
+     - 14.60
+   * - tank
+     - 3
+     - 90
+     - 1.571
+     - 1381.8
+     - 18.26
+     - 9.2 %
+     - 1.192
+     - 15.32
+     - 15.32
+   * - tank
+     - 3
+     - 100
+     - 1.749
+     - 1481.2
+     - 18.97
+     - 8.6 %
+     - 1.186
+     - 15.99
+     - 15.99
+   * - series
+     - 3
+     - 125
+     - 2.214
+     - 1729.8
+     - 20.56
+     - 7.4 %
+     - 1.174
+     - 17.52
+     - 17.00
+   * - trap
+     - 4
+     - 98
+     - 3.055
+     - 2173.8
+     - 22.57
+     - 7.0 %
+     - 1.170
+     - 19.29
+     - 17.00
+
+The earlier justification took 3 % for the underpass and leads of the
+7.8 nH feed, whose 420 squares of turns make them small (3.5 % as computed
+now, allowance 1.135, supported Q 17.5). The stage's spirals are wide and
+short, with 85 to 145 squares, so their underpass and lead are 7 % to 10 %
+of the turns' resistance. A fixed allowance of 1.13 would have given the
+tank at 90 um 16.2, where its metal supports 15.3.
+
+The stage's tank supports less than 17 and is simulated at its own
+supported Q. The feed, the series spiral and the trap support more and are
+held to the stated 17. The earlier rule, the supported Q rounded down,
+gives 17 for the feed and the series spiral and 19 for the trap. We keep 17. A higher stated Q would
+rest on the trap alone, and the allowance's 10 % for the shield, the
+substrate and crowding is an estimate, where only the underpass share is
+computed. At 17 the trap is simulated with 13.5 % more loss than its metal
+supports at the best corner, on the safe side. The test
+``inductor_model_stated_q_bound`` holds the stated Q to 20 and to the 7.8 nH
+feed's metal Q, and ``inductor_model_ilpa_spirals`` holds every spiral of
+``blocks/ilpa/ilpa.params`` to its supported Q.
+
+Of the signed-off cells, inductor_max (supported Q 23.4) is held to 17. The
+default cell (3 turns of 8 um at 2 um round 150 um, 2.9 nH) gets 12.2 at the
+best corner, and inductor_min 1.37, whose narrow underpass and lead add
+31 % to its turns.
+
+A spiral of TopMetal2 with TopMetal1 shunted beneath it, the two joined by
+TopVia2 along the turns, would support more. For a spiral of 3 turns
+of 15 um round 110 um (1.93 nH), close to the stage's feed, if the two
+layers share the current as their sheet resistances
+at 2.4 GHz, the turns have 8.29 mohm/sq in place of 14.08. The TopMetal1
+must stop where the underpass passes beneath the turns, three runs of 15 um
+with its 1.64 um spacing on each side, 3.5 % of the wire. That takes the
+turns from 1.484 to 0.894 ohm and the metal Q from 19.6 to 32.6. The
+underpass and lead stay at 0.120 ohm, so their share rises to 13.4 % and
+the allowance to 1.234, and the shunted spiral would support 26.4, above
+the limit of 20. Its capacitance to the shield would roughly double, since
+Magic gives TopMetal1 over Metal1 7.304 aF/um2 against 3.716 for TopMetal2,
+which takes each end's area term from 44 to 87 fF. These figures are a hand
+estimate from ``rf_sheet_ohm``, ``ac_ohm`` and ``leads_ohm``. The generator
+does not draw a shunted spiral, so the stated Q stays at 17.
 
 The stated Q holds for shield = 1 only. Without the shield, each end's
 capacitance reaches the tap ring through the substrate (about 50 ohm cm,
@@ -231,7 +359,7 @@ the metal's own RF resistance. The DC resistance is the spiral's own.
 
 ::
 
-    R_best = max(2 pi f L / 17, 1.13 R_ac(-40 C, rmetal -1))
+    R_best = max(2 pi f L / 17, a R_ac(-40 C, rmetal -1))
     R_rf   = R_best R_ac(T, rmetal) / R_ac(-40 C, rmetal -1)
     R_dc   = RSTM2(rmetal) (1 + 3800e-6 (T - 27)) wire / w
     RSTM2  = 11 + 3.5 rmetal mohm/sq
@@ -296,36 +424,38 @@ before the start-up margin of the design review's case R4 holds.
 DC and RF split
 ---------------
 
-One network gives both resistances. R_dc is in series with a small L_a and
-with the full L, and R_p is across L. At DC the inductors are shorts and the
-model's resistance is R_dc. At 2.4 GHz, with X = 2 pi f L and R_x = R_rf -
-R_dc, R_p is the larger root of R_p X^2 / (R_p^2 + X^2) = R_x, and L_a gives
-back the reactance that R_p takes from L.
+One network gives both resistances. R_dc is in series with L_p, and R_p is
+across L_p. At DC L_p is a short and the model's resistance is R_dc. At
+2.4 GHz, with X = 2 pi f L and R_x = R_rf - R_dc, the parallel pair is
+sized to be exactly R_x + jX.
 
 ::
 
-    R_p = X (X + sqrt(X^2 - 4 R_x^2)) / (2 R_x)
-    L_a = L - R_x R_p / (2 pi f X)
+    R_p = (R_x^2 + X^2) / R_x
+    L_p = (R_x^2 + X^2) / (2 pi f X)
 
 The real part at 2.4 GHz is then R_rf and the reactance 2 pi f L. The
-network is made of plain resistors and inductors, so op, AC and transient
-runs all see it. For the feed at tt, R_p is 2211 ohm and L_a 0.022 nH.
-``model_network`` gives the three elements in Tcl.
+network is made of plain resistors and an inductor, so op, AC and transient
+runs all see it. For the 7.8 nH feed at tt, R_p is 2224 ohm and L_p
+7.823 nH. ``model_network`` gives the three elements in Tcl. An earlier form
+kept the full L across R_p and put back the lost reactance with a series
+inductor of a few pH. That inductor stalled ngspice's time step in the
+stage's transient runs at the cold corners, where it was smallest.
 
-R_p exists only while X >= 2 R_x. Any spiral whose Q at the corner is 2 or
-more meets this, because R_x is less than R_rf. Where a geometry can't, R_p
-takes X / 2 and the rest of R_x stays in series, so R_rf still holds but the
-DC resistance is higher than the spiral's own. Of our cells only inductor_min
+We keep R_x at most X / 2. Any spiral whose Q at the corner is 2 or more
+meets this, because R_x is less than R_rf. Where a geometry can't, R_x
+takes X / 2 and the rest stays in series, so R_rf still holds but the DC
+resistance is higher than the spiral's own. Of our cells only inductor_min
 is affected, wherever R_x is above its X / 2 of 1.09 ohm. At ss_hot its DC
-resistance is 1.99 ohm against the spiral's 1.59 ohm.
+resistance is 2.76 ohm against the spiral's 1.59 ohm.
 
 The network matches the metal at 2.4 GHz only. Below it the loss falls
 towards R_dc. Above it the loss of the parallel form rises as f^2 while X is
 well under R_p, faster than the metal's sqrt(f). At the second harmonic the
 f^2 law gives about four times the 2.4 GHz loss above R_dc, where the metal
 gives at most 1.4 times, so harmonic loss is overstated. The inductance well
-below 2.4 GHz is L + L_a, from 0.15 % to 0.5 % above L for the feed, but
-1.5 L for inductor_min at ss_hot.
+below 2.4 GHz is L_p, 0.3 % above L for the 7.8 nH feed at tt and 1.25 L
+for inductor_min at ss_hot.
 
 End capacitance
 ---------------
@@ -395,7 +525,22 @@ Tests
 ``tests/inductor_model.test.tcl`` holds the formulas to hand figures for
 inductor_max (L by both formulas, wire length, DC resistance and end
 capacitance for both shield values), checks the stated Q against its two
-limits, and reads turns and cs back from the cells' netlists. It runs ngspice
+limits, and reads turns and cs back from the cells' netlists. It holds the
+underpass and lead of the stage's feed to a hand figure of 0.11976 ohm, its
+allowance to 1.18070 and its supported Q to 16.629, each within 0.5 %,
+which catches a factor of 2 on the share (1.261) and the underpass left out
+(1.114). The model's lead must be the 15 um that the generator draws. A
+spiral without its spacing, a garbled width and a library without one of
+the allowance's terms must fail.
+
+``inductor_model_ilpa_spirals`` reads every top-level value of
+``blocks/ilpa/ilpa.params`` that holds turns or inner_diameter, which must
+be a whole inductor dict, and runs each spiral in ngspice at -40 C and
+rmetal -1. The stated Q must be no higher than 20, and no spiral's Q, from
+the procs or from ngspice, may exceed its metal Q over its allowance. A
+missing file, a file that is no Tcl dict, one without spirals, a garbled
+spiral and a spiral without its spacing must fail, as must a Q just past
+its supported figure, a stated Q of 20.01 and a garbled Q. It runs ngspice
 (one thread, a folder of its own under ``build/tests/inductor_model``) on the
 feed through an ``inductor2`` instance at -40, 27 and 125 C with rmetal -1, 0
 and 1, which covers the five ilpa corners, and on inductor_min and
@@ -446,10 +591,10 @@ that test at ss_hot (125 C, rmetal 1).
      - 8.366
    * - inductor_min
      - 0.1448
-     - 3.079
-     - 0.709
-     - 0.709
-     - 1.988
+     - 3.855
+     - 0.566
+     - 0.566
+     - 2.764
      - 1.590
    * - inductor_max
      - 18.790
@@ -467,3 +612,8 @@ Not modelled yet
 - The capacitance between turns and between the underpass and the turns it
   crosses, which joins LA to LB, and the self-resonance that it sets.
 - Substrate loss without the shield, as estimated above.
+- The TopVia2 array at the inner end. A 15 um spiral has 7 by 7 vias of at
+  least 0.5 ohm each (section 2.14), about 0.010 ohm or 0.7 % of the turns
+  of the stage's feed, small beside the allowance's 10 %. inductor_min has
+  one via of 0.5 to 2.2 ohm against its turns' 0.88 ohm at DC, which the
+  model leaves out.

@@ -18,11 +18,11 @@ ok inductor_model_max_params {
     }
 }
 
-# Holds a figure to a hand figure within 0.1 %, which still catches d
-# taken across corners (8.2 %) in place of across flats
-proc inductor_model_compare {what value hand} {
+# Holds a figure to a hand figure within 0.1 % unless told, which still
+# catches d taken across corners (8.2 %) in place of across flats
+proc inductor_model_compare {what value hand {tolerance 0.001}} {
     set error [expr {$value / $hand - 1}]
-    if {!(abs($error) <= 0.001)} {
+    if {!(abs($error) <= $tolerance)} {
         error [format "%s = %.6g is %+.2f %% from the hand figure %.6g" \
             $what $value [expr {100 * $error}] $hand]
     }
@@ -93,6 +93,140 @@ ok inductor_model_stated_q_bound {
         $stated $metal]
     assert {$stated <= 20.0} "stated Q $stated is above 20"
     assert {$stated <= $metal} "stated Q $stated is above the feed's metal Q $metal"
+}
+
+# The underpass and lead's share is computed from the drawn geometry, so
+# the lead that the model assumes must be the generator's
+ok inductor_model_lead {
+    set model [expr {[arlic::inductor::model_param arlic_inductor_lead] * 1e6}]
+    set drawn [arlic::inductor::lead_um]
+    assert {abs($model - $drawn) < 1e-9} "the model's lead is $model um, the generator draws $drawn um"
+}
+
+# Hand figure, the ilpa feed at -40 C and rmetal -1: RSTM1 = 15 x (1 - 3700e-6 x 67) = 11.2815 mohm/sq, delta 1.5432 um,
+# t_eff = 1.5432 x (1 - exp(-2 / 1.5432)) = 1.1209 um, RF sheet 20.129 mohm/sq. Underpass 3 x 17 + 7.5 + 15 = 73.5 um, 4.9 squares,
+# 0.098632 ohm, and lead 7.5 + 15 = 22.5 um of TopMetal2 at 14.083 mohm/sq, 0.021125 ohm, together 0.11976 ohm. Turns
+# 16 tan(22.5) x (3 x 125 / 2 + 17 x 3) = 1580.64 um, 105.376 squares, 1.48401 ohm. Allowance 1 + 0.11976 / 1.48401 + 0.05 + 0.05 = 1.18070.
+# L 1.93219 nH, X 29.1367 ohm, metal Q 19.634, supported Q 19.634 / 1.18070 = 16.629.
+set inductor_model_ilpa_feed {turns 3 width 15.0 spacing 2.0 inner_diameter 110.0 shield 1}
+set inductor_model_leads_ohm 0.11976
+set inductor_model_allowance 1.18070
+set inductor_model_supported_q 16.629
+
+ok inductor_model_allowance_hand {
+    set leads [arlic::inductor::leads_ohm $inductor_model_ilpa_feed]
+    set allowance [arlic::inductor::allowance $inductor_model_ilpa_feed]
+    set supported [arlic::inductor::supported_q $inductor_model_ilpa_feed]
+    puts [format "  ilpa feed at -40 C, rmetal -1: underpass and lead %.5f ohm, allowance %.5f, supported Q %.3f" \
+        $leads $allowance $supported]
+    inductor_model_compare R $leads $inductor_model_leads_ohm 0.005
+    inductor_model_compare allowance $allowance $inductor_model_allowance 0.005
+    inductor_model_compare Q $supported $inductor_model_supported_q 0.005
+    inductor_model_compare Q [arlic::inductor::model_q $inductor_model_ilpa_feed -1 -40.0] $inductor_model_supported_q 0.005
+}
+
+# the comparison catches a factor of 2 on the share and the underpass left out
+foreach {case value pattern} [list \
+    double [expr {1 + 2 * 0.11976 / 1.48401 + 0.10}] "allowance = 1.26* is +6.8* % from*" \
+    no_underpass [expr {1 + 0.021125 / 1.48401 + 0.10}] "allowance = 1.114* is -5.6* % from*"] {
+    fails inductor_model_catches_allowance_$case $pattern \
+        [list inductor_model_compare allowance $value $inductor_model_allowance 0.005]
+}
+
+# the allowance can't be had from a spiral without its spacing, from a
+# garbled width, or from a library without one of its terms
+fails inductor_model_allowance_missing_spacing "key \"spacing\" not known in dictionary" {
+    arlic::inductor::allowance [dict remove $inductor_model_ilpa_feed spacing]
+}
+fails inductor_model_allowance_garbled_width "*expected floating-point number*" {
+    arlic::inductor::allowance [dict replace $inductor_model_ilpa_feed width 15.0x]
+}
+fails inductor_model_allowance_no_crowding "inductor: 0 lines set arlic_inductor_crowding in *" {
+    set path [file join $root $inductor_model_runs no_crowding.lib]
+    file mkdir [file dirname $path]
+    set text [spice::read_text [file join $root models inductor.lib]]
+    spice::write_text $path [regsub -line {^\.param arlic_inductor_crowding .*$} $text ""]
+    set saved $arlic::inductor::model_path
+    set arlic::inductor::model_path $path
+    try {
+        arlic::inductor::allowance $inductor_model_ilpa_feed
+    } finally {
+        set arlic::inductor::model_path $saved
+    }
+}
+
+# The spirals in a block's parameter file, as name and params: every
+# top-level value that holds turns or inner_diameter must be a whole
+# inductor dict, and the file must hold at least one
+proc inductor_model_spirals {path} {
+    if {![file isfile $path]} {
+        error "no parameter file $path"
+    }
+    set data [spice::read_dict_text $path]
+    if {[catch {dict size $data}]} {
+        error "$path: not a Tcl dict"
+    }
+    set spirals [dict create]
+    dict for {key value} $data {
+        if {[catch {llength $value}] || ([lsearch -exact $value turns] < 0 && [lsearch -exact $value inner_diameter] < 0)} {
+            continue
+        }
+        if {[catch {arlic::check inductor $value} message]} {
+            error "$path: $key: $message"
+        }
+        dict set spirals $key $value
+    }
+    if {[dict size $spirals] == 0} {
+        error "$path: no spirals"
+    }
+    return $spirals
+}
+
+# A spiral's model Q at -40 C and rmetal -1 against the Q that its metal
+# supports, with room for the six digits of an ngspice log, and the stated
+# Q against 20
+proc inductor_model_supported {name model supported stated {rounding 0.0}} {
+    foreach {what value} [list "model Q" $model "supported Q" $supported "stated Q" $stated] {
+        if {![string is double -strict $value]} {
+            error "$name: $what '$value' is not a number"
+        }
+    }
+    if {!($stated <= 20.0)} {
+        error "stated Q $stated is above 20"
+    }
+    if {!($model <= $supported * (1 + $rounding))} {
+        error [format "%s: model Q %.6g at -40 C and rmetal -1 is above the %.6g that its metal supports" \
+            $name $model $supported]
+    }
+}
+
+ok inductor_model_supported_at_limit { inductor_model_supported feed 16.629 16.629 20.0 }
+fails inductor_model_supported_past_model "feed: model Q 16.631 * is above the 16.629 that its metal supports" {
+    inductor_model_supported feed 16.631 16.629 17.0
+}
+fails inductor_model_supported_past_stated "stated Q 20.01 is above 20" {
+    inductor_model_supported feed 16.0 16.629 20.01
+}
+fails inductor_model_supported_garbled "feed: model Q '16.6q' is not a number" {
+    inductor_model_supported feed 16.6q 16.629 17.0
+}
+
+# a missing file, one that is no dict, one without spirals, a garbled
+# spiral and one without its spacing
+set inductor_model_params_cases [list \
+    missing {} "no parameter file *" \
+    not_a_dict "feed \{turns 3\n" "*: not a Tcl dict" \
+    no_spirals "frequency_hz 2.4e9\nswitch {fingers 73 finger_width 10.0 length 0.45}\n" "*: no spirals" \
+    garbled_spiral "feed {turns three width 15.0 spacing 2.0 inner_diameter 110.0 shield 1}\n" "*: feed: inductor: turns*" \
+    missing_key "tank {turns 3 width 15.0 inner_diameter 100.0 shield 1}\n" "*: tank: inductor: spacing is missing*"]
+foreach {case text pattern} $inductor_model_params_cases {
+    set path [file join $root $inductor_model_runs params $case.params]
+    file mkdir [file dirname $path]
+    file delete $path
+    if {$case ne "missing"} {
+        spice::write_text $path $text
+    }
+    fails inductor_model_params_$case $pattern [list inductor_model_spirals $path]
 }
 
 # The library must leave rmetal to the deck
@@ -239,9 +373,9 @@ proc inductor_model_judge {name figures params rmetal temperature} {
     set q [arlic::inductor::model_q $params $rmetal $temperature]
     set network [arlic::inductor::model_network $params $rmetal $temperature]
     set direct [dict get $network direct]
-    puts [format "  %s at %g C, rmetal %g: L %.4f nH, R %.4f ohm, Q %.3f, DC %.4f ohm (the spiral's own %.4f ohm), L_a %.4f nH, R_p %.2f ohm by the procs" \
+    puts [format "  %s at %g C, rmetal %g: L %.4f nH, R %.4f ohm, Q %.3f, DC %.4f ohm (the spiral's own %.4f ohm), L_p %.4f nH, R_p %.2f ohm by the procs" \
         $name $temperature $rmetal [expr {$inductance * 1e9}] $resistance $q $direct \
-        [arlic::inductor::dc_ohm $params $rmetal $temperature] [expr {[dict get $network balance] * 1e9}] \
+        [arlic::inductor::dc_ohm $params $rmetal $temperature] [expr {[dict get $network parallel] * 1e9}] \
         [dict get $network shunt]]
     puts [format "  %s model: L %.4f nH, R %.4f ohm, Q %.3f, Q with the end capacitance %.3f, DC %.4f ohm" \
         $name [dict get $figures l_nh] [dict get $figures r_ohm] [dict get $figures q] \
@@ -274,6 +408,31 @@ foreach {temperature heat} {-40 cold 27 room 125 hot} {
             assert {abs([dict get $transient r_tran_ohm] / $resistance - 1) < 0.01} \
                 "transient R [dict get $transient r_tran_ohm] ohm, not $resistance"
         }
+    }
+}
+
+# The spirals that the stage draws, each through the procs and through an
+# inductor2 instance in ngspice at -40 C and rmetal -1
+ok inductor_model_ilpa_spirals {
+    set stated [inductor_model_stated_q $root]
+    set spirals [inductor_model_spirals [file join $root blocks ilpa ilpa.params]]
+    dict for {name params} $spirals {
+        set metal [arlic::inductor::metal_q $params 2.4e9 -1 -40.0]
+        set allowance [arlic::inductor::allowance $params]
+        set supported [expr {$metal / $allowance}]
+        set share [expr {[arlic::inductor::leads_ohm $params] / [arlic::inductor::ac_ohm $params 2.4e9 -1 -40.0]}]
+        set model [arlic::inductor::model_q $params -1 -40.0]
+        set instance [lindex [split [arlic::netlist inductor $name $params] \n] 1]
+        set instance [string map {"XL1 LA LB VSS" "X1 la lb 0"} $instance]
+        set figures [inductor_model_measure $inductor_model_runs/ilpa_$name models/inductor.lib \
+            $instance {-40 -1}]
+        puts [format "  ilpa %s: L %.3f nH, wire %.1f um, metal Q %.3f, underpass and lead %.2f %%, allowance %.4f, supported Q %.3f, model Q %.3f (procs), %.3f (ngspice)" \
+            $name [expr {[arlic::inductor::inductance_h $params] * 1e9}] \
+            [arlic::inductor::wire_length_um $params] $metal [expr {100 * $share}] \
+            $allowance $supported $model [dict get $figures q]]
+        inductor_model_supported $name $model $supported $stated
+        inductor_model_supported "$name in ngspice" [dict get $figures q] $supported $stated 1e-5
+        inductor_model_judge "ilpa $name" $figures $params -1 -40.0
     }
 }
 

@@ -8,12 +8,18 @@ namespace eval arlic::inductor {
     variable rstm2_tc 3800e-6
     variable tm2_thickness_um 3.0
 
+    # TopMetal1 of the underpass, from the same sections: sheet resistance
+    # (ohm/sq) at rmetal -1, its temperature coefficient and thickness
+    variable rstm1_low_ohm 0.015
+    variable rstm1_tc 3700e-6
+    variable tm1_thickness_um 2.0
+
     # Magic's nominal TopMetal2 figures, to the substrate (shield 0) or to
     # Metal1 (shield 1): area (aF/um2) and fringe (aF/um)
     variable tm2_area_af {0 3.233 1 3.716}
     variable tm2_fringe_af {0 31.175 1 32.318}
 
-    # the model library, which holds the stated Q and the allowance
+    # the model library, which holds the stated Q and the allowance's terms
     variable model_path [file normalize [file join [file dirname [info script]] .. .. models inductor.lib]]
 
     # Mohan's octagon coefficients, modified Wheeler and current sheet
@@ -101,20 +107,30 @@ proc arlic::inductor::dc_ohm {params {rmetal 0} {temperature 27.0}} {
     return [expr {[sheet_ohm $rmetal $temperature] * [wire_length_um $params] / $width}]
 }
 
-# Skin depth (um)
-proc arlic::inductor::skin_depth_um {frequency {rmetal 0} {temperature 27.0}} {
-    variable tm2_thickness_um
-    set resistivity [expr {[sheet_ohm $rmetal $temperature] * $tm2_thickness_um * 1e-6}]
+# Skin depth (um) in metal of a sheet resistance (ohm/sq) and thickness (um)
+proc arlic::inductor::depth_um {sheet thickness frequency} {
+    set resistivity [expr {$sheet * $thickness * 1e-6}]
     return [expr {1e6 * sqrt($resistivity / (acos(-1) * $frequency * [mu0]))}]
 }
 
-# Sheet resistance at a frequency (ohm/sq), with the current in a skin
-# depth under one face of the metal
+# Sheet resistance of that metal at a frequency (ohm/sq), with the current
+# in a skin depth under one face
+proc arlic::inductor::rf_sheet_ohm {sheet thickness frequency} {
+    set depth [depth_um $sheet $thickness $frequency]
+    set effective [expr {$depth * (1.0 - exp(-$thickness / $depth))}]
+    return [expr {$sheet * $thickness / $effective}]
+}
+
+# TopMetal2 skin depth (um)
+proc arlic::inductor::skin_depth_um {frequency {rmetal 0} {temperature 27.0}} {
+    variable tm2_thickness_um
+    return [depth_um [sheet_ohm $rmetal $temperature] $tm2_thickness_um $frequency]
+}
+
+# TopMetal2 sheet resistance at a frequency (ohm/sq)
 proc arlic::inductor::ac_sheet_ohm {frequency {rmetal 0} {temperature 27.0}} {
     variable tm2_thickness_um
-    set depth [skin_depth_um $frequency $rmetal $temperature]
-    set effective [expr {$depth * (1.0 - exp(-$tm2_thickness_um / $depth))}]
-    return [expr {[sheet_ohm $rmetal $temperature] * $tm2_thickness_um / $effective}]
+    return [rf_sheet_ohm [sheet_ohm $rmetal $temperature] $tm2_thickness_um $frequency]
 }
 
 # Series resistance of the turns at a frequency (ohm)
@@ -127,6 +143,53 @@ proc arlic::inductor::ac_ohm {params frequency {rmetal 0} {temperature 27.0}} {
 proc arlic::inductor::metal_q {params {frequency 2.4e9} {rmetal 0} {temperature 27.0}} {
     set reactance [expr {2.0 * acos(-1) * $frequency * [inductance_h $params]}]
     return [expr {$reactance / [ac_ohm $params $frequency $rmetal $temperature]}]
+}
+
+# Run from the spiral's outer edge to the ports (um) as the generator draws
+# it, through the marker margin, the ring clearance and the ring, then the
+# leads' overhang
+proc arlic::inductor::lead_um {} {
+    variable marker_margin_nm
+    variable ring_clearance_nm
+    variable ring_nm
+    variable lead_overhang_nm
+    return [expr {($marker_margin_nm + $ring_clearance_nm + $ring_nm + $lead_overhang_nm) / 1000.0}]
+}
+
+# TopMetal1 underpass (um), from the centre of the via at the inner end
+# across all turns and out to the port
+proc arlic::inductor::underpass_um {params} {
+    set turns [scan [dict get $params turns] %d]
+    set width [expr {double([dict get $params width])}]
+    set spacing [expr {double([dict get $params spacing])}]
+    return [expr {$turns * ($width + $spacing) + $width / 2.0 + [lead_um]}]
+}
+
+# RF resistance (ohm) at 2.4 GHz, -40 C and rmetal -1 of the TopMetal1
+# underpass and of the TopMetal2 lead from the centre of the outer turn
+proc arlic::inductor::leads_ohm {params} {
+    variable rstm1_low_ohm
+    variable rstm1_tc
+    variable tm1_thickness_um
+    set width [expr {double([dict get $params width])}]
+    set sheet [expr {$rstm1_low_ohm * (1.0 + $rstm1_tc * (-40.0 - 27.0))}]
+    set underpass [expr {[rf_sheet_ohm $sheet $tm1_thickness_um 2.4e9] * [underpass_um $params] / $width}]
+    set lead [expr {[ac_sheet_ohm 2.4e9 -1 -40.0] * ($width / 2.0 + [lead_um]) / $width}]
+    return [expr {$underpass + $lead}]
+}
+
+# Loss above the turns' own metal at -40 C and rmetal -1, as a factor on
+# it: the underpass and lead, and the library's terms for the shield and
+# substrate and for crowding
+proc arlic::inductor::allowance {params} {
+    set share [expr {[leads_ohm $params] / [ac_ohm $params 2.4e9 -1 -40.0]}]
+    return [expr {1.0 + $share + [model_param arlic_inductor_substrate] + [model_param arlic_inductor_crowding]}]
+}
+
+# The Q that the spiral's metal supports, its metal Q at -40 C and rmetal -1
+# over the allowance
+proc arlic::inductor::supported_q {params} {
+    return [expr {[metal_q $params 2.4e9 -1 -40.0] / [allowance $params]}]
 }
 
 # Capacitance of each end (F): half of the turns' area term and of the
@@ -159,7 +222,7 @@ proc arlic::inductor::model_param {name} {
     if {[llength $lines] != 1} {
         error "inductor: [llength $lines] lines set $name in $model_path"
     }
-    if {![regexp {=\s*([0-9]+(\.[0-9]+)?)\s*$} [lindex $lines 0] -> value]} {
+    if {![regexp {=\s*([0-9]+(?:\.[0-9]+)?(?:e-?[0-9]+)?)\s*$} [lindex $lines 0] -> value]} {
         error "inductor: unparsed $name in $model_path: '[lindex $lines 0]'"
     }
     return [expr {double($value)}]
@@ -170,13 +233,13 @@ proc arlic::inductor::reactance_ohm {params} {
 }
 
 # The model's series R at 2.4 GHz (ohm). At -40 C and rmetal -1 it is the
-# stated Q's, or the turns' own metal with the allowance, whichever is
+# stated Q's, or the turns' own metal times the allowance, whichever is
 # larger. Other corners scale that figure as the metal's RF resistance.
 proc arlic::inductor::model_series_ohm {params {rmetal 0} {temperature 27.0}} {
     set frequency 2.4e9
     set stated [expr {[reactance_ohm $params] / [model_param arlic_inductor_q]}]
     set metal [ac_ohm $params $frequency -1 -40.0]
-    set best [expr {max($stated, [model_param arlic_inductor_allowance] * $metal)}]
+    set best [expr {max($stated, [allowance $params] * $metal)}]
     return [expr {$best * [ac_ohm $params $frequency $rmetal $temperature] / $metal}]
 }
 
@@ -185,18 +248,18 @@ proc arlic::inductor::model_q {params {rmetal 0} {temperature 27.0}} {
 }
 
 # The model's network as the library builds it: direct (ohm, in series at
-# DC too), balance (H, in series) and the full L across shunt (ohm). shunt
-# takes what the RF R needs above the spiral's DC R, up to half the
-# reactance, and the remainder goes into direct.
+# DC too), and parallel (H) across shunt (ohm), which together give the
+# reactance and the RF R at 2.4 GHz. shunt takes what the RF R needs above
+# the spiral's DC R, up to half the reactance, and the remainder goes into
+# direct.
 proc arlic::inductor::model_network {params {rmetal 0} {temperature 27.0}} {
     set reactance [reactance_ohm $params]
     set spiral [dc_ohm $params $rmetal $temperature]
     set excess [expr {[model_series_ohm $params $rmetal $temperature] - $spiral}]
     set shunted [expr {min($excess, $reactance / 2.0)}]
-    set root [expr {sqrt(max(0.0, $reactance * $reactance - 4.0 * $shunted * $shunted))}]
-    set shunt [expr {$reactance * ($reactance + $root) / (2.0 * $shunted)}]
-    set balance [expr {($reactance - $shunted * $shunt / $reactance) / (2.0 * acos(-1) * 2.4e9)}]
-    return [dict create direct [expr {$spiral + $excess - $shunted}] balance $balance shunt $shunt]
+    set square [expr {$shunted * $shunted + $reactance * $reactance}]
+    return [dict create direct [expr {$spiral + $excess - $shunted}] \
+        parallel [expr {$square / $reactance / (2.0 * acos(-1) * 2.4e9)}] shunt [expr {$square / $shunted}]]
 }
 
 # The model's DC resistance (ohm), the spiral's own unless the RF R needs
