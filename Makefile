@@ -41,8 +41,8 @@ build/schematic/.stamp: $(PARAMS) $(LIBRARY) scripts/write_schematic.tcl | kit
 guard:
 	$(PYTHON_EXE) rules/guard.py $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
-# hand sizing of the transmitter stage at every corner; it reads the
-# extracted switch_max, so it needs the layouts
+# sizing of the transmitter stage at every corner, with its transient
+# check; it reads the extracted switch_ilpa, so it needs the layouts
 sizing: layout
 	$(TCLSH) blocks/ilpa/sizing.tcl
 

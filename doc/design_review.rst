@@ -9,14 +9,15 @@ against the plan and the kit's models, and the plan was changed as the table
 states. No requirement was eased.
 
 At this stage the switch primitive, written finger by finger in its
-schematic, the substrate and n-well guard rings, the MIM capacitor array,
-the rppd resistor, the spiral inductor with its model, and the stage's hand
-sizing (doc/ilpa.rst) exist. Every other part named below is still to be
-built. The sizing figures quoted below come from ``make sizing`` on the
-committed parameters. The MIM
-array covers the plan's VDDPA decoupling of at least 20 pF, which case 5 and
-C2 below rely on: its largest size gives 78.9 pF extracted at cap_bcs (see the
-primitives document), but the bank itself is drawn only with the block.
+schematic, the stage's own switch cell switch_ilpa, the substrate and n-well
+guard rings, the MIM capacitor array, the rppd resistor, the spiral inductor
+with its model, and the stage's sizing with its transient check (the sizing
+document) exist. Every other part named below is still to be built. The
+sizing figures quoted below come from ``make sizing`` on the committed
+parameters. The MIM array covers the plan's VDDPA decoupling of at least
+20 pF, which case 5 and C2 below rely on: its largest size gives 78.9 pF
+extracted at cap_bcs (see the primitives document), but the bank itself is
+drawn only with the block.
 
 Findings of the first review
 ----------------------------
@@ -44,11 +45,11 @@ Findings of the first review
        ff_cold must give lock_range_mhz of at least 100 and pae_pct of at
        least 25, with preamplifier currents within a factor of 1.3 of each
        other.
-     - Open. The sizing code derives the starving current from eq. (4): 1.557
-       mA for 1.983 mA of injection and a 115 MHz range on the 2.744 pF tank.
-       It prints eq. (4) ranges of 109.0 to 117.6 MHz over the corners, and
-       8.31 mW of preamplifier and bias power with 27.3 % PAE at ff_cold. The
-       preamplifier schematic and the fft and lock benches are not built.
+     - Open. G4's rule replaces the current-starved inverter, so the
+       preamplifier as built is checked at every corner, and no preamplifier
+       is built yet. Until then the sizing's transient check drives the gate
+       from an ideal source of 5.5 mA, with which eq. (4) gives 308 to
+       357 MHz over the corners. The fft and lock benches are not built.
    * - R2
      - The CI budget assumed one run per fault at one corner. signoff runs
        every fault's row at every corner, after the other checks and on shared
@@ -81,8 +82,7 @@ Findings of the first review
        against 7.23 pF and 3.94 mS for its schematic (tt, 27 C, gate at
        0.9 V), after the layout gained a gate strap (see the primitives
        document). The sizing code reads gate C and G from its own AC run at
-       2.4 GHz on the 73-finger switch, 1.35 pF and 0.43 mS at tt and its
-       0.80 V bias.
+       2.4 GHz on the stage's switch, switch_ilpa.
    * - R4
      - With a choke feed the drain side gives the gate at most 5.7 mS of
        negative conductance at tt and 3.0 mS at ss_hot, while the gate tank at
@@ -96,13 +96,14 @@ Findings of the first review
      - G1 AC bench on the schematic and the extracted netlist at tt and
        ss_hot, with the sizing code failing below a factor of 2. The freerun
        bench at ss_hot must grow from a 1 mV kick.
-     - Failed in the sizing. G1 from the AC run of the sizing's stage deck
-       is -5.03 mS at tt and -3.83 mS at ss_hot against a tank loss of 4.87
-       and 7.05 mS, a margin of 1.03 and 0.54. Three recorded attempts
-       (doc/ilpa.rst) did not reach 2, and the analysis there ties the margin
-       to about a fifth of the tank's Q. Listed in signoff/pending as the
-       miss sizing_design_startup_margin. The extracted G1 run and the
-       freerun bench are not built.
+     - Failed in the sizing. At code 0, -G1 from the AC run over the tank
+       loss is 0.71 at tt, 0.21 at ss_hot, 1.30 at ss_cold, 1.77 at ff_cold
+       and 0.25 at ff_hot, and at ss_hot it is 0.20 at code 1, the code the
+       hand model takes. None of the recorded attempts (the sizing document,
+       section Attempts) reached 2, and D3 gives the reason. Listed in
+       signoff/pending as the miss sizing_design_startup_margin. At 125 C
+       the stage works as an injection-driven amplifier. The extracted G1
+       run and the freerun bench are not built.
    * - R5
      - Placing the gate tank at the eq. (3) frequency moves the carrier to
        about 3.5 GHz with Class-E values. G1 is zero there and the tank loss
@@ -115,9 +116,10 @@ Findings of the first review
      - The freerun bench at tt prints freq_mhz within one trim step of 2400
        and eq3_error_pct. The sizing code prints G1 at the eq. (3) frequency
        beside the AC run.
-     - Open. Eq. (3) gives 4477 to 5558 MHz over the corners, and the AC run
-       there gives G1 of +25.8 to +29.9 mS, so no negative conductance is
-       left at that frequency. The freerun bench is not built.
+     - Open. With L_x near zero in the parallel-circuit network, eq. (3)
+       lands at 7.8 to 10.5 GHz over the corners, and the AC run there gives
+       G1 of +33 to +58 mS, so no negative conductance is left at that
+       frequency. The freerun bench is not built.
    * - R6
      - The first study fed the gate from an ideal source. A self-oscillating
        stage spends about 2 mW in its own gate tank at Q = 10 and 1 V of
@@ -129,11 +131,13 @@ Findings of the first review
        meets the binding rows at ss_hot and ff_cold with 2 points to spare.
      - fft bench at ss_hot and tt, where pae_pct and de_pct must match the
        sizing budget within 3 points.
-     - Failed in the sizing at ss_hot. The budget meets the rows at ff_cold
-       with 2 points in hand (8.62 dBm, 41.8 % DE, 27.3 % PAE), but at ss_hot
-       the losses of the series spiral, switch, feed and gate drive exceed
-       the load's share and it has no output power. Listed in signoff/pending
-       as the miss sizing_design_budget_ss_hot. The fft bench is not built.
+     - Passed in the sizing, whose transient check replaces the first-order
+       budget. At ss_hot it gives 7.95 dBm and 32.5 % DE, which meets
+       pout_dbm and de_pct with 1 dB and 2 points in hand and leaves a
+       positive budget for 27 % PAE (G1). At ff_cold it gives 11.49 dBm and
+       52.7 %. The miss sizing_design_budget_ss_hot has left
+       signoff/pending. PAE itself waits for the preamplifier, and the fft
+       bench is not built.
    * - R7
      - An on-fraction above one half raises the drain peak (about 3.5 V at 0.55
        with 0.9 V). The 1.3 mm switch alone has more drain capacitance than
@@ -145,12 +149,17 @@ Findings of the first review
        out negative.
      - A sizing test case with a negative shunt, which must fail, and
        vd_peak_v from the drain and enable benches at ff_cold.
-     - The stop is built and tested (``sizing_shunt_just_negative``). The
-       plan's 7.8 nH feed on 730 um of switch stops there with -63.8 fF
-       (``sizing_plan_feed_stops``), and the committed 3.72 nH feed leaves
-       117.9 fF to add. The sizing still assumes a duty cycle of 0.5 (ideal
-       peak 3.28 V) while the bias gives an estimated on-fraction of 0.55 to
-       0.58, so the drain peak waits for the drain and enable benches.
+     - The stop is built and tested. ``sizing_shunt_just_negative`` stops
+       on an added shunt just below zero, and ``sizing_stops_negative_shunt``
+       stops on the plan's first 7.8 nH feed on 900 um of switch. The
+       committed 2.12 nH feed, counted with its return through the VDDPA
+       decoupling and the 1 nH, 0.1 ohm bond wire (-4.25 ohm at
+       2.4 GHz), gives q = 1.426 and a shunt of 1176.3 fF. The extracted
+       drain of switch_ilpa (90 fingers of 10 um at L = 0.45 um) holds
+       589.6 fF of it and the feed's end 64.9 fF, so 521.8 fF of cap_cmim is
+       added. The transient check gives drain peaks of 1.84 to 2.74 V over
+       the corners against 3.3 V. The drain and enable benches are not
+       built.
    * - R8
      - An off trim switch with its drain at VDDH sees VDDH plus 0.85 of the
        gate swing, about 4.4 V at ff_cold, and no signoff check looks at
@@ -176,7 +185,11 @@ Findings of the first review
      - The faults run of signoff catches the fault at lock_high_mhz. A test
        case in which the resistance of L_t stops oscillation leaves the lock
        figures unmeasured.
-     - Open until the gate capacitor fault and the lock bench are built.
+     - Open. The plan withdrew the rule that the fixed capacitor be at
+       least a twelfth of the tank, because it shaped the design so that a
+       fault would be caught, and the stage now has no fixed gate capacitor.
+       The fault instead adds a capacitor as large as the whole tank and
+       aims at the row of D2. The fault and the lock bench are not built.
    * - R10
      - The benches' trim search takes 15 ns a code, which a 32 MHz sequencer
        whose register holds its code while enabled cannot reproduce.
@@ -266,8 +279,8 @@ design takes on, which is not always what the case suggested.
        ``inductor_model_feed_*`` hold R at the nine pairs of -40, 27 and
        125 C and rmetal -1, 0 and 1 to the hand formula within 1 %. Q = 17 at
        -40 C and rmetal -1 becomes 10.8 at tt and 7.0 at ss_hot, well under
-       the 15 of the second study, and the sizing run with this model gives
-       the start-up margin of R4 as 0.54 at ss_hot.
+       the 15 of the second study, and the sizing uses this model at every
+       corner, so the start-up margin of R4 sees the hot loss.
    * - 3
      - The regulator has no enable. Left on between packets, its op-amp alone
        breaks the standby limit, and gated from outside, its start adds to the
@@ -411,7 +424,12 @@ other cases wait for the regulator, the control RTL and the ilpa benches.
        the stated value.
      - Closed. The tests ``inductor_model_*`` run the feed at -40, 27 and
        125 C with rmetal -1, 0 and 1. Q is 17.00 at -40 C and rmetal -1 and
-       lower everywhere else, 7.02 at ss_hot.
+       lower everywhere else, 7.02 at ss_hot. The stated Q of 17 now rests
+       on the drawn spirals. ``inductor_model_ilpa_spirals`` takes each
+       spiral's metal, less a share of 7 to 10 % for the underpass and leads
+       of its geometry, which supports 16.6 for the feed, 15.3 for the tank,
+       17.5 for the series spiral and 19.3 for the trap. Each spiral below
+       17 runs at its own figure.
    * - C5
      - enable_ldo with its search and disables ran to 1.55 us, past the
        8-minute limit for a single run.
@@ -420,11 +438,240 @@ other cases wait for the regulator, the control RTL and the ilpa benches.
      - Timed signoff run of ilpa with each run's time recorded.
      - Not built yet (ilpa configuration and benches).
 
+Cases from the review of the network change
+-------------------------------------------
+
+The hand sizing found no output at ss_hot with the series-spiral network, so
+the plan moved to the parallel-circuit network, with the stage
+injection-driven at 125 C, and a further review of that change raised the
+five cases below. The sizing now takes that network, and its transient check
+runs the whole stage at all five corners, with the switch finger by finger,
+every spiral through the inductor model, the trim bank with its switches and
+hold divider, a bias mirror of plain devices, the supplies through their bond
+wires, and an ideal current source at the gate standing in for the
+preamplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 25 15
+
+   * - Id
+     - What fails
+     - Rule the design takes on
+     - Row or test
+     - Status
+   * - D1
+     - With only C0 in the load branch, the harmonics reach the load. The
+       studies found 5 to 19 % of the load's power above the fundamental, so
+       DE from v times i reads that much higher than DE from the fundamental,
+       while de_agreement_pct allows 2 %.
+     - The load branch carries a filter, and the transient check prints the
+       load's total power over its fundamental. F1 and G1 set how the filter
+       is chosen. The design takes an L-section, a 2.21 nH series spiral with
+       a C0 of 4.672 pF and 79.5 fF across the load, which presents the
+       50 ohm load as 39 ohm at the drain, and a second-harmonic trap of
+       3.05 nH and 359.9 fF across the load.
+     - The transient check at every corner, with the total over fundamental
+       under 1.02, and the fft bench's de_error_pct at every corner.
+     - Passed in the transient check, with 1.0073 to 1.0140 over the
+       corners. The fft bench is not built.
+   * - D2
+     - signoff counts a fault as caught only by a row that passes without it
+       and fails with it, and it judges each row over all corners at once.
+       While the lock rows fail at 125 C, gate_cap_doubled can never count
+       as caught.
+     - The project adds its own binding row, lock_high_free_mhz, which takes
+       the upper lock edge at tt, ss_cold and ff_cold, where the stage runs
+       free. The fault is aimed at that row, and the locked rows are kept.
+     - ``signoff run`` catches gate_cap_doubled at lock_high_free_mhz.
+     - Open, not built yet (the row, the lock bench, the fault).
+   * - D3
+     - The study's tank ran free well below 2.4 GHz at tt with nothing else
+       on the gate, and the trim bank and coupling capacitor pull it lower.
+       A tank centred on 2.4 GHz needs a smaller L_t, which raises the tank
+       loss at ss_hot, asks for more injection, costs PAE and leaves a
+       start-up margin near 1.0 at tt, so calibration at room temperature
+       may fail.
+     - The sizing prints the start-up margin at every code at tt and the
+       cold corners and aims for 1.5. The codes may sit below 2.4 GHz, with
+       the injection pulling the stage up. PAE at ss_hot and ff_hot keeps
+       the 2 points of R6 before layout.
+     - The transient check at every corner with the trim bank as devices,
+       and the margin at every code (``sizing_design_code_margins`` and
+       ``sizing_design_trim_coverage``).
+     - Failed. Over codes 0 to 7 the margin falls from the figures of R4 to
+       0.58 at tt, 1.07 at ss_cold and 1.50 at ff_cold. It goes as
+       (-G1 / omega C_tank) × Q_tank, 0.077 × 9.2 at tt with the loaded
+       tank Q, so 1.5 would need a tank Q near 20 at 27 C (the sizing
+       document, section Why the stage does not run free at tt). The codes
+       sit below 2.4 GHz, and the hand model leaves no step to spare above
+       it at tt, ss_cold, ff_cold and ff_hot. Both tests are listed as
+       misses in signoff/pending.
+   * - D4
+     - At 125 C the benches kept the code with the largest output under
+       injection, but calibration ran with EN_INJ low and the register held
+       its code while EN_INJ was high, so no host could ever load that code.
+       In the study, 50 MHz between tank and carrier cost 4 points of PAE at
+       ff_hot.
+     - Calibration may be driven. With the host's DRIVE level high, the
+       calibrate state raises EN_INJ and the register still loads, and the
+       host keeps the code with the largest output. The benches choose the
+       same way, and one code of detuning costs at most 1 point of PAE at the
+       hot corners.
+     - Icarus test of the driven calibration through the sequencer. The
+       sizing prints PAE at the chosen code and its neighbours at ss_hot and
+       ff_hot.
+     - Open. The transient check takes the free-running code nearest
+       2.4 GHz, else the code with the largest driven fundamental, which is
+       code 2 at ss_hot and code 1 at ff_hot. Driven at every code there,
+       one code of detuning moves DE by at most 0.6 points and Pout by at
+       most 0.14 dB. PAE waits for the preamplifier, and the sequencer is
+       not built.
+   * - D5
+     - The PA draws about 24 mA whenever EN_BIAS is high, but the
+       regulator's locked rows stopped at 20 mA, so none of them saw its
+       accuracy, loop margin or load step at the real load.
+     - The regulator is specified and sized from 0 to 30 mA in
+       vout_error_pct, pm_deg and settle_us.
+     - The regulator's dc, loop and step benches at 30 mA.
+     - Open. The locked rows now cover 0 to 30 mA, and the regulator is not
+       built.
+
+Findings of the filter study and the preamplifier review
+--------------------------------------------------------
+
+A fourth transient study put the filter of D1 into the stage and tried a
+real preamplifier, and a review of the change that followed worked further
+cases by hand. Their findings are below, with what the sizing's transient
+check shows for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 25 15
+
+   * - Id
+     - What fails
+     - Rule the design takes on
+     - Row or test
+     - Status
+   * - F1
+     - A filter chosen at ss_hot fails the other corners, where the switch is
+       driven harder. The best L-section at ss_hot went past 1.02 at tt,
+       ss_cold and ff_cold.
+     - The filter is chosen by its lowest PAE over the five corners, and it
+       holds the total over fundamental under 1.02 at every corner.
+     - The transient check at every corner, and the fft bench's
+       de_error_pct at every corner.
+     - Passed in the transient check at every corner, with the figures of
+       D1. The fft bench is not built.
+   * - F2
+     - A filter that holds the harmonics everywhere can stop the stage
+       running free at tt, which calibration and the lock rows at tt need.
+       In the study the pi section died out there with the injection off.
+     - The filter keeps the start-up margin at tt, with the aim of D3.
+     - The transient check's free run from a kick at every code at tt,
+       ss_cold and ff_cold, long enough to tell growth from decay
+       (``sizing_design_runs_free``).
+     - Failed. At tt the free run decays at every code, about 1.7 times
+       every 8 periods, a margin near 0.8, so the check drives code 3
+       there. ss_cold runs free at code 1 at 2389 MHz and ff_cold at code 0
+       at 2369 MHz. Listed as a miss in signoff/pending.
+   * - F3
+     - A single current-starved inverter driven from -6 dBm in 50 ohm gave
+       about a third of the gate swing that the needed injection gives at
+       ss_hot, so the stage gave 2.6 to 4.1 dBm and under 10 % PAE.
+     - A small first inverter for gain ahead of a driver sized for the
+       injection at ss_hot, within the plan's DC budget. G1 and G2 replace
+       this rule.
+     - The transient check with the preamplifier as devices, printing its
+       DC power and the gate swing at every corner.
+     - Open. With the stand-in source the gate swing is 0.670 V at ss_hot
+       to 1.009 V at tt. The preamplifier is not built.
+   * - F4
+     - At ff_cold the L-section point drew more from VDDPA than the 30 mA
+       the regulator is sized for.
+     - The PA's DC current stays within 30 mA at every corner, and the
+       check prints it.
+     - The transient check at every corner.
+     - Passed in the transient check, with 21.31 mA at ss_hot to 29.69 mA
+       at ff_cold.
+   * - G1
+     - The preamplifier budget came from the L-section, which failed the
+       harmonics at three corners. On the pi section, then the one network
+       that held at every corner, 25 % PAE at ss_hot with 2 points in hand
+       left less for all of VDDH than a driver alone needs.
+     - The budget is worked out for each network from its own figures and
+       counts every load on VDDH. The filter is chosen by the budget it
+       leaves at ss_hot and ff_hot, with the harmonics held at every corner.
+     - The sizing prints the budget beside the measured VDDH power at ss_hot
+       and ff_hot, and the fft bench's pae_pct at ss_hot after extraction.
+     - Open. The transient check prints the budget with the bias mirror and
+       hold divider counted, 4.58 mW for 25 % and 2.81 mW for 27 % PAE at
+       ss_hot, and 6.23 and 4.25 mW at ff_hot. The plan's inverter forms give
+       0.53 to 0.58 mA per mW, so 5.5 mA would need about 10 mW, and PAE at
+       ss_hot waits on the preamplifier.
+   * - G2
+     - An sg13_hv inverter has a gain near 1.5 at 2.4 GHz at ss_hot, so a
+       small first inverter cannot lift the driver's gate to the swing it
+       needs to switch, and two inverters that can would cost 9 to 14 mW.
+     - The gain comes from an input L-match into the driver's gate or from
+       a first stage tuned by a spiral. The driver is a plain voltage-mode
+       inverter behind the smallest coupling capacitor that gives the
+       injection.
+     - A bench of the preamplifier alone at every corner, loaded with the
+       gate tank's impedance, printing the injected fundamental current and
+       the VDDH power.
+     - Open, not built yet (the preamplifier and its bench).
+   * - G3
+     - A preamplifier that returns its current into VDDPA has too little
+       headroom for a stack of four devices at ss_hot, and widening them
+       costs more gate drive than the reuse saves. It also lowers the VDDPA
+       current, so DE taken from that current reads high.
+     - The preamplifier returns its current to VSS. Wherever a supply
+       carries anything besides the feed, DE comes from the feed's own
+       current.
+     - The transient check and the fft bench print DE from the feed current.
+     - Open for the fft bench. The transient check already takes DE from the
+       feed's own current, with the figures of R6.
+   * - G4
+     - A preamplifier sized for ss_hot injects more at ff_cold, which raises
+       the harmonics and the PA current, and a starving current that VDDH
+       sets through a resistor differs by nearly a factor of two between
+       those corners.
+     - The preamplifier as built is checked at every corner, ff_cold with
+       VDDH at 3.6 V included, with amplitude control or a bias that falls at
+       the cold corners wherever that check fails. This replaces R1's rule.
+       A constant-gm reference is no longer required.
+     - The transient check at ff_cold with the preamplifier as devices,
+       printing harmonics, PA current and the drain and drain-to-gate peaks,
+       and the crossing at ff, -40 C and 3.6 V.
+     - Open. At ff_cold the stand-in injects 1.1 times its current,
+       6.05 mA, and that corner gives the highest harmonics, PA current and
+       drain peak of all (D1, F4, R7), within their limits, with 2.61 V from
+       drain to gate against the model card's 3.0 V. The preamplifier and
+       the crossing run are not built.
+   * - G5
+     - With 3 to 4 mA of injection, I_inj/I_osc is about 1 to 5 where the
+       stage runs free. Adler's form of eq. (4) then has no real value, and
+       a bracket from its linear form is so wide that three steps leave each
+       edge 80 MHz uncertain.
+     - The lock bench first checks both ends of its bracket, one locked and
+       one not, then narrows each edge to within 10 MHz, and prints
+       I_inj/I_osc beside eq. (4).
+     - A test of the edge search on a made-up phase-drift response with
+       known edges at a ratio of 5, which must find both within 10 MHz, and
+       the lock bench at tt.
+     - Open, not built yet (the lock bench).
+
 Keeping this table
 ------------------
 
 This table is kept with the design, and a row's status changes to passed or
-failed only when its part is built and its test runs. Building the sizing
-code, preamplifier and inductor model moves R1, R4 to R7 and case 2, the
-benches and faults move R8, R9 and cases 4 and 6, the control RTL moves R10 and
-cases 1, 5 and 6, the regulator moves cases 3 and 5, and the timed CI run moves R2.
+failed only when its part is built and its test runs. The sizing with its
+transient check and the inductor model have moved R4, R6, R7, case 2, D1,
+D3, F1, F2 and F4 as far as the sizing reaches, and the benches that those
+rows name still wait. The preamplifier moves R1, F3 and G1 to G4, the benches
+and faults move R5, R8, R9, D2, G5 and cases 4 and 6, the control RTL moves
+R10, D4
+and cases 1, 5 and 6, the regulator moves D5 and cases 3 and 5, and the timed
+CI run moves R2.

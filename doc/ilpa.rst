@@ -1,29 +1,51 @@
-Injection-locked Class-E stage: hand sizing
-===========================================
+Injection-locked Class-E stage: sizing
+======================================
 
-The transmitter stage is one thick-oxide switch (sg13_hv_nmos, L = 0.45 um,
-10 um fingers) whose drain drives a Class-E load network into the 50 ohm
-load, and whose gate is the tank of an oscillator. The switch's own Cgd
-feeds the drain swing back to the gate, where the spiral L_t resonates the
-gate capacitance, a fixed cap_cmim and a three-bit trim bank. A
-current-starved inverter injects the RF input into that tank through a
-coupling capacitor, so the oscillator locks to the input. L_t returns to a
-bias node held at RF ground by a cap_cmim, and a mirror from VDDH sets the
-bias node so that the switch carries a fixed quiescent current density at
-every corner.
+The transmitter stage is one thick-oxide switch (sg13_hv_nmos, 90 fingers of
+10 um at L = 0.45 um) whose drain drives a parallel-circuit Class-E network
+into the 50 ohm load, and whose gate is the tank of an oscillator. The
+switch's own Cgd feeds the drain swing back to the gate, where the spiral
+L_t resonates the gate capacitance, the preamplifier's coupling capacitor
+and a three-bit trim bank. The preamplifier injects the RF input into that
+tank, so the stage locks to the input where it runs free and works as an
+injection-driven amplifier where it does not. L_t returns to a bias node
+held at RF ground by a cap_cmim, and a mirror of plain devices from VDDH
+sets the bias node.
 
-Before any of it is drawn, ``blocks/ilpa/sizing.tcl`` sizes the stage from
-``blocks/ilpa/ilpa.params`` and from device values that it measures with its
-own ngspice decks (``blocks/ilpa/sizing/*.sp``) at each corner of the
-specification. Run it with ``make sizing``. It writes its run folders and
-``report.txt`` under ``build/sizing``, prints each hand figure beside its
-simulated counterpart, and ends with a MISS line for every start-up,
-locking, trim or budget target that the design does not meet. The test file
-``tests/sizing.test.tcl`` runs the same sizing at all five corners as part
-of ``make test``.
+``blocks/ilpa/sizing.tcl`` sizes the stage from ``blocks/ilpa/ilpa.params``
+and from device values that its own ngspice decks (``blocks/ilpa/sizing/``)
+measure at each corner of the specification. It then runs the whole stage
+in short transients at every corner, and those runs, not the hand figures,
+decide whether the design goes on to layout. Run it with ``make sizing``.
+It writes its run folders and ``report.txt`` under ``build/sizing`` and ends
+with a MISS line for every target that the design does not meet. The test
+file ``tests/sizing.test.tcl`` runs the same sizing, transients included,
+as part of ``make test``.
 
-Every figure below comes from ``make sizing`` on the committed parameters
-(ngspice-45, the kit's corner libraries), unless a row names another run.
+The code is split along its steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - step
+   * - ``sizing.tcl``
+     - decks, the order of the runs, the command line
+   * - ``params.tcl``
+     - the parameter file, and the corners and rows of the locked
+       specification
+   * - ``classe.tcl``
+     - the ideal Class-E solution for a finite feed
+   * - ``network.tcl``
+     - the load network, the filter and the gate tank at tt
+   * - ``figures.tcl``
+     - eq. (2) to (4), the start-up margin and the trim at every corner
+   * - ``waveform.tcl``
+     - the figures of a transient run, read from its waveform
+   * - ``transient.tcl``
+     - the transient decks, the free and driven runs and the choice of code
+   * - ``report.tcl``
+     - the report, and the list of targets missed
 
 What the sizing measures
 ------------------------
@@ -34,38 +56,39 @@ What the sizing measures
    * - deck
      - circuit
      - figures
+   * - ``bias.sp``
+     - one replica finger fed with the quiescent density, tt only
+     - the replica's gate voltage, from which the mirror's rppd is sized
    * - ``devices.sp``
-     - the switch written finger by finger at its bias, a one-finger replica
-       fed with the quiescent density as the bias mirror, one trim finger
-     - bias voltage, threshold (100 nA x W / L), quiescent current, gate C
-       and G and gm and Cgd from an AC run at 2.4 GHz, on-resistance with the
-       gate at the bias plus 2/pi of the swing, trim finger on-resistance
+     - the switch finger by finger at the bias that the rppd-fed replica
+       sets, a threshold finger, one trim finger
+     - bias voltage, reference and quiescent current, threshold (100 nA x W
+       / L), gate C and G, gm and Cgd from an AC run at 2.4 GHz,
+       on-resistance, trim finger on-resistance
    * - ``drain.sp``
-     - switch_max extracted and as written in its schematic, our switch and
-       one trim finger, each gate off
-     - drain capacitance at VDDPA (trim finger at its 1.2 V hold)
+     - the extracted switch_ilpa cell and the switch as written, gates off
+     - drain capacitance at VDDPA, and a trim finger's at its 1.2 V hold
    * - ``passives.sp``
-     - two cap_cmim squares and the three spirals through
+     - two cap_cmim squares and the four spirals through
        ``models/inductor.lib``
      - MIM area and edge terms, each spiral's L and R at 2.4 GHz and its DC R
    * - ``stage.sp``
-     - the switch with the feed, added shunt, series spiral, C0 and 50 ohm,
-       L_t removed, gate driven through an AC source on the bias
-     - G1 and input capacitance at 2.4 GHz and at the eq. (3) frequency
-   * - ``preamp.sp``
-     - the starved inverter with its mirror legs, input biased at the trip
-       point by its feedback resistor
-     - supply current, transconductance and output admittance at 2.4 GHz
+     - the switch with the bias mirror, the supplies through their bond
+       wires, the decoupling and the whole load network, L_t removed, the
+       gate driven through an AC source on the bias
+     - G1 and the input capacitance at 2.4 GHz and at the eq. (3) frequency
+   * - ``transient.sp``
+     - the whole stage (see The transient check)
+     - the waveforms of the load, drain, gate, feed current and both supply
+       currents
 
-The drain capacitance of our switch is its schematic figure times the ratio
-of extracted to schematic drain capacitance of switch_max, because Magic
-gives every extracted finger its own drain perimeter (see the primitives
-document). switch_max has L = 1.0 um, and the ratio is applied to our
-L = 0.45 um switch on the grounds that drain junction and overlap do not
-depend on L. At tt this gives 506 fF for 730 um.
+The drain capacitance is that of switch_ilpa, the stage's own switch drawn
+as a primitive cell and extracted by signoff with its wiring. Its fingers
+are the trim switches' device, so the ratio of its extracted to schematic
+drain capacitance also scales the trim fingers' off capacitance.
 
-Load network
-------------
+The ideal network
+-----------------
 
 blocks/ilpa/classe.tcl solves the ideal Class-E stage at a duty cycle of 0.5
 with a finite DC feed. We scale it to omega = 1, C = 1 and VDD = 1, so that
@@ -117,333 +140,532 @@ follow from the fundamental of v. The results hold for any R, VDD and f.
      - 3.647
 
 The table comes from ``classe::solve``. The test ``classe_choke_figures``
-holds the choke case to the classical figures within 0.2 %, and
+holds the choke case to the classical figures within 0.2 %,
+``classe_parallel_figures`` holds q = 1.412 to the parallel-circuit figures
+(omega C R 0.685, omega L / R 0.732, P R / VDD^2 1.365, peak 3.647 VDD)
+within 0.5 %, and
 ``classe_bench_10nh`` runs a 10 nH design in ngspice with an ideal switch
 and a loaded Q of 50. That run agreed within 0.4 % in output power, 0.4 % in
 supply current and 0.6 % in drain peak, with the drain 1 % of VDD from zero
 at turn-on. Above q = 1.412 X turns capacitive, and omega L / R has its least
 value, 0.6316, at q = 1.532, so the solver covers q from 0 to 1.53.
 
-The sizing takes the feed spiral's L at tt, finds q for the total series
-resistance (the 50 ohm load and the series spiral's R at 2.4 GHz), and sets
-the added shunt capacitor to the network's shunt less the switch's drain
-capacitance. It stops when that comes out negative (review finding R7). The
-series spiral carries L0 + L_x, so L0 is what remains of its L after L_x,
-and C0 tunes L0 to 2.4 GHz.
+The parallel-circuit network
+----------------------------
+
+The sizing takes the feed spiral's L at tt and adds the reactance of its
+return to ground, the 1 nH and 0.1 ohm bond wire of VDDPA in parallel with
+the block's 20 pF of decoupling. At 2.4 GHz that return is -4.25 ohm
+(``sizing_return_hand``), so it shortens the feed's reactance by about
+13 %. The feed then gives omega L / R at the drain load that the filter
+presents, and ``classe::for_feed`` finds q, the shunt and the excess
+reactance. The added shunt cap_cmim is the network's shunt less the
+extracted drain capacitance and the feed's drain-end capacitance, and the
+sizing stops when that comes out negative (review finding R7). A q above
+1.412 asks for a small capacitive excess, which the filter's series
+reactance takes up.
+
+The filter
+----------
+
+The load branch is C0, a series spiral and a shunt cap_cmim across the
+load, an L-section that brings the 50 ohm load down to the drain load
+(``drain_ohm``) and filters the harmonics. A second-harmonic trap, a spiral
+and a cap_cmim tuned to 4.8 GHz, sits across the load, where the
+fundamental voltage is lowest. At 2.4 GHz the trap is a capacitor of 4/3 of
+its own, so the load shunt capacitor is what remains of the L-section's
+susceptance after the trap and the spiral ends. The series spiral and C0
+give the L-section's reactance plus the network's excess reactance, so C0
+is set from the drawn spiral and is no longer a DC block of fixed size.
+The test ``sizing_filter_hand`` holds these values to a hand calculation,
+and ``sizing_filter_input`` checks that the section's input is the drain
+load with no reactance.
+
+Bias and supplies
+-----------------
+
+The bias mirror is an rppd from VDDH into a one-finger replica of the
+switch, 2 um wide, and a 2 kohm rppd from the replica to L_t's bias node,
+which the 30 pF bias capacitor holds. The reference rppd is sized at tt
+for the quiescent density, and at the other corners the current follows
+VDDH, the rppd corner and the replica, as plain devices do. Each off trim
+switch's drain is held at 1.2 V through a 100 kohm rppd from a divider of
+two rppd across VDDH, which draws 10 uA at tt. VDDPA and VDDH each come
+through 1 nH and 0.1 ohm, with 20 pF and 5 pF of cap_cmim on the block.
+
+The transient check
+-------------------
+
+``transient.sp`` holds the whole stage: the switch finger by finger, every
+spiral through ``models/inductor.lib``, the trim bank with its switches and
+hold divider, the bias mirror of plain devices, the decoupling, and VDDPA
+and VDDH through their bond wires. The preamplifier is not built yet, so
+an ideal current source at the gate stands in for its injected
+fundamental, at ``injection_ma`` and at 1.1 times that at ff_cold (review
+finding G4), and the coupling capacitor returns to ground as if the
+driver's output were stiff. The stand-in lives in the sizing decks only.
+Every run starts from its operating point, steps at 64 points a carrier
+period with one ngspice thread, and writes its waveforms at those points.
+The runs go in parallel, one a worker, each in its own folder.
+
+A driven run lasts 96 periods and is measured over its last 32. A free run
+has the injection off, a 1 mA, 0.2 ns kick into the gate, and lasts 128
+periods. Its envelope, half the peak-to-peak of each period at the gate, is
+averaged over periods 8 to 23 and over the last 32. The stage runs free
+when the envelope grows by 1.1 times from the first window to the second,
+or ends above 0.2 V, which the kick's 24 mV never reaches unaided. The
+frequency comes from the crossings of the last 32 periods.
 
 .. list-table::
    :header-rows: 1
 
-   * - value at tt
+   * - figure
+     - how the check takes it
+   * - Pout
+     - fundamental of the load voltage, V^2 / 2R
+   * - total over fundamental
+     - mean of v^2 / R at the load over Pout (review finding D1)
+   * - DE
+     - Pout over VDDPA times the feed's own mean current (G3)
+   * - PA DC current
+     - mean current of the VDDPA supply (F4)
+   * - VDDH power
+     - the bias mirror and the trim hold divider
+   * - preamplifier budget
+     - (Pout - Pin) / 0.25 - P_PA - P_VDDH, and the same with 0.27, where
+       Pin is the available -6 dBm. Below zero it is reported as none (G1)
+   * - drain and drain-to-gate peaks
+     - largest of v(drain) and of v(drain) - v(gate)
+   * - gate swing
+     - fundamental amplitude at the gate
+
+The code follows the host's calibration. At tt and the cold corners the
+check runs free at every code and chooses the code running free nearest
+2.4 GHz. Where
+no code runs free, every code is driven and the one with the largest
+fundamental is chosen, as the driven calibration does. At ss_hot and
+ff_hot the check drives every code (review finding D4) and runs free at the
+code that the hand tank model picks. The chosen code is then driven. The
+tests ``waveform_*`` check each figure on hand-made waveforms: Pout against
+mean(v^2) / R for a pure sine, the total over fundamental for a known second
+harmonic on both sides of 1.02, the budget by hand, and the free-run verdict
+on decaying, growing and saturated envelopes in both orders.
+
+The design at tt
+----------------
+
+Every figure from here on comes from ``make sizing`` on the committed
+parameters (ngspice-45, the kit's corner libraries), the same run that
+``tests/sizing.test.tcl`` makes, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
      - hand (sizing)
      - drawn or measured
-   * - feed L (4 turns, 15 um, d_in 120 um)
-     - q = 1.376, omega L / R = 0.80
-     - 3.72 nH (passives deck)
-   * - total shunt
-     - 624.0 fF
-     - drain 506.0 fF (drain deck) + added cap_cmim 117.9 fF, 8.81 um square
-   * - L_x and L0
-     - 0.424 nH and 13.889 nH
-     - series spiral (6 turns, 10 um, d_in 200 um) 14.31 nH
-   * - C0
-     - 316.6 fF
-     - cap_cmim 14.48 um square
-   * - loaded Q of the series branch
-     - 2.99
-     -
-   * - total series R
-     - 69.94 ohm
-     - 50 ohm and 19.94 ohm of series spiral at tt
+   * - drain load
+     - 39.0 ohm, ideal Class-E 28.3 mW and 31.4 mA at 0.9 V, peak 3.65 VDD
+     - L-section and trap into 50 ohm
+   * - feed (3 turns, 15 um, d_in 120 um)
+     - 27.71 ohm with its -4.25 ohm return, q = 1.426, X / R = -0.039
+     - 2.12 nH (passives deck)
+   * - shunt
+     - 1176.3 fF
+     - drain 589.6 fF (extracted switch_ilpa) + feed end 64.9 fF + added
+       cap_cmim 521.8 fF, 18.60 um square
+   * - series spiral (3 turns, 15 um, d_in 125 um) and C0
+     - 19.19 ohm of series reactance
+     - 2.21 nH and C0 4.672 pF, 55.75 um square
+   * - trap (4 turns, 15 um, d_in 98 um)
+     - 359.9 fF, tuned to 4.8 GHz
+     - 3.05 nH and a 15.44 um square
+   * - load shunt
+     - 79.5 fF
+     - 7.23 um square
+   * - mirror
+     - 42.4 kohm from VDDH for 54.0 uA into the 2 um replica at 1.010 V
+     - 19.66 mA of quiescent current in the switch
+   * - gate tank (L_t 3 turns, 15 um, d_in 90 um, 1.57 nH, 30 pF bias
+       capacitor)
+     - 3087 fF to resonate at 2.4 GHz
+     - switch input 2.67 pF (stage deck), L_t end 53.4 fF, coupling 0.3 pF,
+       trim bank, no fixed capacitor
+   * - trim unit
+     - 139.5 fF for a 40 MHz step at tt
+     - 9.59 um square, bit b switched by 4 x 2^b fingers
 
-Gate tank, trim and injection
------------------------------
+The tank holds 556 fF more than L_t resonates at 2.4 GHz at the middle
+code, so there is no fixed capacitor and every code sits below 2.4 GHz at
+tt. The plan left two ways out (Gate tank, injection and trim): a smaller
+L_t, or codes below 2.4 GHz with the injection pulling the stage up. The
+transient check chose the second (see Attempts), because a smaller L_t
+lowers the tank's impedance and with it the gate swing that the injection
+gives at 125 C.
 
-L_t (3 turns, 15 um, d_in 100 um, 1.75 nH) is in series with the 30 pF bias
-capacitor, and the tank it resonates at 2.4 GHz is 2.744 pF. At tt the
-stage's input capacitance (from ``stage.sp``, Miller effect included),
-L_t's gate-end capacitance, the preamplifier through its coupling capacitor
-and the trim bank at code 3.5 take part of it, and the fixed capacitor gets
-the rest, 324.9 fF. That is above a twelfth of the tank (228.7 fF), which the
-sizing requires so that the gate-capacitor fault moves the frequency further
-than the trim recovers.
+The replica finger is 2 um wide against the switch's 10 um fingers and
+runs at a higher gate voltage for the same density, so the switch settles
+at 21.8 uA/um at tt, not the 27 uA/um of ``bias_ua_per_um``. A replica of
+the switch's own finger width would cost 0.9 mW from VDDH.
 
-The trim unit comes from a 40 MHz step at tt. Each bit's switch has 6 x 2^bit
-fingers, and an off bit keeps the share off / (unit + off) of its capacitor
-through the off switch's drain capacitance, so the step is unit^2 / (unit +
-off). The unit is 136.7 fF. An on bit adds omega^2 C^2 (R_on + 55 mohm) of
-loss, where 55 mohm is the series resistance of the kit's cap_cmim model.
+Hand figures at every corner
+----------------------------
 
-Eq. (4) of the injection-locked Class-E paper, section III, gives the full
-locking range as 2 f_o (H_o / 2Q) V_i g(V_o). We take V_i g(V_o) as the
-injected current over the gate swing, I_inj / V_o, so that with H_o / Q =
-1 / (omega C) the range is I_inj / (2 pi C V_o), the Adler form. For 115 MHz
-at 2.744 pF and 1 V that is 1.983 mA of fundamental current, and a starved
-inverter that switches fully delivers 4/pi of its starving current, so the
-mirror sets 1.557 mA. Each corner gets the smaller of that and the
-inverter's gm times the 0.317 V that -6 dBm from 50 ohm puts on a
-high-impedance input. The starved source and drain nodes of the inverter
-are bypassed to their rails by cap_cmim, because without them the starving
-devices degenerate the inverter and its gm at 2.4 GHz was 1.4 to 3.3 mS
-(scratch runs with 8 and 20 n-type fingers), too little to reach the
-starving current. With the bypass it is 5.8 to 10.0 mS.
-
-Start-up, locking and trim at every corner
-------------------------------------------
-
-G1 is the real part of the gate admittance with L_t removed. The AC run
-(``stage.sp``) is the figure the margin uses. Beside it the sizing prints
-eq. (2) of the paper, section II, evaluated two ways. As printed in the
-paper, its units do not reduce to siemens (the numerator carries ohm times
-siemens over a dimensionless denominator), so we show that number only for
-its sign. We also solved the paper's equivalent circuit (gm, Cgs and Cgd, C1
-from drain to ground and R + j omega L_x in series) for the real part of
-the gate admittance:
-
-::
-
-    G1 = [omega^2 Cgd^2 R + omega Cgd gm (omega C1 (R^2 + X^2) - X)]
-         / [(1 - omega C1 X)^2 + (omega C1 R)^2],   X = omega L_x
-
-with C1 the drain's total capacitance less 1 / (omega^2 L_feed), which
-folds the finite feed in at 2.4 GHz. The test ``sizing_eq2_against_ngspice``
-checks this expression against an ngspice AC run of the same equivalent
-circuit (6.9497 mS both). The AC run of the stage is 24 to 32 % smaller in
-magnitude than this expression, because it also holds the gate's own
-conductance (0.43 mS at tt), the feed spiral's loss and end capacitance and
-the switch's output conductance. Eq. (3) is the frequency where the paper's
-bracket crosses zero. The AC run puts G1 at that frequency at +26 to +30 mS,
-so the stage has no negative conductance left there, as the plan expected.
-
-The margin is -G1 over the tank's loss at the chosen code: L_t in series
-with the bias capacitor, the trim bank, the series resistance of the fixed
-and bias capacitors, and the preamplifier's output conductance through the
-coupling capacitor.
+G1 is the real part of the gate admittance with L_t removed, from the AC
+run of ``stage.sp``. Beside it the sizing prints eq. (2) of the
+injection-locked Class-E paper, section II, as printed (for its sign only,
+because its units do not reduce to siemens) and solved for the paper's
+equivalent circuit (``sizing_eq2_against_ngspice``), with C1 the drain's
+total capacitance less 1 / (omega^2 L_feed) and L_x the network's small
+excess. The solved form is four to five times the AC run's magnitude,
+because it leaves out the feed's loss, the gate's own conductance and the
+switch's output conductance. In the parallel-circuit network L_x is close
+to zero, so eq. (3) reduces to the bracket gm / (Cgd R) and lands at 7.8 to
+10.5 GHz, where G1 is +33 to +58 mS. The margin is -G1 over the tank's
+loss at the chosen code, and eq. (4) uses the stand-in's injection.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - bias (V)
+     - quiescent (mA)
      - G1, AC (mS)
      - G1, eq. (2) solved (mS)
-     - eq. (2) as printed
      - tank loss (mS)
      - margin
      - eq. (3) (MHz)
-     - code
-     - step (MHz)
-     - room above / below (MHz)
      - eq. (4) range (MHz)
    * - tt
-     - 0.801
-     - -5.03
-     - -6.58
-     - -0.219
-     - 4.87
-     - 1.03
-     - 5097
-     - 4
-     - 47.8
-     - 155.4 / 127.6
-     - 112.9
+     - 1.010
+     - 19.66
+     - -3.75
+     - -19.21
+     - 5.31
+     - 0.71
+     - 9300
+     - 337.1
    * - ss_hot
-     - 0.840
-     - -3.83
-     - -5.47
-     - -0.219
-     - 7.05
-     - 0.54
-     - 4477
-     - 3
-     - 54.5
-     - 162.7 / 153.9
-     - 109.0
+     - 1.063
+     - 16.57
+     - -1.67
+     - -11.03
+     - 8.14
+     - 0.20
+     - 7818
+     - 357.3
    * - ss_cold
-     - 0.890
-     - -4.95
-     - -6.48
-     - -0.199
-     - 3.36
-     - 1.47
-     - 5485
-     - 5
-     - 43.7
-     - 204.6 / 57.9
-     - 114.7
+     - 1.040
+     - 15.37
+     - -4.60
+     - -19.22
+     - 3.53
+     - 1.30
+     - 9440
+     - 348.1
    * - ff_cold
-     - 0.746
-     - -5.52
-     - -7.52
-     - -0.227
-     - 3.30
-     - 1.67
-     - 5558
-     - 4
-     - 41.4
-     - 152.1 / 97.7
-     - 113.7
+     - 0.942
+     - 21.96
+     - -6.24
+     - -28.70
+     - 3.53
+     - 1.77
+     - 10510
+     - 308.4
    * - ff_hot
-     - 0.695
-     - -4.18
-     - -6.17
-     - -0.248
-     - 6.86
-     - 0.61
-     - 4520
-     - 2
-     - 52.1
-     - 117.6 / 186.1
-     - 117.7
+     - 0.924
+     - 18.08
+     - -1.95
+     - -13.25
+     - 7.85
+     - 0.25
+     - 8040
+     - 350.5
 
-The trim covers every corner with more than one step to spare at each end,
-and the largest step, 54.5 MHz at ss_hot, is just under half of the least
-eq. (4) range (109.0 MHz). The start-up margin is under 2 at every corner,
-and at ss_hot it is 0.54. With a margin under 1 the stage does not start
-at ss_hot, ff_hot and (barely) tt by this measure.
+The margin at every code falls from code 0 to code 7 as the trim bank's
+on-resistance adds loss: 0.71 to 0.58 at tt, 1.30 to 1.07 at ss_cold and
+1.77 to 1.50 at ff_cold, against the 1.5 aimed for (review finding D3).
 
-Power budget
-------------
-
-The budget takes the currents of the lossless Class-E solution at the total
-series resistance of the corner and removes each loss from the load's
-share: the series spiral's share of that resistance, the switch's rms
-current in its on-resistance, the feed's DC current in its DC resistance and
-its ripple in its RF resistance, and the gate drive, V_o^2 / 2 times the
-tank's loss and the switch's own gate conductance. DE is the rest over
-VDDPA's DC power. PAE subtracts the available -6 dBm and adds the
-preamplifier's supply current at its trip point and 70 uA of bias and
-trim-divider current, all from VDDH. The test ``sizing_budget_choke``
-checks that with every loss at zero and a choke feed the budget gives the
-classical 0.5768 VDD^2 / R (9.344 mW at 0.9 V into 50 ohm).
+Five corners in the transient check
+-----------------------------------
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - code, rule
      - Pout (dBm)
-     - VDDPA DC (mW)
      - DE (%)
-     - PAE (%)
-     - series / switch / feed / gate loss (mW)
-     - preamplifier and bias (mW)
+     - budget for 25 % / 27 % PAE (mW)
+     - total over fundamental
+     - PA DC (mA)
+     - drain peak (V)
+     - drain to gate (V)
+     - gate swing (V)
+     - start-up margin
+     - runs free
    * - tt
-     - 4.55
-     - 15.64
-     - 18.2
-     - 11.6
-     - 4.46 / 3.19 / 2.49 / 2.65
-     - 6.77
+     - 3, driven
+     - 10.59
+     - 47.8
+     - 20.61 / 17.29
+     - 1.0134
+     - 26.64
+     - 2.42
+     - 2.35
+     - 1.009
+     - 0.65
+     - no
    * - ss_hot
-     - none
-     - 13.55
-     - -14.2
-     - -11.7
-     - 5.16 / 3.60 / 2.99 / 3.72
-     - 5.02
+     - 2, driven
+     - 7.95
+     - 32.5
+     - 4.59 / 2.82
+     - 1.0073
+     - 21.31
+     - 1.84
+     - 1.41
+     - 0.670
+     - 0.20
+     - no
    * - ss_cold
-     - 8.47
-     - 17.45
-     - 40.3
-     - 29.6
-     - 3.53 / 3.10 / 1.89 / 1.89
-     - 5.50
+     - 1, free
+     - 10.60
+     - 48.2
+     - 20.94 / 17.61
+     - 1.0136
+     - 26.47
+     - 2.49
+     - 2.10
+     - 0.823
+     - 1.26
+     - at 2389 MHz
    * - ff_cold
-     - 8.62
-     - 17.45
-     - 41.8
-     - 27.3
-     - 3.53 / 2.86 / 1.89 / 1.89
-     - 8.31
+     - 0, free
+     - 11.49
+     - 52.7
+     - 28.29 / 24.19
+     - 1.0139
+     - 29.69
+     - 2.74
+     - 2.60
+     - 0.952
+     - 1.77
+     - at 2369 MHz
    * - ff_hot
-     - none
-     - 13.55
-     - -11.7
-     - -9.6
-     - 5.16 / 3.33 / 2.99 / 3.65
-     - 5.66
+     - 1, driven
+     - 8.42
+     - 34.1
+     - 6.24 / 4.25
+     - 1.0079
+     - 22.64
+     - 1.92
+     - 1.66
+     - 0.693
+     - 0.24
+     - no
 
-At ff_cold the budget meets pout_dbm, de_pct and pae_pct with the 1 dB and
-2 points that the plan asks before layout (PAE 27.3 % against 27 %). At
-ss_hot the losses add up to more than the load's share, so the budget has
-no output power at all. Treat the negative figures only as a sign that the
-first-order budget has broken down. The ideal drain peak is 3.28 V at every
-corner, because the sizing still assumes a duty cycle of 0.5, while the
-estimated on-fraction from the bias, threshold and swing is 0.55 to 0.58.
-The drain bench will have to show the peak.
+The injection is 5.5 mA, and 6.05 mA at ff_cold. The VDDH loads that the
+budget counts are the mirror and the hold divider, 0.15 to 0.30 mW. The
+harmonics stay under 1.015 of the fundamental at every corner, the PA's DC
+current stays under 30 mA at ff_cold by 0.31 mA, and the drain peaks at
+2.74 V. Pout and DE meet their rows at every corner, with the 1 dB and 2
+points that the plan keeps in hand before layout (review finding R6) at
+ss_hot by 0.5 points of DE.
 
-Why ss_hot does not close
--------------------------
+At ss_hot and ff_hot, where the code comes from the driven rule, one code
+of detuning from the chosen one moves DE by at most 0.6 points at ss_hot
+(codes 1 and 3) and 0.6 points at ff_hot (codes 0 and 2), and Pout by at
+most 0.14 dB (review finding D4).
 
--G1 grows as gm Im(Z_d) Cgd, where Z_d is the drain impedance at 2.4 GHz,
-while the tank's loss grows as omega C_tank / Q. A wider switch raises
-both gm and Cgd, but its drain capacitance must stay under the Class-E
-shunt (R7), which bounds the switch width times the load resistance. At
-5 uA/um of quiescent current gm / (omega C_drain) is about 4.7, and the
-network gives Im(Z_d) / R of 0.5 to 0.85 at omega C R of 0.27 to 0.59, so
-gm Im(Z_d) can't rise much above 1.3 by resizing. With Cgd about a fifth of
-the tank, the margin comes to about a fifth of the tank's Q, before the
-gate's own conductance and the feed's loss are paid. The inductor model
-gives L_t a Q of 10.7 at tt and 6.9 at ss_hot (doc/inductor.rst), and the
-loaded tank has 8.6 and 5.8. A margin of 2 at ss_hot would need a tank Q
-near 10 at 125 C with the high-end sheet resistance, which is a stated Q
-above 20 at -40 C, outside what the metal justifies.
+.. list-table::
+   :header-rows: 1
 
-The same losses sink the budget at ss_hot. The series spiral alone takes
-29 % of the power into the network, because a loaded Q of 3 with a spiral Q
-of 7 leaves little, and a lower loaded Q (attempt 2 below) gave more power
-but less -G1.
+   * - code
+     - ss_hot: Pout (dBm), DE (%), 25 % budget (mW)
+     - ff_hot: Pout (dBm), DE (%), 25 % budget (mW)
+   * - 0
+     - 7.81, 31.6, 3.88
+     - 8.40, 33.8, 6.07
+   * - 1
+     - 7.93, 32.3, 4.47
+     - 8.42, 34.1, 6.24
+   * - 2
+     - 7.95, 32.5, 4.59
+     - 8.29, 33.5, 5.66
+   * - 3
+     - 7.81, 31.9, 4.06
+     - 7.96, 31.8, 4.17
+   * - 4
+     - 7.47, 30.2, 2.69
+     - 7.39, 28.8, 1.72
+   * - 5
+     - 6.97, 27.7, 0.79
+     - 6.78, 25.6, none
+   * - 6
+     - 6.36, 24.7, none
+     - 6.14, 22.4, none
+   * - 7
+     - 5.76, 21.9, none
+     - 5.54, 19.7, none
+
+The free runs at every code give 2420 to 2222 MHz at ss_cold and 2369 to
+2177 MHz at ff_cold. The hand tank model puts the same codes 1 to 4 % lower,
+because it takes the switch's input capacitance at its quiescent point.
+
+Choice of the filter
+--------------------
+
+The filter is chosen by the preamplifier budget it leaves at ss_hot and
+ff_hot, with the total over fundamental under 1.02 at every corner and the
+start-up margin at tt kept (review findings D1, F1, F2 and G1). Both forms
+below are the committed design with only ``filter`` changed, run with
+``tclsh blocks/ilpa/sizing.tcl --params`` on a copy of the parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - filter
+     - ss_hot: Pout (dBm), DE (%), budget for 25 % / 27 % (mW)
+     - ff_hot: the same
+     - total over fundamental over the corners
+     - tt margin at code 0
+   * - L-section with the trap (committed)
+     - 7.95, 32.5, 4.59 / 2.82
+     - 8.42, 34.1, 6.24 / 4.25
+     - 1.0073 to 1.0139
+     - 0.71
+   * - L-section alone
+     - 7.92, 33.3, 5.01 / 3.25
+     - 8.33, 34.6, 6.39 / 4.45
+     - 1.0207 to 1.0781
+     - 0.89
+
+The L-section alone leaves 0.4 mW more budget at ss_hot and a little more
+start-up margin at tt, but passes 2 to 8 % of the load's power in
+harmonics at every corner, so it fails the agreement row of D1
+everywhere. The trap holds the harmonics under 1.4 % at the cost of
+0.18 of the margin at tt, where neither form runs free. The run of the
+L-section alone was made before the trim hold divider was sized at tt's
+VDDH, a change that moved the committed design's budgets by at most
+0.03 mW.
+
+Why the stage does not run free at tt
+-------------------------------------
+
+The start-up margin is -G1 over omega C_tank / Q_tank. Both -G1 and C_tank
+grow with the switch's width, because the switch's input capacitance is
+most of the tank, so the margin is close to (-G1 / omega C_in) Q_tank
+whatever the width. At tt -G1 / omega C_tank is 0.077 (3.75 mS against
+48.9 mS for the 3.24 pF tank at code 0), and the loaded tank has a Q of
+9.2, which gives the 0.71 of the table. The transient check agrees. The
+free run at code 0 at tt decays by about 1.7 times every 8 periods, which
+for a loaded Q of 9.2 is a margin of about 0.8. A margin of 1.5 at tt would
+need a tank Q near 20 at 27 C, which is about 30 at -40 C with rmetal -1,
+past the 20 that the inductor model may state and past what the metal
+supports (the inductor note, section Stated Q). The cold corners run free, where the metal's lower
+resistance gives L_t a Q of 13.4 (ss_cold) and 15.1 (ff_cold).
 
 Attempts
 --------
 
-Each attempt is a run of ``blocks/ilpa/sizing.tcl`` with the parameters
-changed as stated, all other parameters as in the row before. Attempts 0 to
-2 and the side runs ran before the sizing corrected the trim switches' off
-capacitance by the extracted ratio and before the inverter's bypass, so
-their figures differ slightly from a run of today's code.
+Each attempt is a full run of ``blocks/ilpa/sizing.tcl`` with the
+parameters changed as stated from the row before, unless the row names
+another run.
 
 .. list-table::
    :header-rows: 1
 
    * - attempt
      - change
-     - margin tt / ss_hot
-     - budget
-   * - 0, the plan's figures
-     - 730 um, 7.8 nH feed (5 turns, 8 um, d_in 155 um), 10.5 nH series,
-       1.75 nH L_t, 10 pF bias capacitor, two-finger trim LSB
-     - stops: added shunt -63.8 fF (network 442.3 fF, drain 506.0 fF)
-     -
+     - tt margin at code 0, runs free at tt
+     - ss_hot: Pout, DE, 27 % budget
+     - other
    * - 1
-     - feed 4.84 nH (4 turns, 10 um, d_in 150 um), q = 1.27
-     - 0.44 / 0.25
-     - tt 3.5 dBm, 14.7 % DE; no output at ss_hot
+     - first point: 37 ohm drain load, 1.93 nH feed, L_t 1.57 nH, 4 mA
+     - 0.67, no
+     - 6.93 dBm, 26.8 %, none
+     - ff_cold PA 29.91 mA
    * - 2
-     - feed 4.69 nH of 15 um metal, series spiral 6.8 nH (loaded Q 1.4),
-       bias capacitor 30 pF, six-finger trim LSB, inverter doubled, 115 MHz
-       design range
-     - 0.41 / 0.20 (loss at tt from 8.0 to 4.6 mS, but G1 from -3.5 to
-       -1.9 mS)
-     - tt 7.4 dBm, 33.5 % DE, 22.7 % PAE; ff_cold 9.8 dBm, 54.3 %, 35.8 %;
-       ss_hot -3.9 dBm
-   * - side runs of 2
-     - 10 uA/um bias on 500 um; 10 uA/um with 1 mm and a 3.73 nH feed; 1.5 V
-       swing at 8 uA/um
-     - 0.32 / 0.16; stops at R7 (-14.3 fF); stops, fixed capacitor under a
-       twelfth
-     -
-   * - 3 (committed)
-     - series spiral 14.3 nH (loaded Q 3.0), feed 3.72 nH, starved nodes of
-       the inverter bypassed
-     - 1.03 / 0.54
-     - as in the table above
+     - 5 um replica, L_t 1.40 nH (d_in 80 um), 0.15 pF coupling
+     - not printed, the run stopped on the time step in a free run at
+       ss_cold (the inductor model's earlier form)
+     - 5.90 dBm, 21.7 % at the best code
+     - the swing that 4 mA gives at ss_hot falls from 0.51 to 0.39 V
+   * - 3
+     - attempt 1 with 5.5 mA of injection
+     - 0.67, no
+     - 7.83 dBm, 30.9 %, 1.77 mW
+     - ff_cold PA 30.58 mA, over 30
+   * - 4 (committed)
+     - 39 ohm drain load, 2.12 nH feed
+     - 0.71, no
+     - 7.95 dBm, 32.5 %, 2.82 mW
+     - ff_cold PA 29.69 mA
+   * - 5
+     - L_t 1.49 nH (d_in 85 um)
+     - 0.64, no
+     - 7.60 dBm, 30.7 %, 1.51 mW
+     - ff_cold code 0 runs free at 2394 MHz
+   * - 6
+     - attempt 5 with a 30 MHz trim step
+     - 0.64, no
+     - 7.65 dBm, 31.1 %, 1.72 mW
+     - ff_cold code 0 at 2395 MHz
+   * - 7, stage deck only
+     - the feed swapped for smaller spirals in the stage deck of attempt 1,
+       without resizing the shunt
+     - -G1 from 3.58 to 4.72 mS (1.66 nH) and 5.07 mS (1.48 nH), so about
+       0.95 by hand
+     - not run
+     - the drain is no longer tuned for Class-E
 
-The start-up margin at ss_hot is 0.544, 1.46 short of 2, and the ss_hot budget
-misses pout_dbm, de_pct and pae_pct outright. Both stay in signoff/pending
-as listed misses of ``sizing_design_startup_margin`` and
-``sizing_design_budget_ss_hot``. Layout of the stage should not start on
-these figures. The levers left are outside this sizing: a feedback
-capacitor beside Cgd (by hand on attempt 1's network, the best added
-feedback capacitance raises -G1 by about 8 %), a gate tank of higher Q
-than the top metal gives, or a change of topology.
+Side runs of the hand figures alone at tt and ss_hot gave 0.77 at tt with
+35 uA/um of bias and 0.79 with a 42 ohm load and 35 uA/um, where the higher
+bias takes the PA past 30 mA at ff_cold.
+
+The stated Q
+------------
+
+The inductor model's stated Q stays 17. It was justified again from the
+spirals that this design draws, with the underpass and lead of each
+geometry counted (the inductor note, section Stated Q). At -40 C and
+rmetal -1 the feed's metal supports 17.2, L_t's 15.3, the series spiral's
+17.5 and the trap's 19.3, so L_t runs at its own lower figure and the other
+three at 17. Only the trap would support more, and a TopMetal1 shunt
+beneath the turns, which the generator does not draw, would support about
+26 for a spiral like the feed. At 125 C with rmetal 1 the model gives L_t
+a Q of 6.3.
+
+What stays open
+---------------
+
+- The stage does not run free at tt, where the margin is 0.71 against the
+  1.5 aimed for, and the cold corners hold 1.07 to 1.77. Calibration at
+  room temperature and the lock rows at tt need the stage to run free
+  there. Listed in signoff/pending as ``sizing_design_runs_free`` and
+  ``sizing_design_code_margins``.
+- The codes sit below 2.4 GHz. By the hand model the trim leaves less than
+  one step to spare above 2.4 GHz at every corner. The free runs at ss_cold
+  reach 2420 MHz, 20 MHz above with a 32 MHz step, and at ff_cold only
+  2369 MHz. Listed as
+  ``sizing_design_trim_coverage``.
+- The start-up margin at ss_hot is 0.20 against the 2 of review finding R4,
+  which stays listed as ``sizing_design_startup_margin``. At 125 C the
+  stage works as an injection-driven amplifier.
+- The preamplifier budget at ss_hot is 4.59 mW for 25 % PAE and 2.82 mW for
+  27 %, for 5.5 mA of injection. The preamplifier forms of the plan give
+  0.53 to 0.58 mA per mW, so 5.5 mA would need about 10 mW. The pae_pct row
+  at ss_hot therefore waits on a preamplifier that the plan does not yet
+  know, and the next issue's preamplifier will show it.
+
+Run time
+--------
+
+On the 8-core machine with 8 workers ``make sizing``, 5 corners with 52
+transient runs, took 2 min 41 s of wall time and 13.0 min of CPU. A driven
+run of 96 periods takes about 15 s and a free run of 128 periods about 20 s
+on one thread. The free runs at the cold corners took up to 5 minutes each
+with the inductor model's earlier series inductor of a few pH, and some
+stopped on the time step. The model now has no such inductor (the inductor
+note, section DC and RF split).

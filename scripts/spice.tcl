@@ -23,6 +23,17 @@ proc ::spice::write_text {path text} {
     close $channel
 }
 
+# A Tcl dict written over several lines, with # comment lines
+proc ::spice::read_dict_text {path} {
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        if {![regexp {^\s*#} $line]} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
 # Command in the project root
 proc ::spice::in_root {args} {
     variable root
@@ -99,25 +110,84 @@ proc ::spice::prepare {folder deck_name deck_text files} {
 
 # ngspice picks up .spiceinit from its working folder
 proc ::spice::simulate {folder deck_name names} {
-    set folder [path $folder]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {
-            exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $deck_name >& run.log
-        } message]
-    } finally {
-        cd $here
+    return [lindex [simulate_many [list [list $folder $deck_name $names]]] 0]
+}
+
+proc ::spice::workers {} {
+    if {[info exists ::env(ARLIC_WORKERS)]} {
+        set count $::env(ARLIC_WORKERS)
+    } elseif {[catch {exec nproc} count]} {
+        set count 1
     }
-    set log [file join $folder run.log]
-    if {$status} {
-        set tail ""
-        if {[file isfile $log]} {
-            set tail [join [lrange [split [string trim [read_text $log]] \n] end-4 end] \n]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "ARLIC_WORKERS = '$count' is not a positive integer"
+    }
+    return $count
+}
+
+# Runs each {folder deck names} job in its own folder, at most one ngspice
+# a worker, and returns the figures in the order of the jobs. The first
+# failure is raised once every started run has ended.
+proc ::spice::simulate_many {jobs} {
+    variable running 0
+    variable finished {}
+    set limit [workers]
+    set index 0
+    set failures {}
+    while {$index < [llength $jobs] || $running > 0} {
+        while {$running < $limit && $index < [llength $jobs]} {
+            lassign [lindex $jobs $index] folder deck_name
+            set directory [path $folder]
+            set script "exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b '$deck_name' > run.log 2>&1"
+            set here [pwd]
+            cd $directory
+            try {
+                set channel [open "|[list sh -c $script]" r]
+            } finally {
+                cd $here
+            }
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ::spice::collect $channel $index]
+            incr running
+            incr index
         }
-        error "ngspice failed in $folder: $message\n$tail"
+        vwait ::spice::running
     }
-    return [parse_figures $log $names]
+    set results {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        lassign [lindex $jobs $index] folder deck_name names
+        set log [file join [path $folder] run.log]
+        if {[dict get $finished $index] ne ""} {
+            set tail ""
+            if {[file isfile $log]} {
+                set tail [join [lrange [split [string trim [read_text $log]] \n] end-4 end] \n]
+            }
+            lappend failures "ngspice failed in [path $folder]: [dict get $finished $index]\n$tail"
+            continue
+        }
+        if {[catch {parse_figures $log $names} figures]} {
+            lappend failures $figures
+            continue
+        }
+        lappend results $figures
+    }
+    if {[llength $failures]} {
+        error [lindex $failures 0]
+    }
+    return $results
+}
+
+proc ::spice::collect {channel index} {
+    variable running
+    variable finished
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    dict set finished $index [expr {$status ? ($message eq "" ? "exit status non-zero" : $message) : ""}]
+    incr running -1
 }
 
 # Figures printed as "name = number". An ngspice error line voids the log.
@@ -134,6 +204,9 @@ proc ::spice::parse_figures {log names} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error} $line]} {
             error "ngspice error in $log: [string trim $line]"
+        }
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $line failure]} {
+            error "ngspice run in $log stopped: $failure"
         }
         if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value]} {
             continue

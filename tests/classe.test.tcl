@@ -43,6 +43,43 @@ foreach {case key factor pattern} {
     } ::t} $key $factor]
 }
 
+# Classical figures of the parallel-circuit stage, q = 1.412, where no
+# excess reactance is left
+set classe_parallel {kc 0.685 kl 0.732 kp 1.365 peak 3.647}
+
+# The figures are given to three or four digits, so 0.5 %
+proc classe_check_parallel {solution} {
+    variable classe_parallel
+    foreach {key expected} $classe_parallel {
+        set error [expr {[dict get $solution $key] / $expected - 1}]
+        if {!(abs($error) <= 0.005)} {
+            error [format "%s = %.5f is %+.2f %% from the parallel-circuit figure %s (limit 0.5 %%)" \
+                $key [dict get $solution $key] [expr {100 * $error}] $expected]
+        }
+    }
+}
+
+ok classe_parallel_figures {
+    set solution [classe::solve 1.412]
+    puts [format "  q = 1.412: kc %.5f kl %.5f kp %.5f peak %.4f kx %.5f" [dict get $solution kc] \
+        [dict get $solution kl] [dict get $solution kp] [dict get $solution peak] \
+        [dict get $solution kx]]
+    classe_check_parallel $solution
+    assert {abs([dict get $solution kx]) < 1e-3} "kx = [dict get $solution kx]"
+}
+
+foreach {case key factor pattern} {
+    double_shunt kc 2.0 "kc = * is +99.* % from the parallel-circuit figure 0.685*"
+    half_feed kl 0.5 "kl = * is -49.* % from the parallel-circuit figure 0.732*"
+    double_power kp 2.0 "kp = * is +99.* % from the parallel-circuit figure 1.365*"
+    double_peak peak 2.0 "peak = * is +99.* % from the parallel-circuit figure 3.647*"
+} {
+    fails classe_parallel_catches_$case $pattern [list apply {{key factor} {
+        set solution [classe::solve 1.412]
+        classe_check_parallel [dict set solution $key [expr {$factor * [dict get $solution $key]}]]
+    } ::t} $key $factor]
+}
+
 # A lossless stage delivers its DC power, and the step count is converged
 ok classe_power_balance {
     foreach q {0 0.5 1.0 1.3 1.412 1.53} {

@@ -1,5 +1,5 @@
-# ILPA hand sizing: the full run at every corner, its stops, and the
-# equations against hand figures
+# ILPA sizing: the full run at every corner, its stops, and the
+# equations and network against hand figures
 
 source [file join $root blocks ilpa sizing.tcl]
 set sizing_runs build/tests/sizing
@@ -78,6 +78,12 @@ fails sizing_eq3_needs_gm "sizing: eq. (3) needs a positive gm*" {
     sizing::eq3_hz 0.5e-12 0.7e-12 2e-9 50.0 0.0
 }
 
+# 0.5p x 50 / 0.04 = 0.625 nH, so an excess of -0.63 nH leaves no root
+ok sizing_eq3_capacitive_excess {
+    assert {[sizing::eq3_hz 0.5e-12 0.7e-12 -0.63e-9 50.0 0.04] eq "none"} "eq. (3) gave a value"
+    assert {[sizing::eq3_hz 0.5e-12 0.7e-12 -0.62e-9 50.0 0.04] ne "none"} "eq. (3) gave none"
+}
+
 # Hand figure: 1.6 mA / (2 pi 2.6 pF 1.0 V) = 97.9415 MHz, whatever the tank's Q
 ok sizing_eq4_hand {
     foreach q {5.0 20.0} {
@@ -85,17 +91,50 @@ ok sizing_eq4_hand {
     }
 }
 
-# Lossless choke stage: the classical 0.5768 V^2 / R, 9.34416 mW at 0.9 V into 50 ohm
-ok sizing_budget_choke {
-    set power [sizing::budget [classe::solve 0] 0.9 50.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0]
-    sizing_compare Pout [expr {[dict get $power pout_w] * 1e3}] 9.34416
-    sizing_compare DE [dict get $power de_pct] 100.0
+# Hand figures, the feed's return: 1 nH + 0.1 ohm (j15.080) in parallel
+# with 20 pF + 55 mohm (-j3.3157) at 2.4 GHz. Z = (a b) / (a + b) with
+# a = 0.1 + j15.080, b = 0.055 - j3.3157: a b = 50.006 + j0.4978,
+# a + b = 0.155 + j11.764, so X = (0.4978 x 0.155 - 50.006 x 11.764) / 138.41 = -4.2495 ohm
+ok sizing_return_hand {
+    sizing_compare X [sizing::return_reactance $sizing_omega 20e-12] -4.2495
 }
 
-# A budget whose losses eat the whole output gives no dBm figure
-ok sizing_budget_no_output {
-    set power [sizing::budget [classe::solve 0] 0.9 50.0 0.0 0.0 0.0 0.0 0.02 0.0 0.0]
-    assert {[dict get $power pout_dbm] eq "none"} "pout_dbm [dict get $power pout_dbm]"
+# Hand figures, the L-section into 50 ohm for a 37 ohm drain load:
+# B = sqrt(50 / 37 - 1) / 50 = 11.8550 mS, section X = B 2500 / (1 + 0.35135)
+# = 21.9317 ohm. A 3 nH trap at 4.8 GHz is 366.47 fF, 4/3 of it at f is
+# B 7.3683 mS, so the shunt is (11.8550 - 7.3683) mS / omega - 100 fF = 197.53 fF.
+# With 2 ohm of excess and a 2.2 nH series spiral (33.1752 ohm), C0 is
+# 1 / (omega (33.1752 - 23.9317)) = 7.1742 pF.
+ok sizing_filter_hand {
+    set filter [sizing::filter $sizing_omega 50.0 37.0 2.0 2.2e-9 3e-9 100e-15]
+    sizing_compare B [expr {[dict get $filter susceptance_s] * 1e3}] 11.8550
+    sizing_compare section [dict get $filter section_ohm] 21.9317
+    sizing_compare trap [expr {[dict get $filter trap_f] * 1e15}] 366.47
+    sizing_compare shunt [expr {[dict get $filter load_shunt_f] * 1e15}] 197.53
+    sizing_compare C0 [expr {[dict get $filter block_f] * 1e12}] 7.1742
+}
+
+# The L-section's input resistance and reactance from its own parts, by
+# complex arithmetic: jX + R / (1 + j B R) at the values above, with C0
+# and the spiral as one series reactance
+ok sizing_filter_input {
+    set filter [sizing::filter $sizing_omega 50.0 37.0 0.0 2.2e-9 3e-9 0.0]
+    set b [expr {[dict get $filter susceptance_s] * 50.0}]
+    set x [expr {$sizing_omega * 2.2e-9 - 1.0 / ($sizing_omega * [dict get $filter block_f])}]
+    set real [expr {50.0 / (1 + $b * $b)}]
+    set imaginary [expr {$x - 50.0 * $b / (1 + $b * $b)}]
+    sizing_compare R $real 37.0
+    assert {abs($imaginary) < 1e-9} "input reactance $imaginary ohm"
+}
+
+fails sizing_filter_load_shunt_negative "sizing: load shunt capacitor negative*" {
+    sizing::filter $sizing_omega 50.0 48.0 0.0 2.2e-9 3e-9 0.0
+}
+fails sizing_filter_series_short "sizing: series spiral of 0.500 nH has no reactance left for C0*" {
+    sizing::filter $sizing_omega 50.0 37.0 0.0 0.5e-9 3e-9 0.0
+}
+fails sizing_filter_drain_over_load "sizing: the filter's drain_ohm 50.0 is not under*" {
+    sizing::filter $sizing_omega 50.0 50.0 0.0 2.2e-9 3e-9 0.0
 }
 
 # Hand figures: code 5 has bits 0 and 2 on, 100 + 400 + 0.1 x 200 = 520 fF;
@@ -123,9 +162,12 @@ fails sizing_mim_under_minimum "sizing: tiny capacitor of * under MIM.a*" {
     sizing::mim_side_um {1.5e-15 0.04e-15} 1e-15 tiny
 }
 
-# Hand figure: 0.4 pF x 1.1051 / 0.8163 = 0.54151 pF
+# Hand figures: the extracted drain as it is, 0.5896 pF, and a trim finger's
+# 6.2 fF x 0.5896 / 0.4592 = 7.9606 fF
 ok sizing_drain_hand {
-    sizing_compare C [expr {[sizing::drain_f {extracted_max_pf 1.1051 schematic_max_pf 0.8163 switch_schematic_pf 0.4}] * 1e12}] 0.54151
+    set drain {extracted_pf 0.5896 schematic_pf 0.4592 trim_finger_off_pf 0.0062}
+    sizing_compare C [expr {[sizing::drain_f $drain] * 1e12}] 0.5896
+    sizing_compare trim [expr {[sizing::trim_finger_off_f $drain] * 1e15}] 7.9606
 }
 
 # Stops: a negative added shunt (R7), a margin just under 2 (R4)
@@ -157,11 +199,11 @@ ok sizing_largest_step {
 # judge takes the least locking range, whichever corner comes first
 proc sizing_synthetic {first second} {
     set specs {pout_dbm {min 5} de_pct {min 30} pae_pct {min 25} lock_range_mhz {min 100}}
-    set power {pout_dbm 8.0 de_pct 40.0 pae_pct 30.0}
+    set codes [lmap code {0 1 2 3 4 5 6 7} {dict create code $code margin 2.0 f_hz 2.4e9}]
     set results [dict create]
     foreach {name lock} [concat $first $second] {
         dict set results $name [dict create lock_mhz $lock step_mhz 45.0 high_mhz 100.0 \
-            low_mhz 100.0 margin 3.0 power $power]
+            low_mhz 100.0 margin 3.0 codes $codes]
     }
     return [dict create results $results specs $specs]
 }
@@ -177,6 +219,99 @@ foreach {case first second} {
     } ::t} $first $second]
 }
 
+# the margin aimed for at every code, just under and at 1.5
+ok sizing_judge_code_margin {
+    set sizing [sizing_synthetic {tt 120.0} {ss_hot 120.0}]
+    foreach {name margin} {tt 1.499 ss_hot 0.2} {
+        set codes [dict get $sizing results $name codes]
+        lset codes 5 [dict replace [lindex $codes 5] margin $margin]
+        dict set sizing results $name codes $codes
+    }
+    set problems [sizing::judge $sizing]
+    set found [lsearch -all -inline -glob $problems "start-up margin * at code *"]
+    assert {$found eq [list "start-up margin 1.50 at code 5 at tt is under the 1.5 aimed for"]} "problems: $problems"
+    set codes [dict get $sizing results tt codes]
+    lset codes 5 [dict replace [lindex $codes 5] margin 1.5]
+    dict set sizing results tt codes $codes
+    assert {![llength [lsearch -all -glob [sizing::judge $sizing] "start-up margin * at code *"]]} "1.5 refused"
+}
+
+# Transient judgement, each limit just past and just within
+proc sizing_driven {args} {
+    return [dict merge {pout_dbm 7.0 de_pct 40.0 budget_25_mw 5.0 budget_27_mw 3.0
+        total_over_fundamental 1.01 pa_ma 25.0 vd_peak_v 2.5} $args]
+}
+proc sizing_transient_problems {driven {runs_free 1}} {
+    set sizing [dict create specs {pout_dbm {min 5} de_pct {min 30} pae_pct {min 25}
+        vd_peak_v {max 3.3} lock_range_mhz {min 100}} results {}]
+    dict set sizing transient tt [dict create code 3 driven $driven frees {} free [dict create runs_free $runs_free]]
+    return [sizing::judge $sizing]
+}
+ok sizing_judge_transient_within {
+    set problems [sizing_transient_problems [sizing_driven pout_dbm 6.0 de_pct 32.0 \
+        total_over_fundamental 1.0199 pa_ma 30.0 vd_peak_v 3.3 budget_27_mw 0.0]]
+    assert {![llength $problems]} "problems: $problems"
+}
+foreach {case key value pattern} {
+    pout pout_dbm 5.99 "transient pout_dbm at tt is 5.99, under 5 with 1 dB in hand"
+    de de_pct 31.99 "transient de_pct at tt is 31.99, under 30 with 2 points in hand"
+    budget budget_27_mw none "transient at tt leaves no preamplifier budget for 27 % PAE"
+    harmonics total_over_fundamental 1.02 "transient total over fundamental at tt is 1.0200, not under 1.02"
+    pa pa_ma 30.01 "transient PA current at tt is 30.01 mA, over 30 mA"
+    peak vd_peak_v 3.301 "transient drain peak at tt is 3.301 V, over 3.3 V"
+} {
+    ok sizing_judge_transient_$case [list apply {{key value pattern} {
+        set problems [sizing_transient_problems [sizing_driven $key $value]]
+        assert {$problems eq [list $pattern]} "problems: $problems"
+    } ::t} $key $value $pattern]
+}
+# Free-running coverage with the codes in both orders of frequency, just
+# within and just past one step to spare
+proc sizing_frees {hertz} {
+    set frees [dict create]
+    foreach code {0 1 2 3 4 5 6 7} value $hertz {
+        dict set frees $code [dict create runs_free 1 frequency_hz $value]
+    }
+    return $frees
+}
+foreach {case hertz above below} {
+    falling {2.46e9 2.43e9 2.40e9 2.37e9 2.34e9 2.31e9 2.28e9 2.25e9} 60e6 150e6
+    rising {2.25e9 2.28e9 2.31e9 2.34e9 2.37e9 2.40e9 2.43e9 2.46e9} 60e6 150e6
+} {
+    ok sizing_free_coverage_$case [list apply {{hertz above below} {
+        lassign [sizing::free_coverage [sizing_frees $hertz]] up down step
+        sizing_compare above $up $above
+        sizing_compare below $down $below
+        sizing_compare step $step 30e6
+    } ::t} $hertz $above $below]
+}
+ok sizing_judge_free_coverage {
+    set frees [sizing_frees {2.4301e9 2.40e9 2.37e9 2.34e9 2.31e9 2.28e9 2.25e9 2.22e9}]
+    set sizing [dict create specs {pout_dbm {min 5} de_pct {min 30} pae_pct {min 25}
+        vd_peak_v {max 3.3} lock_range_mhz {min 100}} results {}]
+    dict set sizing transient tt [dict create code 1 driven [sizing_driven] frees $frees \
+        free [dict create runs_free 1]]
+    set problems [sizing::judge $sizing]
+    assert {![llength $problems]} "problems: $problems"
+    dict set sizing transient tt frees 0 frequency_hz 2.4299e9
+    set problems [sizing::judge $sizing]
+    assert {$problems eq [list "free-running trim at tt leaves 29.9 MHz above and 180.0 MHz below 2.4 GHz, under one 30.0 MHz step"]} \
+        "problems: $problems"
+}
+ok sizing_free_coverage_not_all_free {
+    set frees [sizing_frees {2.46e9 2.43e9 2.40e9 2.37e9 2.34e9 2.31e9 2.28e9 2.25e9}]
+    dict set frees 3 runs_free 0
+    assert {[sizing::free_coverage $frees] eq ""} "coverage judged with a code not running"
+}
+fails sizing_free_coverage_garbled "free runs at codes 0 1 2 3 4 5 6 9, not 0 to 7" {
+    sizing::free_coverage [dict create 0 {} 1 {} 2 {} 3 {} 4 {} 5 {} 6 {} 9 {}]
+}
+
+ok sizing_judge_transient_not_free {
+    set problems [sizing_transient_problems [sizing_driven] 0]
+    assert {$problems eq [list "transient at tt: the stage does not run free at code 3"]} "problems: $problems"
+}
+
 # Missing or garbled device values
 fails sizing_device_missing "sizing: device value gm_ms missing from devices at tt" {
     sizing::need {cgd_pf 0.5} {gm_ms cgd_pf} "devices at tt"
@@ -188,6 +323,10 @@ log_cases sizing [dict get $sizing::figures devices] {
     garbled "unparsed figure in * 'gm_ms = 35.68.3'"
     missing "figure cgd_pf missing from *"
     absent "no log *"
+}
+fails sizing_log_timestep "ngspice run in * stopped: Timestep too small" {
+    spice::parse_figures [file join $root tests cases sizing_log_timestep.txt] \
+        [dict get $sizing::figures transient]
 }
 ok sizing_log_good {
     set figures [spice::parse_figures [file join $root tests cases sizing_log_good.txt] \
@@ -201,6 +340,7 @@ foreach {case pattern} {
     missing_key "sizing: tests/cases/sizing_missing_key.params has no key 'gate_swing_v'"
     negative "sizing: load_ohm = '-50.0' is not a positive number"
     spiral "sizing: tank spiral: inductor: turns = 9*"
+    unknown_filter "sizing: filter = 'pi' is not trap or lsection"
 } {
     fails sizing_params_$case $pattern [list sizing::read_params tests/cases/sizing_$case.params]
 }
@@ -211,10 +351,18 @@ fails sizing_limits_no_rmetal "sizing: corner ss_hot in tests/cases/sizing_limit
     sizing::read_limits tests/cases/sizing_limits_no_rmetal.toml
 }
 
-# The plan's first figures, a 7.8 nH feed on 730 um of switch, want less
-# shunt than the switch's own drain has
-fails sizing_plan_feed_stops "sizing: added shunt capacitor negative*" {
-    sizing::run -params tests/cases/sizing_negative_shunt.params -runs $sizing_runs/negative -corners tt
+fails sizing_params_switch_mismatch "sizing: switch fingers = 80 differs from the drawn switch in prims/switch_ilpa.params" {
+    sizing::check_drawn_switch [sizing::read_params tests/cases/sizing_switch_mismatch.params] prims/switch_ilpa.params
+}
+
+# The plan's first 7.8 nH feed wants less shunt than the switch's own drain
+# has, and a small trap spiral's capacitor overfills the L-section
+foreach {case pattern} {
+    negative_shunt "sizing: added shunt capacitor negative*"
+    load_shunt_negative "sizing: load shunt capacitor negative*"
+} {
+    fails sizing_stops_$case $pattern [list sizing::run -params tests/cases/sizing_$case.params \
+        -runs $sizing_runs/$case -corners tt -transient 0]
 }
 
 # The design at every corner
@@ -230,16 +378,37 @@ if {[catch {sizing::run -runs $sizing_runs/design} sizing_result]} {
     foreach problem $sizing_problems {
         puts "  $problem"
     }
+    set sizing_patterns {}
     foreach {case pattern} {
         startup_margin "sizing: start-up margin*"
+        code_margins "start-up margin * at code *"
         lock_range "eq. (4) range*"
-        trim_coverage "trim *"
-        budget_ss_hot "budget*at ss_hot*"
-        budget_ff_cold "budget*at ff_cold*"
+        trim_coverage "*trim at *"
+        budget_ss_hot "transient*at ss_hot*"
+        transient_pout "transient pout_dbm*"
+        transient_de "transient de_pct*"
+        preamp_budget "*no preamplifier budget*"
+        harmonics "transient total over fundamental*"
+        pa_current "transient PA current*"
+        drain_peak "transient drain peak*"
+        runs_free "*does not run free*"
     } {
         ok sizing_design_$case [list apply {{problems pattern} {
             set found [lsearch -all -inline -glob $problems $pattern]
             assert {[llength $found] == 0} [join $found "; "]
         } ::t} $sizing_problems $pattern]
+        lappend sizing_patterns $pattern
     }
+
+    # a problem that no case above names would pass unseen
+    ok sizing_design_every_problem_named [list apply {{problems patterns} {
+        set unnamed [lmap problem $problems {
+            if {[llength [lmap pattern $patterns {
+                if {![string match $pattern $problem]} continue
+                set pattern
+            }]]} continue
+            set problem
+        }]
+        assert {![llength $unnamed]} [join $unnamed "; "]
+    } ::t} $sizing_problems $sizing_patterns]
 }

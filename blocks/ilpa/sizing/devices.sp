@@ -3,9 +3,10 @@ ILPA sizing: switch and trim switch values at the bias point
 @HEADER@
 .include devices.spice
 
-* bias mirror stand-in: one finger at the quiescent density
-Xreplica bias bias 0 0 finger
-Ireference 0 bias dc @BIAS_FINGER_A@
+* bias mirror of plain devices, as the stage has it
+Vhigh high 0 dc {vddh}
+XRreference high bias 0 rppd w=@RPPD_WIDTH@ l=@REFERENCE_LENGTH@ b=0
+Xreplica bias bias 0 0 replica
 
 * threshold by constant current, 100 nA x W / L
 Xthreshold threshold threshold 0 0 finger
@@ -30,11 +31,13 @@ Vtrimgate trimgate 0 dc {vddh}
 .control
 op
 let bias_v = v(bias)
+let reference_ua = -i(Vhigh) * 1e6
 let threshold_v = v(threshold)
 let quiescent_ma = -i(Vdrain) * 1e3
 let on_ohm = 0.05 / (-i(Von))
 let trim_finger_ohm = 0.05 / (-i(Vtrim))
 echo "bias_v = $&bias_v"
+echo "reference_ua = $&reference_ua"
 echo "threshold_v = $&threshold_v"
 echo "quiescent_ma = $&quiescent_ma"
 echo "on_ohm = $&on_ohm"

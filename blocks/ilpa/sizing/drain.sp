@@ -1,17 +1,14 @@
-ILPA sizing: drain capacitance, extracted switch_max against its schematic
+ILPA sizing: drain capacitance of the stage's switch, extracted and as written
 
 @HEADER@
 .include extracted.spice
-.include schematic.spice
 .include devices.spice
 
 * every gate off and AC grounded
-Xextracted extracted_drain 0 0 0 extracted_max
+Xextracted extracted_drain 0 0 0 switch_ilpa
 Vextracted extracted_drain 0 dc {drain_v} ac 1
-Xschematic schematic_drain 0 0 0 schematic_max
+Xschematic schematic_drain 0 0 0 switch
 Vschematic schematic_drain 0 dc {drain_v} ac 1
-Xswitch switch_drain 0 0 0 switch
-Vswitch switch_drain 0 dc {drain_v} ac 1
 Xtrim trim_drain 0 0 0 trimfinger
 Vtrim trim_drain 0 dc {drain_v} ac 1
 
@@ -22,10 +19,8 @@ ac lin 1 @FREQUENCY@ @FREQUENCY@
 let omega = 2 * pi * frequency
 let extracted_pf = imag(-i(Vextracted)) / omega * 1e12
 let schematic_pf = imag(-i(Vschematic)) / omega * 1e12
-let switch_pf = imag(-i(Vswitch)) / omega * 1e12
-echo "extracted_max_pf = $&extracted_pf"
-echo "schematic_max_pf = $&schematic_pf"
-echo "switch_schematic_pf = $&switch_pf"
+echo "extracted_pf = $&extracted_pf"
+echo "schematic_pf = $&schematic_pf"
 
 alterparam drain_v = @TRIM_OFF_V@
 reset

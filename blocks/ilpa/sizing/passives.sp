@@ -1,4 +1,4 @@
-ILPA sizing: MIM capacitance and the three spirals at the corner
+ILPA sizing: MIM capacitance and the four spirals at the corner
 
 @HEADER@
 
@@ -15,15 +15,19 @@ Xseries series 0 0 inductor2 @SERIES@
 Iseries 0 series dc 1m ac 1
 Xtank tank 0 0 inductor2 @TANK@
 Itank 0 tank dc 1m ac 1
+Xtrap trap 0 0 inductor2 @TRAP@
+Itrap 0 trap dc 1m ac 1
 
 .control
 op
 let feed_dc = v(feed) / 1e-3
 let series_dc = v(series) / 1e-3
 let tank_dc = v(tank) / 1e-3
+let trap_dc = v(trap) / 1e-3
 echo "feed_dc_ohm = $&feed_dc"
 echo "series_dc_ohm = $&series_dc"
 echo "tank_dc_ohm = $&tank_dc"
+echo "trap_dc_ohm = $&trap_dc"
 
 ac lin 1 @FREQUENCY@ @FREQUENCY@
 let omega = 2 * pi * frequency
@@ -36,6 +40,7 @@ echo "mim_30_pf = $&large_pf"
 let feed_z = 1 / (1 / v(feed) - j(omega * @FEED_CS@))
 let series_z = 1 / (1 / v(series) - j(omega * @SERIES_CS@))
 let tank_z = 1 / (1 / v(tank) - j(omega * @TANK_CS@))
+let trap_z = 1 / (1 / v(trap) - j(omega * @TRAP_CS@))
 let feed_nh = imag(feed_z) / omega * 1e9
 let feed_ohm = real(feed_z)
 let series_nh = imag(series_z) / omega * 1e9
@@ -48,6 +53,10 @@ echo "series_nh = $&series_nh"
 echo "series_ohm = $&series_ohm"
 echo "tank_nh = $&tank_nh"
 echo "tank_ohm = $&tank_ohm"
+let trap_nh = imag(trap_z) / omega * 1e9
+let trap_ohm = real(trap_z)
+echo "trap_nh = $&trap_nh"
+echo "trap_ohm = $&trap_ohm"
 .endc
 
 .end

@@ -3,20 +3,11 @@ ILPA sizing: gate admittance of the power stage with L_t removed
 @HEADER@
 .include devices.spice
 
-Xreplica bias bias 0 0 finger
-Ireference 0 bias dc @BIAS_FINGER_A@
+@NETWORK@
 
 Xswitch drain gate 0 0 switch
 Vgate gate gatebias dc 0 ac 1
-Egate gatebias 0 bias 0 1
-
-* load network
-Vsupply supply 0 dc {vdd}
-Xfeed supply drain 0 inductor2 @FEED@
-Xshunt drain 0 cap_cmim w=@SHUNT_SIDE@ l=@SHUNT_SIDE@
-Xseries drain series 0 inductor2 @SERIES@
-Xblock series out cap_cmim w=@BLOCK_SIDE@ l=@BLOCK_SIDE@
-Rload out 0 @LOAD_OHM@
+Egate gatebias 0 bias_reference 0 1
 
 .control
 ac lin 1 @FREQUENCY@ @FREQUENCY@

@@ -29,6 +29,10 @@ apart from the layout, are in `prims/*.spice`. The inductor cells also
 carry their extracted netlists there (`prims/*.ext.spice`), because Magic
 can't extract a spiral; the model they use is `models/inductor.lib`
 (doc/inductor.rst).
+Besides a smallest and a largest cell of each primitive, `switch_ilpa` is
+the transmitter stage's own power switch, 90 fingers of 10 um at
+L = 0.45 um, whose extraction gives the stage's sizing its drain
+capacitance.
 
 ## Tools
 
@@ -56,11 +60,13 @@ On a fresh machine, from the repository root:
 `make` stops at once with a message when `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech`
 is missing. `make layout` draws only the layouts, and `make guard` runs
 our guard-ring and shield check `rules/guard.py` on the drawn cells.
-`make sizing` runs the hand sizing of the transmitter stage,
+`make sizing` runs the sizing of the transmitter stage,
 `blocks/ilpa/sizing.tcl` with its parameters in `blocks/ilpa/ilpa.params`,
-at every corner of `signoff/ilpa.limits.toml` (doc/ilpa.rst). It ends with a
+at every corner of `signoff/ilpa.limits.toml` (doc/ilpa.rst): the hand
+figures, then short transient runs of the whole stage. It ends with a
 MISS line for each target that the design does not meet yet, and
-`make test` runs it too.
+`make test` runs it too. Its ngspice runs go in parallel, one a core;
+`ARLIC_WORKERS` sets how many.
 
 What is not met yet is listed, with its reason, in `signoff/pending`, which
 CI prints. The specification tables in `signoff/*.limits.toml` are locked
