@@ -307,6 +307,14 @@ fails sizing_free_coverage_garbled "free runs at codes 0 1 2 3 4 5 6 9, not 0 to
     sizing::free_coverage [dict create 0 {} 1 {} 2 {} 3 {} 4 {} 5 {} 6 {} 9 {}]
 }
 
+ok sizing_corner_runs {
+    set runs [dict create {tt 0 free} {runs_free 0} {tt 1 free} {runs_free 1} \
+        {tt 1 driven} {pout_w 1} {ss_hot 1 free} {runs_free 1}]
+    assert {[sizing::corner_runs $runs tt free] eq {0 {runs_free 0} 1 {runs_free 1}}} "tt free"
+    assert {[sizing::corner_runs $runs tt driven] eq {1 {pout_w 1}}} "tt driven"
+    assert {[sizing::corner_runs $runs ff_hot free] eq {}} "ff_hot free"
+}
+
 ok sizing_judge_transient_not_free {
     set problems [sizing_transient_problems [sizing_driven] 0]
     assert {$problems eq [list "transient at tt: the stage does not run free at code 3"]} "problems: $problems"

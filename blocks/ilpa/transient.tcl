@@ -19,10 +19,6 @@ namespace eval ::sizing {
 
 # Decks
 
-proc ::sizing::mim_side_of {design capacitance where} {
-    return [mim_side_um [dict get $design terms] $capacitance $where]
-}
-
 # Trim bank at a code, each off drain held through its rppd from the
 # divider, whose rppd are sized at tt's VDDH
 proc ::sizing::trim_text {params tank design code vddh} {
@@ -33,7 +29,7 @@ proc ::sizing::trim_text {params tank design code vddh} {
         [rppd_text Rhold_top vddh hold [expr {$vddh / $current - $low}]] \
         [rppd_text Rhold_bottom hold 0 $low]]
     for {set bit 0} {$bit < 3} {incr bit} {
-        set side [mim_side_of $design [expr {[dict get $tank unit_f] * (1 << $bit)}] "trim bit $bit"]
+        set side [mim_side_um [dict get $design terms] [expr {[dict get $tank unit_f] * (1 << $bit)}] "trim bit $bit"]
         set level [expr {($code >> $bit) & 1 ? "\{vddh\}" : 0}]
         lappend lines [mim_text trim$bit gate trim$bit $side] \
             "Xtrim_switch$bit trim$bit trim_gate$bit 0 0 trim$bit" \
@@ -120,15 +116,16 @@ proc ::sizing::transient_runs {folder sizing entries} {
     return $results
 }
 
-proc ::sizing::free_codes {runs name} {
-    set codes {}
+# The figures of one corner's runs of a mode, by code
+proc ::sizing::corner_runs {runs name mode} {
+    set found [dict create]
     dict for {entry figures} $runs {
-        lassign $entry corner code mode
-        if {$corner eq $name && $mode eq "free" && [dict get $figures runs_free]} {
-            lappend codes $code
+        lassign $entry corner code kind
+        if {$corner eq $name && $kind eq $mode} {
+            dict set found $code $figures
         }
     }
-    return $codes
+    return $found
 }
 
 # The host's rule: the code running free nearest f, or where none runs
@@ -182,10 +179,11 @@ proc ::sizing::transient_check {folder sizing} {
     }
     set runs [transient_runs $folder $sizing $entries]
 
-    # where no code runs free and none was driven, every code is driven
+    # where the host's rule has nothing to choose from, every code is driven
+    set frequency [dict get $params frequency_hz]
     set more {}
     foreach name $names {
-        if {![llength [free_codes $runs $name]] && ![dict exists $runs [list $name 0 driven]]} {
+        if {[catch {choose_code [corner_runs $runs $name free] [corner_runs $runs $name driven] $frequency}]} {
             for {set code 0} {$code < 8} {incr code} {
                 lappend more [list $name $code driven]
             }
@@ -198,15 +196,9 @@ proc ::sizing::transient_check {folder sizing} {
     set chosen [dict create]
     set more {}
     foreach name $names {
-        set frees [dict create]
-        set drivens [dict create]
-        dict for {entry figures} $runs {
-            lassign $entry corner code mode
-            if {$corner eq $name} {
-                dict set [expr {$mode eq "free" ? "frees" : "drivens"}] $code $figures
-            }
-        }
-        lassign [choose_code $frees $drivens [dict get $params frequency_hz]] code rule
+        set frees [corner_runs $runs $name free]
+        set drivens [corner_runs $runs $name driven]
+        lassign [choose_code $frees $drivens $frequency] code rule
         dict set chosen $name [dict create code $code rule $rule frees $frees drivens $drivens]
         if {![dict exists $drivens $code]} {
             lappend more [list $name $code driven]
