@@ -11,8 +11,8 @@ states. No requirement was eased.
 At this stage the switch primitive, written finger by finger in its
 schematic, the stage's own switch cell switch_ilpa, the substrate and n-well
 guard rings, the MIM capacitor array, the rppd resistor, the spiral inductor
-with its model, and the stage's sizing with its transient check (the sizing
-document) exist. Every other part named below is still to be built. The
+with its model, and the stage's sizing with its preamplifier as devices,
+its preamplifier bench and its transient check (the sizing document) exist. Every other part named below is still to be built. The
 sizing figures quoted below come from ``make sizing`` on the committed
 parameters. The MIM array covers the plan's VDDPA decoupling of at least
 20 pF, which case 5 and C2 below rely on: its largest size gives 78.9 pF
@@ -45,11 +45,13 @@ Findings of the first review
        ff_cold must give lock_range_mhz of at least 100 and pae_pct of at
        least 25, with preamplifier currents within a factor of 1.3 of each
        other.
-     - Open. G4's rule replaces the current-starved inverter, so the
-       preamplifier as built is checked at every corner, and no preamplifier
-       is built yet. Until then the sizing's transient check drives the gate
-       from an ideal source of 5.5 mA, with which eq. (4) gives 308 to
-       357 MHz over the corners. The fft and lock benches are not built.
+     - Open. G4's rule replaces the current-starved inverter. The
+       preamplifier is built as devices and the sizing's transient check
+       runs it at every corner: it injects 5.84 to 9.27 mA over the
+       corners for 9.52 to 13.51 mW of VDDH, and PAE is 19.2 % at ss_hot
+       (G1). The hand figures' eq. (4) still takes the 5.5 mA of
+       ``injection_ma`` and gives 297 to 339 MHz. The fft and lock benches
+       are not built.
    * - R2
      - The CI budget assumed one run per fault at one corner. signoff runs
        every fault's row at every corner, after the other checks and on shared
@@ -131,13 +133,14 @@ Findings of the first review
        meets the binding rows at ss_hot and ff_cold with 2 points to spare.
      - fft bench at ss_hot and tt, where pae_pct and de_pct must match the
        sizing budget within 3 points.
-     - Passed in the sizing, whose transient check replaces the first-order
-       budget. At ss_hot it gives 7.95 dBm and 32.5 % DE, which meets
-       pout_dbm and de_pct with 1 dB and 2 points in hand and leaves a
-       positive budget for 27 % PAE (G1). At ff_cold it gives 11.49 dBm and
-       52.7 %. The miss sizing_design_budget_ss_hot has left
-       signoff/pending. PAE itself waits for the preamplifier, and the fft
-       bench is not built.
+     - Failed in the sizing, whose transient check replaces the first-order
+       budget, with the preamplifier as devices. At ss_hot it gives
+       7.54 dBm, 30.6 % DE and 19.2 % PAE, so pout_dbm keeps its 1 dB in
+       hand but de_pct is 1.4 points short of its 2 and PAE misses 25 %
+       (G1). At ff_cold it gives 11.28 dBm and 51.6 %. With the stand-in
+       source ss_hot gave 32.5 % DE. Listed in signoff/pending as
+       sizing_design_transient_de, sizing_design_transient_pae and
+       sizing_design_budget_ss_hot. The fft bench is not built.
    * - R7
      - An on-fraction above one half raises the drain peak (about 3.5 V at 0.55
        with 0.9 V). The 1.3 mm switch alone has more drain capacitance than
@@ -449,7 +452,7 @@ runs the whole stage at all five corners, with the switch finger by finger,
 every spiral through the inductor model, the trim bank with its switches and
 hold divider, a bias mirror of plain devices, the supplies through their bond
 wires, and an ideal current source at the gate standing in for the
-preamplifier.
+preamplifier, which the preamplifier as devices has since replaced.
 
 .. list-table::
    :header-rows: 1
@@ -473,8 +476,8 @@ preamplifier.
        3.05 nH and 359.9 fF across the load.
      - The transient check at every corner, with the total over fundamental
        under 1.02, and the fft bench's de_error_pct at every corner.
-     - Passed in the transient check, with 1.0073 to 1.0140 over the
-       corners. The fft bench is not built.
+     - Passed in the transient check with the preamplifier as devices,
+       with 1.0054 to 1.0154 over the corners. The fft bench is not built.
    * - D2
      - signoff counts a fault as caught only by a row that passes without it
        and fails with it, and it judges each row over all corners at once.
@@ -500,13 +503,16 @@ preamplifier.
        and the margin at every code (``sizing_design_code_margins`` and
        ``sizing_design_trim_coverage``).
      - Failed. Over codes 0 to 7 the margin falls from the figures of R4 to
-       0.58 at tt, 1.07 at ss_cold and 1.50 at ff_cold. It goes as
-       (-G1 / omega C_tank) × Q_tank, 0.077 × 9.2 at tt with the loaded
+       0.55 at tt, 1.01 at ss_cold and 1.41 at ff_cold. It goes as
+       (-G1 / omega C_tank) × Q_tank, 0.074 × 9.1 at tt with the loaded
        tank Q, so 1.5 would need a tank Q near 20 at 27 C (the sizing
-       document, section Why the stage does not run free at tt). The codes
-       sit below 2.4 GHz, and the hand model leaves no step to spare above
-       it at tt, ss_cold, ff_cold and ff_hot. Both tests are listed as
-       misses in signoff/pending.
+       document, section Why the stage does not run free at tt). The hand
+       model's codes sit below 2.4 GHz and leave no step to spare above it
+       at tt, ss_cold, ff_cold and ff_hot. The free runs, with the coupling
+       capacitor in series with the preamplifier's clamped output, give
+       2500 to 2291 MHz at ss_cold and 2425 to 2236 MHz at ff_cold, 24.8 MHz
+       above 2.4 GHz there against a 29.3 MHz step. Both tests are listed
+       as misses in signoff/pending.
    * - D4
      - At 125 C the benches kept the code with the largest output under
        injection, but calibration ran with EN_INJ low and the register held
@@ -523,10 +529,10 @@ preamplifier.
        ff_hot.
      - Open. The transient check takes the free-running code nearest
        2.4 GHz, else the code with the largest driven fundamental, which is
-       code 2 at ss_hot and code 1 at ff_hot. Driven at every code there,
-       one code of detuning moves DE by at most 0.6 points and Pout by at
-       most 0.14 dB. PAE waits for the preamplifier, and the sequencer is
-       not built.
+       code 4 at ss_hot and code 3 at ff_hot with the preamplifier as
+       devices. Driven at every code there, one code of detuning moves PAE
+       by at most 0.2 points at both corners, within the 1 point, and DE
+       by at most 0.3 points. The sequencer is not built.
    * - D5
      - The PA draws about 24 mA whenever EN_BIAS is high, but the
        regulator's locked rows stopped at 20 mA, so none of them saw its
@@ -572,10 +578,11 @@ check shows for each.
      - The transient check's free run from a kick at every code at tt,
        ss_cold and ff_cold, long enough to tell growth from decay
        (``sizing_design_runs_free``).
-     - Failed. At tt the free run decays at every code, about 1.7 times
-       every 8 periods, a margin near 0.8, so the check drives code 3
-       there. ss_cold runs free at code 1 at 2389 MHz and ff_cold at code 0
-       at 2369 MHz. Listed as a miss in signoff/pending.
+     - Failed. At tt the free run decays at every code (a hand margin of
+       0.67 to 0.55), so the check drives code 5 there. With the
+       preamplifier as devices ss_cold runs free at every code and is
+       driven at code 3, at 2404 MHz, and ff_cold at code 1, at 2395 MHz.
+       Listed as a miss in signoff/pending.
    * - F3
      - A single current-starved inverter driven from -6 dBm in 50 ohm gave
        about a third of the gate swing that the needed injection gives at
@@ -585,16 +592,19 @@ check shows for each.
        this rule.
      - The transient check with the preamplifier as devices, printing its
        DC power and the gate swing at every corner.
-     - Open. With the stand-in source the gate swing is 0.670 V at ss_hot
-       to 1.009 V at tt. The preamplifier is not built.
+     - Passed for the gate swing, failed for PAE. The preamplifier as
+       devices gives a gate swing of 0.604 V at ss_hot to 0.956 V at tt,
+       and the stage 7.54 to 11.28 dBm over the corners, against the 0.670
+       to 1.009 V that the ideal stand-in gave. Its DC of 9.52 mW at ss_hot
+       keeps PAE at 19.2 % there (G1).
    * - F4
      - At ff_cold the L-section point drew more from VDDPA than the 30 mA
        the regulator is sized for.
      - The PA's DC current stays within 30 mA at every corner, and the
        check prints it.
      - The transient check at every corner.
-     - Passed in the transient check, with 21.31 mA at ss_hot to 29.69 mA
-       at ff_cold.
+     - Passed in the transient check with the preamplifier as devices,
+       with 20.60 mA at ss_hot to 28.92 mA at ff_cold.
    * - G1
      - The preamplifier budget came from the L-section, which failed the
        harmonics at three corners. On the pi section, then the one network
@@ -605,11 +615,16 @@ check shows for each.
        leaves at ss_hot and ff_hot, with the harmonics held at every corner.
      - The sizing prints the budget beside the measured VDDH power at ss_hot
        and ff_hot, and the fft bench's pae_pct at ss_hot after extraction.
-     - Open. The transient check prints the budget with the bias mirror and
-       hold divider counted, 4.58 mW for 25 % and 2.81 mW for 27 % PAE at
-       ss_hot, and 6.23 and 4.25 mW at ff_hot. The plan's inverter forms give
-       0.53 to 0.58 mA per mW, so 5.5 mA would need about 10 mW, and PAE at
-       ss_hot waits on the preamplifier.
+     - Failed. With the preamplifier as devices the transient check
+       prints its DC beside the budget that the rest of the stage leaves:
+       9.52 mW against 3.00 mW for 25 % and 1.39 mW for 27 % PAE at ss_hot,
+       and 10.06 mW against 4.88 and 3.03 mW at ff_hot, so PAE is 19.2 % and
+       20.7 % there. Meeting 25 % at ss_hot would take about 1.9 mA per mW,
+       three times this preamplifier's 0.59. Six recorded runs of the
+       preamplifier's sizing moved PAE at ss_hot between 17.9 and 19.2 %
+       (the sizing document, section PAE at 125 C). Listed in
+       signoff/pending as sizing_design_transient_pae; the fft bench is not
+       built.
    * - G2
      - An sg13_hv inverter has a gain near 1.5 at 2.4 GHz at ss_hot, so a
        small first inverter cannot lift the driver's gate to the swing it
@@ -621,7 +636,12 @@ check shows for each.
      - A bench of the preamplifier alone at every corner, loaded with the
        gate tank's impedance, printing the injected fundamental current and
        the VDDH power.
-     - Open, not built yet (the preamplifier and its bench).
+     - Passed for the bench. The preamplifier has an input L-match into a
+       gain inverter whose output a spiral tunes, and a driver inverter
+       behind a 0.45 pF coupling capacitor. Alone, into the gate tank's
+       loss at each corner, it injects 4.71 to 5.57 mA for 8.37 to
+       11.63 mW of VDDH, 0.59 mA per mW at ss_hot, within the spread of the
+       plan's study (the sizing document, section The preamplifier).
    * - G3
      - A preamplifier that returns its current into VDDPA has too little
        headroom for a stack of four devices at ss_hot, and widening them
@@ -631,8 +651,9 @@ check shows for each.
        carries anything besides the feed, DE comes from the feed's own
        current.
      - The transient check and the fft bench print DE from the feed current.
-     - Open for the fft bench. The transient check already takes DE from the
-       feed's own current, with the figures of R6.
+     - Open for the fft bench. The preamplifier returns its current to VSS,
+       and the transient check takes DE from the feed's own current, with
+       the figures of R6.
    * - G4
      - A preamplifier sized for ss_hot injects more at ff_cold, which raises
        the harmonics and the PA current, and a starving current that VDDH
@@ -645,11 +666,14 @@ check shows for each.
      - The transient check at ff_cold with the preamplifier as devices,
        printing harmonics, PA current and the drain and drain-to-gate peaks,
        and the crossing at ff, -40 C and 3.6 V.
-     - Open. At ff_cold the stand-in injects 1.1 times its current,
-       6.05 mA, and that corner gives the highest harmonics, PA current and
-       drain peak of all (D1, F4, R7), within their limits, with 2.61 V from
-       drain to gate against the model card's 3.0 V. The preamplifier and
-       the crossing run are not built.
+     - Passed in the transient check, open for the crossing run. At
+       ff_cold with VDDH at 3.6 V the preamplifier as devices injects
+       9.27 mA, 1.59 times its 5.84 mA at ss_hot, and the stage gives a
+       total over fundamental of 1.0143 (ss_cold's 1.0154 is the highest),
+       28.92 mA of PA current and a drain peak of 2.69 V with 2.51 V from
+       drain to gate, each within its limit (1.02, 30 mA, 3.3 V, the model
+       card's 3.0 V), so no amplitude control or falling bias was added.
+       The crossing run is not built.
    * - G5
      - With 3 to 4 mA of injection, I_inj/I_osc is about 1 to 5 where the
        stage runs free. Adler's form of eq. (4) then has no real value, and
@@ -668,10 +692,9 @@ Keeping this table
 
 This table is kept with the design, and a row's status changes to passed or
 failed only when its part is built and its test runs. The sizing with its
-transient check and the inductor model have moved R4, R6, R7, case 2, D1,
-D3, F1, F2 and F4 as far as the sizing reaches, and the benches that those
-rows name still wait. The preamplifier moves R1, F3 and G1 to G4, the benches
-and faults move R5, R8, R9, D2, G5 and cases 4 and 6, the control RTL moves
-R10, D4
-and cases 1, 5 and 6, the regulator moves D5 and cases 3 and 5, and the timed
-CI run moves R2.
+transient check, the inductor model and the preamplifier as devices have
+moved R4, R6, R7, case 2, D1, D3, F1 to F4 and G1 to G4 as far as the sizing
+reaches, and the benches that those rows name still wait. The benches and
+faults move R1, R5, R8, R9, D2, G5 and cases 4 and 6, the control RTL moves
+R10, D4 and cases 1, 5 and 6, the regulator moves D5 and cases 3 and 5, and
+the timed CI run moves R2.

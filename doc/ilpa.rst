@@ -42,6 +42,10 @@ The code is split along its steps:
      - eq. (2) to (4), the start-up margin and the trim at every corner
    * - ``waveform.tcl``
      - the figures of a transient run, read from its waveform
+   * - ``preamp.tcl``
+     - the preamplifier as devices, written as its own subcircuit
+   * - ``preamp_bench.tcl``
+     - the bench of the preamplifier alone, its figures and their spread
    * - ``transient.tcl``
      - the transient decks, the free and driven runs and the choice of code
    * - ``report.tcl``
@@ -77,10 +81,15 @@ What the sizing measures
        wires, the decoupling and the whole load network, L_t removed, the
        gate driven through an AC source on the bias
      - G1 and the input capacitance at 2.4 GHz and at the eq. (3) frequency
+   * - ``preamp.sp``
+     - the preamplifier alone from VDDH, -6 dBm available at RFIN from
+       50 ohm, into a resistor for the gate tank (see The preamplifier)
+     - the injected fundamental, the VDDH power, the quiescent current and
+       the standby current with EN_INJ low
    * - ``transient.sp``
-     - the whole stage (see The transient check)
-     - the waveforms of the load, drain, gate, feed current and both supply
-       currents
+     - the whole stage with the preamplifier (see The transient check)
+     - the waveforms of the load, drain, gate, feed current, both supply
+       currents, the preamplifier's VDDH current and the current it injects
 
 The drain capacitance is that of switch_ilpa, the stage's own switch drawn
 as a primitive cell and extracted by signoff with its wiring. Its fingers
@@ -193,23 +202,162 @@ switch's drain is held at 1.2 V through a 100 kohm rppd from a divider of
 two rppd across VDDH, which draws 10 uA at tt. VDDPA and VDDH each come
 through 1 nH and 0.1 ohm, with 20 pF and 5 pF of cap_cmim on the block.
 
+The preamplifier
+----------------
+
+``preamp.tcl`` writes the preamplifier as its own subcircuit, RFIN, GATE,
+VDDH, EN_INJ and VSS, from the ``preamp`` entry of the parameters. Every
+device is an sg13_hv device of the switch primitive, one instance a finger,
+every spiral goes through ``models/inductor.lib``, every capacitor is a
+cap_cmim square and every resistor an rppd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices
+     - job
+   * - input L-match
+     - 0.3 pF cap_cmim in series from RFIN, and a spiral of 6 turns, 5 um,
+       d_in 130 um (9.43 nH) from the gain inverter's gate to a node that
+       5 pF of cap_cmim holds at RF ground
+     - the voltage gain ahead of the first inverter, and its DC bias
+   * - gain inverter
+     - NMOS 2 and PMOS 4 fingers of 10 um at L = 0.45 um
+     - the first gain, its output tuned by the interstage spiral
+   * - interstage spiral
+     - 6 turns, 5 um, d_in 175 um (13.18 nH), from the gain inverter's
+       output to the same RF-ground node
+     - resonates the driver's gate, and at DC holds both inverters at the
+       gain inverter's trip point
+   * - driver inverter
+     - NMOS 4 and PMOS 8 fingers of 10 um at L = 0.45 um
+     - drives the gate through the coupling capacitor, and returns its
+       current to VSS (review finding G3)
+   * - coupling capacitor
+     - 0.45 pF cap_cmim, the smallest that gave the injection
+       (``coupling_capacitor_f``)
+     - the only path from the preamplifier to the gate
+   * - rail
+     - PMOS mirror of 140 fingers of 10 um from VDDH, 10 pF of cap_cmim
+     - feeds both inverters; its current is the preamplifier's whole
+       current and so limits the injection
+   * - reference
+     - beta multiplier: a one-finger PMOS pair, an NMOS of 10 um at L =
+       1 um and one of 4 such fingers over a 5 kohm rppd
+     - the mirror's current, from plain devices and an rppd
+   * - start-up
+     - a 200 kohm rppd from EN_INJ to a node that turns on an NMOS from the
+       PMOS gate to VSS; an NMOS on the reference's NMOS gate pulls that
+       node low once the reference runs
+     - starts the reference at every enable and then draws nothing
+   * - enable
+     - an inverter of EN_INJ (2 um NMOS, 4 um PMOS), a PMOS that pulls the
+       mirror's gate to VDDH and an NMOS that pulls the reference's NMOS
+       gate to VSS with EN_INJ low, and a clamp of one 0.3 um finger at
+       L = 1 um from the driver's output to VSS
+     - EN_INJ low leaves only leakage, and holds the driver's output at VSS
+       through a resistance far above the coupling capacitor's 147 ohm of
+       reactance, so that in a free run the clamp adds little loss to the
+       tank
+
+With a clamp of four 10 um fingers, as first drawn, its on-resistance sat
+close to the coupling capacitor's reactance, where the series branch takes
+the most loss from the tank. The free runs at ss_cold then ran free at
+codes 3 to 5 only and at ff_cold from 2322 MHz down; with the weak clamp
+ss_cold runs free at every code from 2500 to 2291 MHz and ff_cold from
+2425 to 2236 MHz.
+
+``preamp_bench.tcl`` runs ``preamp.sp`` at every corner: VDDH at the
+corner's value, EN_INJ at VDDH, -6 dBm available at RFIN from 50 ohm, and
+the coupling capacitor into a resistor that stands for the gate tank at
+resonance, the tank's loss at the hand code. It prints the fundamental
+current into that resistor over the last 32 of 96 periods, the VDDH power,
+the quiescent current without RF, the standby current with EN_INJ low and
+the spread of the injected current over the corners. The test
+``preamp_bench_hand`` runs the bench's own deck with a known source in
+place of the preamplifier, a 1 V sine through 0.45 pF into 200 ohm and
+1.65 kohm across VDDH, and compares the figures with the hand calculation
+(4.0255 mA, 0.8051 V, 6.6 mW).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - load (ohm)
+     - injected (mA)
+     - load voltage (V)
+     - VDDH power (mW)
+     - quiescent (mA)
+     - standby (nA)
+     - mA per mW
+   * - tt
+     - 178.1
+     - 5.57
+     - 0.992
+     - 10.48
+     - 3.160
+     - 0.2
+     - 0.531
+   * - ss_hot
+     - 116.4
+     - 5.53
+     - 0.643
+     - 9.36
+     - 2.821
+     - 21.6
+     - 0.590
+   * - ss_cold
+     - 267.4
+     - 4.71
+     - 1.260
+     - 8.37
+     - 2.925
+     - 0.0
+     - 0.563
+   * - ff_cold
+     - 267.4
+     - 4.71
+     - 1.261
+     - 11.63
+     - 3.442
+     - 0.7
+     - 0.405
+   * - ff_hot
+     - 120.8
+     - 5.57
+     - 0.673
+     - 9.92
+     - 3.221
+     - 132.8
+     - 0.561
+
+The injected current spreads by 1.182 over the corners (largest at ff_hot,
+least at ss_cold). The reference holds the quiescent current within 2.8 to
+3.4 mA. The current into the load is least at the cold corners, where the
+tank's lower loss makes the load largest (267 ohm against 116 to 178 ohm),
+and the voltage across it is highest there. At 0.59 mA per mW at
+ss_hot the preamplifier lies in the range that the plan's study measured
+for the tuned inverter forms (0.53 to 0.58 mA per mW).
+
 The transient check
 -------------------
 
 ``transient.sp`` holds the whole stage: the switch finger by finger, every
 spiral through ``models/inductor.lib``, the trim bank with its switches and
-hold divider, the bias mirror of plain devices, the decoupling, and VDDPA
-and VDDH through their bond wires. The preamplifier is not built yet, so
-an ideal current source at the gate stands in for its injected
-fundamental, at ``injection_ma`` and at 1.1 times that at ff_cold (review
-finding G4), and the coupling capacitor returns to ground as if the
-driver's output were stiff. The stand-in lives in the sizing decks only.
-Every run starts from its operating point, steps at 64 points a carrier
+hold divider, the bias mirror of plain devices, the decoupling, VDDPA
+and VDDH through their bond wires, and the preamplifier as devices (see
+The preamplifier) from VDDH, its RFIN driven from a 50 ohm source that
+makes -6 dBm available. An ammeter in series with the coupling capacitor
+gives the current that the preamplifier injects into the gate, and one in
+its VDDH branch gives its DC. The ideal current source that stood in for
+the preamplifier before it was built is gone. Every run starts from its operating point, steps at 64 points a carrier
 period with one ngspice thread, and writes its waveforms at those points.
 The runs go in parallel, one a worker, each in its own folder.
 
-A driven run lasts 96 periods and is measured over its last 32. A free run
-has the injection off, a 1 mA, 0.2 ns kick into the gate, and lasts 128
+A driven run lasts 96 periods and is measured over its last 32, with
+EN_INJ at VDDH. A free run has EN_INJ low and no RF at RFIN, as in the
+host's free calibration, a 1 mA, 0.2 ns kick into the gate, and lasts 128
 periods. Its envelope, half the peak-to-peak of each period at the gate, is
 averaged over periods 8 to 23 and over the last 32. The stage runs free
 when the envelope grows by 1.1 times from the first window to the second,
@@ -230,10 +378,21 @@ frequency comes from the crossings of the last 32 periods.
    * - PA DC current
      - mean current of the VDDPA supply (F4)
    * - VDDH power
-     - the bias mirror and the trim hold divider
+     - VDDH times its mean current: the preamplifier, the bias mirror and
+       the trim hold divider
+   * - preamplifier DC
+     - VDDH times the preamplifier's own mean current
+   * - PAE
+     - (Pout - Pin) / (P_PA + P_VDDH), with every supply's DC counted and
+       Pin the available -6 dBm
    * - preamplifier budget
-     - (Pout - Pin) / 0.25 - P_PA - P_VDDH, and the same with 0.27, where
-       Pin is the available -6 dBm. Below zero it is reported as none (G1)
+     - (Pout - Pin) / 0.25 - P_PA - P_other, and the same with 0.27, where
+       P_other is the VDDH power less the preamplifier's. Below zero it is
+       reported as none (G1)
+   * - injected current
+     - fundamental amplitude of the current through the coupling capacitor
+       into the gate, and the part of it in phase with the gate's
+       fundamental, which is the part that drives the tank
    * - drain and drain-to-gate peaks
      - largest of v(drain) and of v(drain) - v(gate)
    * - gate swing
@@ -248,8 +407,9 @@ ff_hot the check drives every code (review finding D4) and runs free at the
 code that the hand tank model picks. The chosen code is then driven. The
 tests ``waveform_*`` check each figure on hand-made waveforms: Pout against
 mean(v^2) / R for a pure sine, the total over fundamental for a known second
-harmonic on both sides of 1.02, the budget by hand, and the free-run verdict
-on decaying, growing and saturated envelopes in both orders.
+harmonic on both sides of 1.02, the budget, PAE and the injected current
+with its in-phase part by hand, and the free-run verdict on decaying,
+growing and saturated envelopes in both orders.
 
 The design at tt
 ----------------
@@ -286,18 +446,24 @@ parameters (ngspice-45, the kit's corner libraries), the same run that
    * - mirror
      - 42.4 kohm from VDDH for 54.0 uA into the 2 um replica at 1.010 V
      - 19.66 mA of quiescent current in the switch
-   * - gate tank (L_t 3 turns, 15 um, d_in 90 um, 1.57 nH, 30 pF bias
+   * - gate tank (L_t 3 turns, 15 um, d_in 87 um, 1.52 nH, 30 pF bias
        capacitor)
-     - 3087 fF to resonate at 2.4 GHz
-     - switch input 2.67 pF (stage deck), L_t end 53.4 fF, coupling 0.3 pF,
-       trim bank, no fixed capacitor
+     - 3205 fF to resonate at 2.4 GHz
+     - switch input 2.67 pF (stage deck), L_t end 52.2 fF, coupling
+       0.45 pF, trim bank, no fixed capacitor
    * - trim unit
-     - 139.5 fF for a 40 MHz step at tt
-     - 9.59 um square, bit b switched by 4 x 2^b fingers
+     - 144.4 fF for a 40 MHz step at tt
+     - 9.76 um square, bit b switched by 4 x 2^b fingers
 
-The tank holds 556 fF more than L_t resonates at 2.4 GHz at the middle
+The tank holds 605 fF more than L_t resonates at 2.4 GHz at the middle
 code, so there is no fixed capacitor and every code sits below 2.4 GHz at
-tt. The plan left two ways out (Gate tank, injection and trim): a smaller
+tt by the hand model. The hand model counts the coupling capacitor whole,
+as it is while the driver drives it. With EN_INJ low only the weak clamp
+holds the driver's output, so in a free run the coupling capacitor hangs
+in series with that node, and the free runs sit 4.6 to 6.9 % above the
+hand model's codes at the cold corners. L_t went from 90 to 87 um of inner
+diameter with the preamplifier, which puts the best driven code at ss_hot
+and ff_hot in the middle of the bank (codes 4 and 3). The plan left two ways out (Gate tank, injection and trim): a smaller
 L_t, or codes below 2.4 GHz with the injection pulling the stage up. The
 transient check chose the second (see Attempts), because a smaller L_t
 lowers the tank's impedance and with it the gate swing that the injection
@@ -322,7 +488,9 @@ because it leaves out the feed's loss, the gate's own conductance and the
 switch's output conductance. In the parallel-circuit network L_x is close
 to zero, so eq. (3) reduces to the bracket gm / (Cgd R) and lands at 7.8 to
 10.5 GHz, where G1 is +33 to +58 mS. The margin is -G1 over the tank's
-loss at the chosen code, and eq. (4) uses the stand-in's injection.
+loss at the chosen code, and eq. (4) uses the injection that the
+parameters assume for the hand figures (``injection_ma``, 5.5 mA); the
+transient check drives the preamplifier as built instead.
 
 .. list-table::
    :header-rows: 1
@@ -341,53 +509,55 @@ loss at the chosen code, and eq. (4) uses the stand-in's injection.
      - 19.66
      - -3.75
      - -19.21
-     - 5.31
-     - 0.71
+     - 5.62
+     - 0.67
      - 9300
-     - 337.1
+     - 322.2
    * - ss_hot
      - 1.063
      - 16.57
      - -1.67
      - -11.03
-     - 8.14
-     - 0.20
+     - 8.59
+     - 0.19
      - 7818
-     - 357.3
+     - 338.5
    * - ss_cold
      - 1.040
      - 15.37
      - -4.60
      - -19.22
-     - 3.53
-     - 1.30
+     - 3.74
+     - 1.23
      - 9440
-     - 348.1
+     - 333.8
    * - ff_cold
      - 0.942
      - 21.96
      - -6.24
      - -28.70
-     - 3.53
-     - 1.77
+     - 3.74
+     - 1.67
      - 10510
-     - 308.4
+     - 297.1
    * - ff_hot
      - 0.924
      - 18.08
      - -1.95
      - -13.25
-     - 7.85
-     - 0.25
+     - 8.28
+     - 0.24
      - 8040
-     - 350.5
+     - 332.9
 
 The margin at every code falls from code 0 to code 7 as the trim bank's
-on-resistance adds loss: 0.71 to 0.58 at tt, 1.30 to 1.07 at ss_cold and
-1.77 to 1.50 at ff_cold, against the 1.5 aimed for (review finding D3).
+on-resistance adds loss: 0.67 to 0.55 at tt, 1.23 to 1.01 at ss_cold and
+1.67 to 1.41 at ff_cold, against the 1.5 aimed for (review finding D3).
 
 Five corners in the transient check
 -----------------------------------
+
+The committed parameters, ``make sizing``, with the preamplifier as devices.
 
 .. list-table::
    :header-rows: 1
@@ -396,122 +566,214 @@ Five corners in the transient check
      - code, rule
      - Pout (dBm)
      - DE (%)
+     - PAE (%)
+     - PA DC (mA)
+     - injected, in phase (mA)
+     - preamplifier DC (mW)
      - budget for 25 % / 27 % PAE (mW)
      - total over fundamental
-     - PA DC (mA)
      - drain peak (V)
      - drain to gate (V)
      - gate swing (V)
-     - start-up margin
      - runs free
    * - tt
-     - 3, driven
-     - 10.59
-     - 47.8
-     - 20.61 / 17.29
-     - 1.0134
-     - 26.64
-     - 2.42
-     - 2.35
-     - 1.009
-     - 0.65
+     - 5, driven
+     - 10.44
+     - 46.9
+     - 31.1
+     - 26.22
+     - 6.69 / 5.77
+     - 10.96
+     - 19.45 / 16.25
+     - 1.0120
+     - 2.36
+     - 2.30
+     - 0.956
      - no
    * - ss_hot
-     - 2, driven
-     - 7.95
-     - 32.5
-     - 4.59 / 2.82
-     - 1.0073
-     - 21.31
-     - 1.84
-     - 1.41
-     - 0.670
-     - 0.20
+     - 4, driven
+     - 7.54
+     - 30.6
+     - 19.2
+     - 20.60
+     - 5.84 / 5.59
+     - 9.52
+     - 3.00 / 1.39
+     - 1.0054
+     - 1.76
+     - 1.32
+     - 0.604
      - no
    * - ss_cold
-     - 1, free
-     - 10.60
-     - 48.2
-     - 20.94 / 17.61
-     - 1.0136
-     - 26.47
-     - 2.49
-     - 2.10
-     - 0.823
-     - 1.26
-     - at 2389 MHz
+     - 3, free
+     - 10.54
+     - 48.4
+     - 32.8
+     - 26.00
+     - 8.38 / 2.00
+     - 10.16
+     - 20.74 / 17.46
+     - 1.0154
+     - 2.51
+     - 2.17
+     - 0.853
+     - at 2404 MHz
    * - ff_cold
-     - 0, free
-     - 11.49
-     - 52.7
-     - 28.29 / 24.19
-     - 1.0139
-     - 29.69
-     - 2.74
-     - 2.60
-     - 0.952
-     - 1.77
-     - at 2369 MHz
+     - 1, free
+     - 11.28
+     - 51.6
+     - 33.1
+     - 28.92
+     - 9.27 / 1.84
+     - 13.51
+     - 26.41 / 22.50
+     - 1.0143
+     - 2.69
+     - 2.51
+     - 0.896
+     - at 2395 MHz
    * - ff_hot
-     - 1, driven
-     - 8.42
-     - 34.1
-     - 6.24 / 4.25
-     - 1.0079
-     - 22.64
-     - 1.92
-     - 1.66
-     - 0.693
-     - 0.24
+     - 3, driven
+     - 8.12
+     - 32.6
+     - 20.7
+     - 22.09
+     - 5.97 / 5.68
+     - 10.06
+     - 4.88 / 3.03
+     - 1.0062
+     - 1.85
+     - 1.58
+     - 0.637
      - no
 
-The injection is 5.5 mA, and 6.05 mA at ff_cold. The VDDH loads that the
-budget counts are the mirror and the hold divider, 0.15 to 0.30 mW. The
-harmonics stay under 1.015 of the fundamental at every corner, the PA's DC
-current stays under 30 mA at ff_cold by 0.31 mA, and the drain peaks at
-2.74 V. Pout and DE meet their rows at every corner, with the 1 dB and 2
-points that the plan keeps in hand before layout (review finding R6) at
-ss_hot by 0.5 points of DE.
+The preamplifier injects 5.84 mA at ss_hot and 5.97 mA at ff_hot, where
+the stage is driven, nearly all of it in phase with the gate (5.59 and
+5.68 mA). At ss_cold and ff_cold the stage runs free and locks to the
+input with most of the current in quadrature, 8.38 and 9.27 mA of which
+2.00 and 1.84 mA are in phase. At ff_cold, with VDDH at 3.6 V (review
+finding G4), the total over fundamental is 1.0143 (1.0154 at ss_cold, the
+highest), the PA draws 28.92 mA, and the drain peaks at 2.69 V with
+2.51 V from drain to gate, each within its limit: 1.02, 30 mA, the
+drain's 3.3 V and the model card's 3.0 V. These held with the
+preamplifier as built, so it has no amplitude control and no bias that
+falls at the cold corners.
 
-At ss_hot and ff_hot, where the code comes from the driven rule, one code
-of detuning from the chosen one moves DE by at most 0.6 points at ss_hot
-(codes 1 and 3) and 0.6 points at ff_hot (codes 0 and 2), and Pout by at
-most 0.14 dB (review finding D4).
+At tt and the cold corners, where the stage runs free or nearly so and
+needs only a small injection, the preamplifier's DC is 10.96 mW at tt,
+10.16 mW at ss_cold and 13.51 mW at ff_cold, 19 to 25 times the 0.54 mW
+that the injection-locked Class-E paper reports for its preamplifier
+(section IV). It is sized for the whole gate drive at 125 C, and its
+reference holds its current over the corners.
+
+DE at ss_hot is 30.6 %, within the row but 1.4 points short of the 2 points
+that the plan keeps in hand before layout (review finding R6). PAE misses
+at ss_hot and ff_hot (see PAE at 125 C).
+
+At ss_hot and ff_hot, driven at every code, one code of detuning from the
+chosen one moves PAE by at most 0.2 points at ss_hot (codes 3 and 5) and
+0.2 points at ff_hot (codes 2 and 4), within the 1 point of review finding
+D4.
 
 .. list-table::
    :header-rows: 1
 
    * - code
-     - ss_hot: Pout (dBm), DE (%), 25 % budget (mW)
-     - ff_hot: Pout (dBm), DE (%), 25 % budget (mW)
+     - ss_hot: Pout (dBm), DE (%), PAE (%)
+     - ff_hot: Pout (dBm), DE (%), PAE (%)
    * - 0
-     - 7.81, 31.6, 3.88
-     - 8.40, 33.8, 6.07
+     - 6.93, 27.5, 16.8
+     - 7.82, 30.7, 19.3
    * - 1
-     - 7.93, 32.3, 4.47
-     - 8.42, 34.1, 6.24
+     - 7.19, 28.7, 17.7
+     - 8.00, 31.7, 20.0
    * - 2
-     - 7.95, 32.5, 4.59
-     - 8.29, 33.5, 5.66
+     - 7.39, 29.7, 18.5
+     - 8.10, 32.4, 20.5
    * - 3
-     - 7.81, 31.9, 4.06
-     - 7.96, 31.8, 4.17
+     - 7.51, 30.3, 19.0
+     - 8.12, 32.6, 20.7
    * - 4
-     - 7.47, 30.2, 2.69
-     - 7.39, 28.8, 1.72
+     - 7.54, 30.6, 19.2
+     - 8.03, 32.3, 20.5
    * - 5
-     - 6.97, 27.7, 0.79
-     - 6.78, 25.6, none
+     - 7.47, 30.4, 19.1
+     - 7.84, 31.4, 19.8
    * - 6
-     - 6.36, 24.7, none
-     - 6.14, 22.4, none
+     - 7.28, 29.6, 18.4
+     - 7.54, 30.0, 18.7
    * - 7
-     - 5.76, 21.9, none
-     - 5.54, 19.7, none
+     - 6.99, 28.2, 17.4
+     - 7.16, 28.1, 17.3
 
-The free runs at every code give 2420 to 2222 MHz at ss_cold and 2369 to
-2177 MHz at ff_cold. The hand tank model puts the same codes 1 to 4 % lower,
-because it takes the switch's input capacitance at its quiescent point.
+The free runs give 2500 to 2291 MHz at ss_cold and 2425 to 2236 MHz at
+ff_cold, every code running free at both corners; at tt no code runs free.
+At ff_cold code 0 sits 24.8 MHz above 2.4 GHz, under one step of the free
+runs there (29.3 MHz).
+
+PAE at 125 C
+------------
+
+PAE counts the PA's DC and all of VDDH. At ss_hot it is 19.2 % with
+9.52 mW of preamplifier DC, where 25 % leaves 3.00 mW for the preamplifier
+and 27 % leaves 1.39 mW; at ff_hot it is 20.7 % with 10.06 mW, against
+4.88 and 3.03 mW. At 125 C the stage does not run free, so the injection
+is its whole gate drive: the 5.6 mA in phase at ss_hot for a 0.60 V gate
+swing would need about 1.9 mA per mW to fit 3.00 mW, three times the 0.59
+of this preamplifier, past the 0.53 to 0.58 that the plan's study found for
+the tuned inverter forms and past the 1.06 of its class-C stage. The row
+is therefore out of reach at 125 C with a preamplifier that supplies the
+whole gate drive; what moves it is a stage that runs free at 125 C and
+needs only a small injection there, which is the subject of the next
+attempts (Running free at 125 C in the plan).
+
+Each of the runs below is ``tclsh blocks/ilpa/sizing.tcl`` on a copy of
+the parameters as stated, with ``--corners`` as named (tt is always run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - change from the committed parameters
+     - corners
+     - ss_hot: injected (mA), DE (%), PAE (%), preamplifier (mW)
+     - other
+   * - P1
+     - rail mirror of 110 fingers, clamp of four 10 um fingers
+     - all five
+     - 4.98, 28.6, 18.6, 8.12
+     - ff_hot 30.1 % DE, 20.1 % PAE; ss_cold runs free at codes 3 to 5
+   * - P2
+     - clamp of four 10 um fingers
+     - all five
+     - 5.70, 30.3, 19.0, 9.54
+     - ff_cold free from 2322 MHz down
+   * - P3
+     - P1 with a 0.6 pF coupling capacitor
+     - ss_hot, ff_cold
+     - 5.21, 29.2, 19.1, 8.14
+     - ff_cold free from 2280 MHz down
+   * - P4
+     - P2 with the driver at 6 and 12 fingers
+     - ss_hot
+     - 5.93, 30.2, 18.4, 10.26
+     - 
+   * - P5
+     - P2 with L_t at d_in 83 um
+     - ss_hot, ff_cold
+     - 5.89, 29.0, 17.9, 9.62
+     - ff_cold free from 2355 MHz down
+   * - committed
+     - 
+     - all five
+     - 5.84, 30.6, 19.2, 9.52
+     - ff_hot 20.7 % PAE
+
+Before these, the plan's own study had tried a single current-starved
+inverter (finding F3: a third of the gate swing needed) and the two tuned
+inverter forms of its table. A larger rail current buys injection at about
+0.5 mA per mW, a larger driver or coupling capacitor buys little, and a
+smaller L_t costs DE at ss_hot, as attempt 5 below found with the stand-in.
 
 Choice of the filter
 --------------------
@@ -519,8 +781,9 @@ Choice of the filter
 The filter is chosen by the preamplifier budget it leaves at ss_hot and
 ff_hot, with the total over fundamental under 1.02 at every corner and the
 start-up margin at tt kept (review findings D1, F1, F2 and G1). Both forms
-below are the committed design with only ``filter`` changed, run with
-``tclsh blocks/ilpa/sizing.tcl --params`` on a copy of the parameters.
+below are the design as it stood before the preamplifier was built, with
+the ideal stand-in source injecting 5.5 mA, and only ``filter`` changed, run
+with ``tclsh blocks/ilpa/sizing.tcl --params`` on a copy of the parameters.
 
 .. list-table::
    :header-rows: 1
@@ -530,7 +793,7 @@ below are the committed design with only ``filter`` changed, run with
      - ff_hot: the same
      - total over fundamental over the corners
      - tt margin at code 0
-   * - L-section with the trap (committed)
+   * - L-section with the trap (kept)
      - 7.95, 32.5, 4.59 / 2.82
      - 8.42, 34.1, 6.24 / 4.25
      - 1.0073 to 1.0139
@@ -556,22 +819,26 @@ Why the stage does not run free at tt
 The start-up margin is -G1 over omega C_tank / Q_tank. Both -G1 and C_tank
 grow with the switch's width, because the switch's input capacitance is
 most of the tank, so the margin is close to (-G1 / omega C_in) Q_tank
-whatever the width. At tt -G1 / omega C_tank is 0.077 (3.75 mS against
-48.9 mS for the 3.24 pF tank at code 0), and the loaded tank has a Q of
-9.2, which gives the 0.71 of the table. The transient check agrees. The
-free run at code 0 at tt decays by about 1.7 times every 8 periods, which
+whatever the width. At tt -G1 / omega C_tank is 0.074 (3.75 mS against
+51.1 mS for the 3.39 pF tank at code 0), and the loaded tank has a Q of
+9.1, which gives the 0.67 of the table. The transient check agrees: the
+free run decays at every code at tt, to under 0.005 of its early envelope
+by its last 32 periods. In the run before the preamplifier was built the
+free run at code 0 at tt decayed by about 1.7 times every 8 periods, which
 for a loaded Q of 9.2 is a margin of about 0.8. A margin of 1.5 at tt would
 need a tank Q near 20 at 27 C, which is about 30 at -40 C with rmetal -1,
 past the 20 that the inductor model may state and past what the metal
 supports (the inductor note, section Stated Q). The cold corners run free, where the metal's lower
-resistance gives L_t a Q of 13.4 (ss_cold) and 15.1 (ff_cold).
+resistance gives the loaded tank a Q of 13.2 (ss_cold) and 14.9 (ff_cold).
 
 Attempts
 --------
 
 Each attempt is a full run of ``blocks/ilpa/sizing.tcl`` with the
 parameters changed as stated from the row before, unless the row names
-another run.
+another run. These ran before the preamplifier was built, with the ideal
+stand-in source at the gate, 4 or 5.5 mA as stated and 1.1 times that at
+ff_cold, and L_t at d_in 90 um unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -597,7 +864,7 @@ another run.
      - 0.67, no
      - 7.83 dBm, 30.9 %, 1.77 mW
      - ff_cold PA 30.58 mA, over 30
-   * - 4 (committed)
+   * - 4 (kept)
      - 39 ohm drain load, 2.12 nH feed
      - 0.71, no
      - 7.95 dBm, 32.5 %, 2.82 mW
@@ -630,42 +897,45 @@ The stated Q
 The inductor model's stated Q stays 17. It was justified again from the
 spirals that this design draws, with the underpass and lead of each
 geometry counted (the inductor note, section Stated Q). At -40 C and
-rmetal -1 the feed's metal supports 17.2, L_t's 15.3, the series spiral's
+rmetal -1 the feed's metal supports 17.2, L_t's 15.1, the series spiral's
 17.5 and the trap's 19.3, so L_t runs at its own lower figure and the other
 three at 17. Only the trap would support more, and a TopMetal1 shunt
 beneath the turns, which the generator does not draw, would support about
 26 for a spiral like the feed. At 125 C with rmetal 1 the model gives L_t
-a Q of 6.3.
+a Q of 6.2.
 
 What stays open
 ---------------
 
-- The stage does not run free at tt, where the margin is 0.71 against the
-  1.5 aimed for, and the cold corners hold 1.07 to 1.77. Calibration at
+- The stage does not run free at tt, where the margin is 0.67 against the
+  1.5 aimed for, and the cold corners hold 1.01 to 1.67. Calibration at
   room temperature and the lock rows at tt need the stage to run free
   there. Listed in signoff/pending as ``sizing_design_runs_free`` and
   ``sizing_design_code_margins``.
-- The codes sit below 2.4 GHz. By the hand model the trim leaves less than
-  one step to spare above 2.4 GHz at every corner. The free runs at ss_cold
-  reach 2420 MHz, 20 MHz above with a 32 MHz step, and at ff_cold only
-  2369 MHz. Listed as
-  ``sizing_design_trim_coverage``.
-- The start-up margin at ss_hot is 0.20 against the 2 of review finding R4,
+- By the hand model, which counts the coupling capacitor whole, the trim
+  leaves less than one step to spare above 2.4 GHz at every corner. The
+  free runs cover 2.4 GHz with steps to spare on both sides at ss_cold
+  (2500 to 2291 MHz), and at ff_cold code 0 sits 24.8 MHz above, under
+  the 29.3 MHz step there. Listed as ``sizing_design_trim_coverage``.
+- The start-up margin at ss_hot is 0.19 against the 2 of review finding R4,
   which stays listed as ``sizing_design_startup_margin``. At 125 C the
   stage works as an injection-driven amplifier.
-- The preamplifier budget at ss_hot is 4.59 mW for 25 % PAE and 2.82 mW for
-  27 %, for 5.5 mA of injection. The preamplifier forms of the plan give
-  0.53 to 0.58 mA per mW, so 5.5 mA would need about 10 mW. The pae_pct row
-  at ss_hot therefore waits on a preamplifier that the plan does not yet
-  know, and the next issue's preamplifier will show it.
+- PAE at ss_hot is 19.2 % and at ff_hot 20.7 %, against 25 % (27 % with
+  the 2 points kept in hand), with 9.52 and 10.06 mW of preamplifier DC
+  against budgets of 3.00 and 4.88 mW for 25 % (see PAE at 125 C). Listed
+  as ``sizing_design_transient_pae`` and, for its ss_hot part, under
+  ``sizing_design_budget_ss_hot``.
+- DE at ss_hot is 30.6 %, within the row but 1.4 points short of the 2
+  points kept in hand. Listed as ``sizing_design_transient_de``.
 
 Run time
 --------
 
-On the 8-core machine with 8 workers ``make sizing``, 5 corners with 52
-transient runs, took 2 min 41 s of wall time and 13.0 min of CPU. A driven
-run of 96 periods takes about 15 s and a free run of 128 periods about 20 s
-on one thread. The free runs at the cold corners took up to 5 minutes each
+On the 8-core machine with 8 workers ``make sizing``, 5 corners with 53
+transient runs and 5 bench runs, took 5 min 19 s of wall time and 28.4 min
+of CPU with the preamplifier as devices. With the stand-in source it took
+2 min 41 s and 13.0 min of CPU, when a driven run of 96 periods took about
+15 s and a free run of 128 periods about 20 s on one thread. The free runs at the cold corners took up to 5 minutes each
 with the inductor model's earlier series inductor of a few pH, and some
 stopped on the time step. The model now has no such inductor (the inductor
 note, section DC and RF split).

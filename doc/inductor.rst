@@ -222,9 +222,10 @@ turns' metal what that figure leaves out.
 
 The library computes a from the instance's w, s and turns, and
 ``allowance`` does the same in Tcl. The supported Q is the metal Q over a
-(``supported_q``). The table gives the stage's spirals, all of 15 um at
-2 um spacing with the shield, and the tank at both ends of its range and at
-the 90 um of ``blocks/ilpa/ilpa.params``. The figures were computed by
+(``supported_q``). The table gives the stage's spirals, all at 2 um
+spacing with the shield, of 15 um except the preamplifier's two of 5 um,
+and the tank at both ends of its range and at the 87 um of
+``blocks/ilpa/ilpa.params``. The figures were computed by
 ``supported_q`` and the procs that it calls, and test
 ``inductor_model_ilpa_spirals`` prints them for the spirals of that file,
 with the model's Q from an ngspice run of each.
@@ -264,14 +265,14 @@ with the model's Q from an ngspice run of each.
      - 14.60
    * - tank
      - 3
-     - 90
-     - 1.571
-     - 1381.8
-     - 18.26
-     - 9.2 %
-     - 1.192
-     - 15.32
-     - 15.32
+     - 87
+     - 1.519
+     - 1352.0
+     - 18.04
+     - 9.4 %
+     - 1.194
+     - 15.10
+     - 15.10
    * - tank
      - 3
      - 100
@@ -302,16 +303,37 @@ with the model's Q from an ngspice run of each.
      - 1.170
      - 19.29
      - 17.00
+   * - preamplifier input
+     - 6
+     - 130
+     - 9.428
+     - 3380.0
+     - 14.94
+     - 3.0 %
+     - 1.130
+     - 13.21
+     - 13.21
+   * - preamplifier interstage
+     - 6
+     - 175
+     - 13.180
+     - 4274.7
+     - 16.51
+     - 2.4 %
+     - 1.124
+     - 14.69
+     - 14.69
 
 The earlier justification took 3 % for the underpass and leads of the
 7.8 nH feed, whose 420 squares of turns make them small (3.5 % as computed
 now, allowance 1.135, supported Q 17.5). The stage's spirals are wide and
 short, with 85 to 145 squares, so their underpass and lead are 7 % to 10 %
 of the turns' resistance. A fixed allowance of 1.13 would have given the
-tank at 90 um 16.2, where its metal supports 15.3.
+tank at 90 um 16.2, where its metal supports 15.3 (L_t's diameter before
+the preamplifier was built).
 
-The stage's tank supports less than 17 and is simulated at its own
-supported Q. The feed, the series spiral and the trap support more and are
+The stage's tank and the preamplifier's two spirals support less than 17
+and are simulated at their own supported Q. The feed, the series spiral and the trap support more and are
 held to the stated 17. The earlier rule, the supported Q rounded down,
 gives 17 for the feed and the series spiral and 19 for the trap. We keep 17. A higher stated Q would
 rest on the trap alone, and the allowance's 10 % for the shield, the

@@ -157,7 +157,14 @@ fails inductor_model_allowance_no_crowding "inductor: 0 lines set arlic_inductor
 
 # The spirals in a block's parameter file, as name and params: every
 # top-level value that holds turns or inner_diameter must be a whole
-# inductor dict, and the file must hold at least one
+# inductor dict, and so must every such value one level down (a group such
+# as the preamplifier, named group_key); the file must hold at least one
+proc inductor_model_is_spiral {value} {
+    if {[catch {llength $value}] || [llength $value] % 2} {
+        return 0
+    }
+    return [expr {[lsearch -exact $value turns] >= 0 || [lsearch -exact $value inner_diameter] >= 0}]
+}
 proc inductor_model_spirals {path} {
     if {![file isfile $path]} {
         error "no parameter file $path"
@@ -166,11 +173,20 @@ proc inductor_model_spirals {path} {
     if {[catch {dict size $data}]} {
         error "$path: not a Tcl dict"
     }
-    set spirals [dict create]
+    set found {}
     dict for {key value} $data {
-        if {[catch {llength $value}] || ([lsearch -exact $value turns] < 0 && [lsearch -exact $value inner_diameter] < 0)} {
-            continue
+        if {[inductor_model_is_spiral $value]} {
+            lappend found $key $value
+        } elseif {![catch {dict size $value}] && [llength $value] > 2} {
+            dict for {inner entry} $value {
+                if {[inductor_model_is_spiral $entry]} {
+                    lappend found ${key}_$inner $entry
+                }
+            }
         }
+    }
+    set spirals [dict create]
+    foreach {key value} $found {
         if {[catch {arlic::check inductor $value} message]} {
             error "$path: $key: $message"
         }
@@ -212,13 +228,15 @@ fails inductor_model_supported_garbled "feed: model Q '16.6q' is not a number" {
 }
 
 # a missing file, one that is no dict, one without spirals, a garbled
-# spiral and one without its spacing
+# spiral, one without its spacing and a garbled spiral inside a group
 set inductor_model_params_cases [list \
     missing {} "no parameter file *" \
     not_a_dict "feed \{turns 3\n" "*: not a Tcl dict" \
     no_spirals "frequency_hz 2.4e9\nswitch {fingers 73 finger_width 10.0 length 0.45}\n" "*: no spirals" \
     garbled_spiral "feed {turns three width 15.0 spacing 2.0 inner_diameter 110.0 shield 1}\n" "*: feed: inductor: turns*" \
-    missing_key "tank {turns 3 width 15.0 inner_diameter 100.0 shield 1}\n" "*: tank: inductor: spacing is missing*"]
+    missing_key "tank {turns 3 width 15.0 inner_diameter 100.0 shield 1}\n" "*: tank: inductor: spacing is missing*" \
+    garbled_group_spiral "preamp {source_p 140 input {turns six width 5.0 spacing 2.0 inner_diameter 130.0 shield 1}}\n" \
+        "*: preamp_input: inductor: turns*"]
 foreach {case text pattern} $inductor_model_params_cases {
     set path [file join $root $inductor_model_runs params $case.params]
     file mkdir [file dirname $path]
@@ -430,7 +448,8 @@ ok inductor_model_ilpa_spirals {
             $name [expr {[arlic::inductor::inductance_h $params] * 1e9}] \
             [arlic::inductor::wire_length_um $params] $metal [expr {100 * $share}] \
             $allowance $supported $model [dict get $figures q]]
-        inductor_model_supported $name $model $supported $stated
+        # the procs divide in another order than here, which may leave an ulp
+        inductor_model_supported $name $model $supported $stated 1e-12
         inductor_model_supported "$name in ngspice" [dict get $figures q] $supported $stated 1e-5
         inductor_model_judge "ilpa $name" $figures $params -1 -40.0
     }

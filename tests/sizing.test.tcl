@@ -238,8 +238,8 @@ ok sizing_judge_code_margin {
 
 # Transient judgement, each limit just past and just within
 proc sizing_driven {args} {
-    return [dict merge {pout_dbm 7.0 de_pct 40.0 budget_25_mw 5.0 budget_27_mw 3.0
-        total_over_fundamental 1.01 pa_ma 25.0 vd_peak_v 2.5} $args]
+    return [dict merge {pout_dbm 7.0 de_pct 40.0 pae_pct 30.0 preamp_mw 4.0 budget_25_mw 5.0
+        budget_27_mw 3.0 total_over_fundamental 1.01 pa_ma 25.0 vd_peak_v 2.5} $args]
 }
 proc sizing_transient_problems {driven {runs_free 1}} {
     set sizing [dict create specs {pout_dbm {min 5} de_pct {min 30} pae_pct {min 25}
@@ -249,13 +249,13 @@ proc sizing_transient_problems {driven {runs_free 1}} {
 }
 ok sizing_judge_transient_within {
     set problems [sizing_transient_problems [sizing_driven pout_dbm 6.0 de_pct 32.0 \
-        total_over_fundamental 1.0199 pa_ma 30.0 vd_peak_v 3.3 budget_27_mw 0.0]]
+        pae_pct 27.0 total_over_fundamental 1.0199 pa_ma 30.0 vd_peak_v 3.3 budget_27_mw 0.0]]
     assert {![llength $problems]} "problems: $problems"
 }
 foreach {case key value pattern} {
     pout pout_dbm 5.99 "transient pout_dbm at tt is 5.99, under 5 with 1 dB in hand"
     de de_pct 31.99 "transient de_pct at tt is 31.99, under 30 with 2 points in hand"
-    budget budget_27_mw none "transient at tt leaves no preamplifier budget for 27 % PAE"
+    pae pae_pct 26.99 "transient PAE at tt is 26.99 %, under 25 % with 2 points in hand (preamplifier 4.00 mW, budget 3.00 mW)"
     harmonics total_over_fundamental 1.02 "transient total over fundamental at tt is 1.0200, not under 1.02"
     pa pa_ma 30.01 "transient PA current at tt is 30.01 mA, over 30 mA"
     peak vd_peak_v 3.301 "transient drain peak at tt is 3.301 V, over 3.3 V"
@@ -264,6 +264,11 @@ foreach {case key value pattern} {
         set problems [sizing_transient_problems [sizing_driven $key $value]]
         assert {$problems eq [list $pattern]} "problems: $problems"
     } ::t} $key $value $pattern]
+}
+ok sizing_judge_transient_pae_no_budget {
+    set problems [sizing_transient_problems [sizing_driven pae_pct 18.6 preamp_mw 8.12 budget_27_mw none]]
+    set hand "transient PAE at tt is 18.60 %, under 25 % with 2 points in hand (preamplifier 8.12 mW, budget none)"
+    assert {$problems eq [list $hand]} "problems: $problems"
 }
 # Free-running coverage with the codes in both orders of frequency, just
 # within and just past one step to spare
@@ -395,7 +400,7 @@ if {[catch {sizing::run -runs $sizing_runs/design} sizing_result]} {
         budget_ss_hot "transient*at ss_hot*"
         transient_pout "transient pout_dbm*"
         transient_de "transient de_pct*"
-        preamp_budget "*no preamplifier budget*"
+        transient_pae "transient PAE*"
         harmonics "transient total over fundamental*"
         pa_current "transient PA current*"
         drain_peak "transient drain peak*"

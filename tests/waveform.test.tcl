@@ -44,13 +44,18 @@ proc waveform_driven {out} {
         out "$start * ($out)" \
         drain "0.9 + $start * 0.9 * sin(\$theta)" \
         gate "0.6 - $start * 0.5 * sin(\$theta)" \
-        feed 0.02 pa 0.022 high 1e-4]]
+        feed 0.02 pa 0.022 high 6e-4 preamp 5e-4 \
+        injected "$start * (3e-3 * cos(\$theta) - 4e-3 * sin(\$theta))"]]
 }
 
 # Pure sinusoid
 
 # Hand figures: 1.0^2 / (2 x 50) = 10 mW, DE 100 x 10 mW / (0.9 V x 20 mA) = 55.556 %,
-# drain to gate peak 0.9 + 0.9 - (0.6 - 0.5) = 1.7 V
+# drain to gate peak 0.9 + 0.9 - (0.6 - 0.5) = 1.7 V, VDDH 3.3 V x 0.6 mA = 1.98 mW
+# of which the preamplifier draws 3.3 V x 0.5 mA = 1.65 mW, PAE
+# 100 x (10 - 0.251189) mW / (0.9 V x 22 mA + 1.98 mW) = 44.7604 %; the
+# injected current 3 cos - 4 sin mA has 5 mA of amplitude, 4 mA of it in
+# phase with the gate's -0.5 sin
 set waveform_sine [waveform_driven {sin($theta)}]
 ok waveform_pout_hand {
     set figures [sizing::driven_figures $waveform_sine $waveform_params $waveform_corner]
@@ -60,7 +65,12 @@ ok waveform_pout_hand {
         DE de_pct 1 55.5556
         "feed current" feed_ma 1 20.0
         "PA current" pa_ma 1 22.0
-        "VDDH power" vddh_mw 1 0.33
+        "VDDH power" vddh_mw 1 1.98
+        "preamplifier power" preamp_mw 1 1.65
+        "other VDDH loads" others_mw 1 0.33
+        PAE pae_pct 1 44.7604
+        "injected current" injected_ma 1 5.0
+        "injected current in phase with the gate" injected_real_ma 1 4.0
         "drain peak" vd_peak_v 1 1.8
         "drain to gate peak" vdg_peak_v 1 1.7
         "gate swing" gate_swing_v 1 0.5
@@ -80,7 +90,8 @@ ok waveform_pout_mean_square {
 }
 
 # Hand figures: (10 - 0.251189) mW / 0.25 - 0.9 V x 22 mA - 3.3 V x 0.1 mA = 18.865 mW,
-# and / 0.27 gives 15.977 mW
+# and / 0.27 gives 15.977 mW: the preamplifier's own 0.5 mA is left out of
+# the loads that the budget counts
 ok waveform_budget_wiring {
     set figures [sizing::driven_figures $waveform_sine $waveform_params $waveform_corner]
     waveform_compare "budget at 25 %" [dict get $figures budget_25_mw] 18.8652
@@ -111,6 +122,21 @@ fails waveform_no_feed_current "sizing: *feed*" {
     set wave [waveform_driven {sin($theta)}]
     dict set wave feed [lrepeat [llength [dict get $wave feed]] 0.0]
     sizing::driven_figures $wave $waveform_params $waveform_corner
+}
+
+# The in-phase part of a phasor: along, against and across the reference
+foreach {case phasor hand} {
+    along {3.0 4.0} 5.0
+    against {-3.0 -4.0} -5.0
+    across {4.0 -3.0} 0.0
+} {
+    ok waveform_in_phase_$case [list apply {{phasor hand} {
+        set value [sizing::in_phase $phasor {0.6 0.8}]
+        assert {abs($value - $hand) < 1e-12} "in phase $value, not $hand"
+    } ::t} $phasor $hand]
+}
+fails waveform_in_phase_no_reference "sizing: no reference phasor to take a phase from" {
+    sizing::in_phase {3.0 4.0} {0.0 0.0}
 }
 
 # Second harmonic

@@ -175,7 +175,7 @@ proc ::sizing::corner_figures {params design tank name values} {
     set low [expr {$frequency - [dict get [lindex $codes 7] f_hz]}]
     set entry [lindex $codes $chosen]
 
-    # eq. (4) at the injection that the stand-in delivers
+    # eq. (4) at the injection that the parameters assume
     set injection [expr {[dict get $params injection_ma] * 1e-3}]
     set loss [dict get $entry loss_s]
     set tank_q [expr {$omega * [dict get $entry tank_f] / $loss}]

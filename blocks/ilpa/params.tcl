@@ -4,7 +4,7 @@ namespace eval ::sizing {
     variable keys {
         frequency_hz load_ohm drain_ohm filter switch bias_ua_per_um gate_swing_v injection_ma
         feed tank series trap decoupling_f vddh_decoupling_f bias_capacitor_f
-        coupling_capacitor_f trim bias hold
+        coupling_capacitor_f trim bias hold preamp
     }
     variable group_keys {
         switch {fingers finger_width length}
@@ -85,6 +85,7 @@ proc ::sizing::read_params {path} {
             error "sizing: $name spiral: $message"
         }
     }
+    check_preamp [dict get $params preamp]
     return $params
 }
 

@@ -12,6 +12,9 @@ namespace eval ::sizing {
     # D1 and F4
     variable total_over_fundamental_max 1.02
     variable pa_ma_max 30.0
+
+    # the injection-locked Class-E paper, section IV: its preamplifier at 27 C
+    variable paper_preamp_mw 0.54
 }
 
 proc ::sizing::fmt {format value} {
@@ -85,21 +88,48 @@ proc ::sizing::free_text {figures} {
     return [format "%.0f MHz (x%.2f)" [expr {[dict get $figures frequency_hz] / 1e6}] [dict get $figures growth]]
 }
 
+proc ::sizing::report_bench {sizing} {
+    set bench [dict get $sizing bench]
+    set lines [list "Preamplifier alone, into the gate tank's loss at the hand code"]
+    lappend lines [format "%-8s %7s %7s %7s %8s %8s %10s %7s" corner load_ohm inj_ma load_v vddh_mw quiet_ma standby_na ma_per_mw]
+    dict for {name figures} $bench {
+        lappend lines [format "%-8s %7.1f %7.2f %7.3f %8.2f %8.3f %10.1f %7.3f" $name \
+            [dict get $figures load_ohm] [dict get $figures injected_ma] [dict get $figures load_v] \
+            [dict get $figures vddh_mw] [dict get $figures quiescent_ma] [dict get $figures standby_na] \
+            [dict get $figures ma_per_mw]]
+    }
+    set spread [injection_spread $bench]
+    lappend lines [format "  injected current spread %.3f (largest at %s, least at %s)" \
+        [dict get $spread ratio] [dict get $spread high] [dict get $spread low]]
+    return $lines
+}
+
 proc ::sizing::report_transient {sizing} {
+    variable paper_preamp_mw
+    variable free_corners
     set lines {}
-    lappend lines "Transient check"
-    lappend lines [format "%-8s %4s %7s %8s %6s %6s %6s %7s %7s %7s %7s %6s %6s %6s  %s" corner code rule \
-        pout_dbm de_pct pa_ma feed_ma vddh_mw b25_mw b27_mw tot/fund h2_dbc vd_pk vdg_pk swing runs_free]
+    lappend lines "Transient check, the preamplifier as devices"
+    lappend lines [format "%-8s %4s %7s %8s %6s %6s %6s %6s %6s %6s %6s %6s %7s %7s %6s %6s %6s  %s" corner code rule \
+        pout_dbm de_pct pae_pct pa_ma inj_ma inj_re pre_mw b25_mw b27_mw tot/fund h2_dbc vd_pk vdg_pk swing runs_free]
     dict for {name check} [dict get $sizing transient] {
         set driven [dict get $check driven]
-        lappend lines [format "%-8s %4d %7s %8.2f %6.1f %6.2f %6.2f %7.3f %7s %7s %7.4f %7.1f %6.2f %6.2f %6.3f  %s" \
+        lappend lines [format "%-8s %4d %7s %8.2f %6.1f %6.1f %6.2f %6.2f %6.2f %6.2f %6s %6s %7.4f %7.1f %6.2f %6.2f %6.3f  %s" \
             $name [dict get $check code] [dict get $check rule] [dict get $driven pout_dbm] \
-            [dict get $driven de_pct] [dict get $driven pa_ma] [dict get $driven feed_ma] \
-            [dict get $driven vddh_mw] [fmt %.2f [dict get $driven budget_25_mw]] \
-            [fmt %.2f [dict get $driven budget_27_mw]] [dict get $driven total_over_fundamental] \
+            [dict get $driven de_pct] [dict get $driven pae_pct] [dict get $driven pa_ma] \
+            [dict get $driven injected_ma] [dict get $driven injected_real_ma] [dict get $driven preamp_mw] \
+            [fmt %.2f [dict get $driven budget_25_mw]] [fmt %.2f [dict get $driven budget_27_mw]] \
+            [dict get $driven total_over_fundamental] \
             [dict get $driven h2_dbc] [dict get $driven vd_peak_v] [dict get $driven vdg_peak_v] \
             [dict get $driven gate_swing_v] [free_text [dict get $check free]]]
     }
+    set free {}
+    dict for {name check} [dict get $sizing transient] {
+        if {$name in $free_corners} {
+            lappend free [format "%s %.2f mW" $name [dict get $check driven preamp_mw]]
+        }
+    }
+    lappend lines [format "  preamplifier DC at tt and the cold corners: %s, beside the %.2f mW of the injection-locked Class-E paper (section IV)" \
+        [join $free ", "] $paper_preamp_mw]
     lappend lines "" "Free runs at each code"
     dict for {name check} [dict get $sizing transient] {
         if {[dict size [dict get $check frees]] > 1} {
@@ -113,8 +143,8 @@ proc ::sizing::report_transient {sizing} {
         if {[dict size [dict get $check drivens]] > 1} {
             lappend lines [format "%-8s %s" $name [join [lmap code [lsort -integer [dict keys [dict get $check drivens]]] {
                 set driven [dict get $check drivens $code]
-                format "%d: %.2f dBm %.1f %% %s mW" $code [dict get $driven pout_dbm] \
-                    [dict get $driven de_pct] [fmt %.2f [dict get $driven budget_25_mw]]
+                format "%d: %.2f dBm %.1f %% PAE %.1f %%" $code [dict get $driven pout_dbm] \
+                    [dict get $driven de_pct] [dict get $driven pae_pct]
             }] "  "]]
         }
     }
@@ -123,6 +153,9 @@ proc ::sizing::report_transient {sizing} {
 
 proc ::sizing::report {sizing} {
     set lines [concat [report_network $sizing] {{}} [report_hand $sizing]]
+    if {[dict exists $sizing bench]} {
+        set lines [concat $lines {{}} [report_bench $sizing]]
+    }
     if {[dict exists $sizing transient]} {
         set lines [concat $lines {{}} [report_transient $sizing]]
     }
@@ -195,8 +228,10 @@ proc ::sizing::judge_transient {sizing} {
             }
         }
         set pae [expr {[row_min $specs pae_pct] + $hand_points}]
-        if {[dict get $driven budget_[format %.0f $pae]_mw] eq "none"} {
-            lappend problems [format "transient at %s leaves no preamplifier budget for %.0f %% PAE" $name $pae]
+        if {[dict get $driven pae_pct] < $pae} {
+            lappend problems [format "transient PAE at %s is %.2f %%, under %s %% with %.0f points in hand (preamplifier %.2f mW, budget %s)" \
+                $name [dict get $driven pae_pct] [row_min $specs pae_pct] $hand_points \
+                [dict get $driven preamp_mw] [fmt "%.2f mW" [dict get $driven budget_[format %.0f $pae]_mw]]]
         }
         if {[dict get $driven total_over_fundamental] >= $total_over_fundamental_max} {
             lappend problems [format "transient total over fundamental at %s is %.4f, not under %.2f" \

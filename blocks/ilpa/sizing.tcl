@@ -25,13 +25,14 @@ namespace eval ::sizing {
             feed_nh feed_ohm series_nh series_ohm tank_nh tank_ohm trap_nh trap_ohm}
         stage {g1_ms input_pf g1_eq3_ms}
         transient {quiescent_ma quiescent_vddh_ma}
+        preamp {quiescent_ma standby_na}
     }
 }
 
 source [file join $::sizing::root scripts spice.tcl]
 lappend auto_path [file join $::sizing::root lib]
 package require arlic
-foreach part {classe params network figures waveform transient report} {
+foreach part {classe params network figures waveform preamp preamp_bench transient report} {
     source [file join $::sizing::here $part.tcl]
 }
 
@@ -110,6 +111,7 @@ proc ::sizing::device_netlists {params} {
         }
         append text ".ends trim$bit\n"
     }
+    append text [preamp_devices $params]
     return $text
 }
 
@@ -293,6 +295,7 @@ proc ::sizing::run {args} {
     set sizing [dict create params $params design $design tank $tank bias $bias values $values \
         results $results specs $specs]
     if {[dict get $options -transient]} {
+        dict set sizing bench [preamp_bench $folder $sizing]
         dict set sizing transient [transient_check $folder $sizing]
     }
     return $sizing

@@ -10,11 +10,8 @@ namespace eval ::sizing {
     variable kick_delay_s 0.1e-9
     variable kick_width_s 0.2e-9
 
-    # G4: the stand-in's injection at ff_cold
-    variable injection_factors {ff_cold 1.1}
-
     # columns that the deck writes
-    variable wave_columns {out drain gate feed pa high}
+    variable wave_columns {out drain gate feed pa high preamp injected}
 }
 
 # Decks
@@ -39,16 +36,7 @@ proc ::sizing::trim_text {params tank design code vddh} {
     return [join $lines \n]
 }
 
-proc ::sizing::injection_a {params name} {
-    variable injection_factors
-    set factor 1.0
-    if {[dict exists $injection_factors $name]} {
-        set factor [dict get $injection_factors $name]
-    }
-    return [expr {[dict get $params injection_ma] * 1e-3 * $factor}]
-}
-
-# mode is driven (injection on) or free (injection off, a kick)
+# mode is driven (EN_INJ high, RFIN on) or free (EN_INJ and RFIN low, a kick)
 proc ::sizing::transient_job {folder sizing name code mode} {
     variable points_per_period
     variable driven_periods
@@ -63,11 +51,13 @@ proc ::sizing::transient_job {folder sizing name code mode} {
     set period [expr {1.0 / [dict get $params frequency_hz]}]
     if {$mode eq "driven"} {
         set periods $driven_periods
-        set injection [injection_a $params $name]
+        set enable "\{vddh\}"
+        set rf [source_emf_v]
         set kick 0
     } elseif {$mode eq "free"} {
         set periods $free_periods
-        set injection 0
+        set enable 0
+        set rf 0
         set kick $kick_a
     } else {
         error "sizing: unknown transient mode '$mode'"
@@ -80,15 +70,15 @@ proc ::sizing::transient_job {folder sizing name code mode} {
         @NETWORK@ [network_text $params $design [dict get $sizing bias]] \
         @TANK@ [spiral_text [dict get $params tank]] \
         @BIAS_SIDE@ [format %.4fu [dict get $tank bias_side_um]] \
-        @COUPLING_SIDE@ [format %.4fu [dict get $tank coupling_side_um]] \
         @FIXED@ $fixed \
         @TRIM@ [trim_text $params $tank $design $code [dict get $sizing values tt corner params vddh]] \
-        @INJECTION_A@ [format %.6g $injection] \
+        @EN_V@ $enable @RF_V@ [format %.6g $rf] \
         @KICK_A@ [format %.6g $kick] @KICK_DELAY@ [format %.6g $kick_delay_s] \
         @KICK_WIDTH@ [format %.6g $kick_width_s] \
         @STEP@ [format %.10g [expr {$period / $points_per_period}]] \
         @STOP@ [format %.10g [expr {$periods * $period}]]]]
-    return [deck_job $folder transient $values [dict create devices.spice [device_netlists $params]]]
+    return [deck_job $folder transient $values [dict create devices.spice [device_netlists $params] \
+        preamp.spice [preamp_text $params $design]]]
 }
 
 # Runs

@@ -100,6 +100,17 @@ proc ::sizing::magnitude {phasor} {
     return [expr {hypot($real, $imaginary)}]
 }
 
+# The part of a phasor in phase with a reference phasor, signed
+proc ::sizing::in_phase {phasor reference} {
+    lassign $phasor real imaginary
+    lassign $reference along across
+    set size [expr {hypot($along, $across)}]
+    if {!($size > 0)} {
+        error "sizing: no reference phasor to take a phase from"
+    }
+    return [expr {($real * $along + $imaginary * $across) / $size}]
+}
+
 proc ::sizing::mean {samples} {
     if {![llength $samples]} {
         error "sizing: mean of no samples"
@@ -140,7 +151,7 @@ proc ::sizing::available_w {} {
 }
 
 # What the preamplifier may draw from VDDH for a PAE, with every other load
-# counted; none when the stage leaves nothing
+# on VDDH and VDDPA counted; none when the stage leaves nothing
 proc ::sizing::preamp_budget_w {pout_w pae_pct pa_w vddh_w} {
     set budget [expr {($pout_w - [available_w]) / ($pae_pct / 100.0) - $pa_w - $vddh_w}]
     if {$budget < 0} {
@@ -156,7 +167,7 @@ proc ::sizing::driven_figures {wave params corner} {
     set load [dict get $params load_ohm]
     set vdd [dict get $corner vdd]
     set vddh [dict get $corner params vddh]
-    foreach column {out drain gate feed pa high} {
+    foreach column {out drain gate feed pa high preamp injected} {
         set $column [last_periods $wave $column $measured_periods $period]
     }
 
@@ -171,17 +182,25 @@ proc ::sizing::driven_figures {wave params corner} {
     set total [expr {[mean [lmap v $out {expr {$v * $v}}]] / $load}]
     set pa_w [expr {$vdd * [mean $pa]}]
     set vddh_w [expr {$vddh * [mean $high]}]
+    set preamp_w [expr {$vddh * [mean $preamp]}]
+    set others_w [expr {$vddh_w - $preamp_w}]
+    set current [harmonic $injected 1]
+    set voltage [harmonic $gate 1]
     set figures [dict create pout_w $pout pout_dbm [expr {10.0 * log10($pout / 1e-3)}] \
         total_over_fundamental [expr {$total / $pout}] \
         h2_dbc [expr {20.0 * log10([magnitude [harmonic $out 2]] / $fundamental)}] \
         de_pct [expr {100.0 * $pout / ($vdd * [mean $feed])}] \
         feed_ma [expr {1e3 * [mean $feed]}] pa_ma [expr {1e3 * [mean $pa]}] \
-        vddh_mw [expr {1e3 * $vddh_w}] \
+        vddh_mw [expr {1e3 * $vddh_w}] preamp_mw [expr {1e3 * $preamp_w}] \
+        others_mw [expr {1e3 * $others_w}] \
+        pae_pct [expr {100.0 * ($pout - [available_w]) / ($pa_w + $vddh_w)}] \
+        injected_ma [expr {1e3 * [magnitude $current]}] \
+        injected_real_ma [expr {1e3 * [in_phase $current $voltage]}] \
         vd_peak_v [tcl::mathfunc::max {*}$drain] \
         vdg_peak_v [tcl::mathfunc::max {*}[lmap d $drain g $gate {expr {$d - $g}}]] \
         gate_swing_v [magnitude [harmonic $gate 1]] gate_mean_v [mean $gate]]
     foreach pae $budget_pae_pct {
-        set budget [preamp_budget_w $pout $pae $pa_w $vddh_w]
+        set budget [preamp_budget_w $pout $pae $pa_w $others_w]
         dict set figures budget_${pae}_mw [expr {$budget eq "none" ? "none" : $budget * 1e3}]
     }
     return $figures

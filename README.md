@@ -63,7 +63,8 @@ our guard-ring and shield check `rules/guard.py` on the drawn cells.
 `make sizing` runs the sizing of the transmitter stage,
 `blocks/ilpa/sizing.tcl` with its parameters in `blocks/ilpa/ilpa.params`,
 at every corner of `signoff/ilpa.limits.toml` (doc/ilpa.rst): the hand
-figures, then short transient runs of the whole stage. It ends with a
+figures, a bench of the preamplifier alone, then short transient runs of
+the whole stage with the preamplifier as devices. It ends with a
 MISS line for each target that the design does not meet yet, and
 `make test` runs it too. Its ngspice runs go in parallel, one a core;
 `ARLIC_WORKERS` sets how many.
