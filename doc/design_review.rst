@@ -99,10 +99,13 @@ Findings of the first review
        ss_hot, with the sizing code failing below a factor of 2. The freerun
        bench at ss_hot must grow from a 1 mV kick.
      - Failed in the sizing. At code 0, -G1 from the AC run over the tank
-       loss is 0.71 at tt, 0.21 at ss_hot, 1.30 at ss_cold, 1.77 at ff_cold
-       and 0.25 at ff_hot, and at ss_hot it is 0.20 at code 1, the code the
-       hand model takes. None of the recorded attempts (the sizing document,
-       section Attempts) reached 2, and D3 gives the reason. Listed in
+       loss is 0.67 at tt, 0.20 at ss_hot, 1.23 at ss_cold, 1.67 at ff_cold
+       and 0.24 at ff_hot, and at ss_hot it is 0.19 at code 1, the code the
+       hand model takes. None of the recorded attempts reached 2 (the sizing
+       document, sections Attempts and Running free at 125 C); attempts 8
+       to 10, a drain-to-gate capacitor and more bias density with the
+       preamplifier as devices, reached 0.26 at best, and no free run at
+       ss_hot or ff_hot grew. D3 and that section give the reason. Listed in
        signoff/pending as the miss sizing_design_startup_margin. At 125 C
        the stage works as an injection-driven amplifier. The extracted G1
        run and the freerun bench are not built.
@@ -511,8 +514,10 @@ preamplifier, which the preamplifier as devices has since replaced.
        at tt, ss_cold, ff_cold and ff_hot. The free runs, with the coupling
        capacitor in series with the preamplifier's clamped output, give
        2500 to 2291 MHz at ss_cold and 2425 to 2236 MHz at ff_cold, 24.8 MHz
-       above 2.4 GHz there against a 29.3 MHz step. Both tests are listed
-       as misses in signoff/pending.
+       above 2.4 GHz there against a 29.3 MHz step. Every code runs free at
+       both cold corners, and none at tt, which the sizing names code by
+       code (``sizing_design_free_codes``). The three tests are listed as
+       misses in signoff/pending.
    * - D4
      - At 125 C the benches kept the code with the largest output under
        injection, but calibration ran with EN_INJ low and the register held
@@ -530,9 +535,10 @@ preamplifier, which the preamplifier as devices has since replaced.
      - Open. The transient check takes the free-running code nearest
        2.4 GHz, else the code with the largest driven fundamental, which is
        code 4 at ss_hot and code 3 at ff_hot with the preamplifier as
-       devices. Driven at every code there, one code of detuning moves PAE
-       by at most 0.2 points at both corners, within the 1 point, and DE
-       by at most 0.3 points. The sequencer is not built.
+       devices. Driven at every code there, one code of detuning costs at
+       most 0.24 points of PAE at ss_hot and 0.23 at ff_hot, within the
+       1 point, and the sizing reports a miss past 1 point
+       (``codes_judge_past``). The sequencer is not built.
    * - D5
      - The PA draws about 24 mA whenever EN_BIAS is high, but the
        regulator's locked rows stopped at 20 mA, so none of them saw its

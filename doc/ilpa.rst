@@ -50,6 +50,9 @@ The code is split along its steps:
      - the transient decks, the free and driven runs and the choice of code
    * - ``report.tcl``
      - the report, and the list of targets missed
+   * - ``codes.tcl``
+     - the figures at every trim code: margin and free run where the stage
+       should run free, PAE at the neighbouring codes where it is driven
 
 What the sizing measures
 ------------------------
@@ -711,6 +714,71 @@ ff_cold, every code running free at both corners; at tt no code runs free.
 At ff_cold code 0 sits 24.8 MHz above 2.4 GHz, under one step of the free
 runs there (29.3 MHz).
 
+Margin and frequency at every code
+----------------------------------
+
+Calibration needs a frequency at every code where the stage runs free
+(review finding D3), and the driven calibration needs PAE to hold at the
+codes next to the chosen one at 125 C (D4). ``codes.tcl`` prints, at tt and
+the cold corners, the hand start-up margin of every code beside its free
+run, and names every code whose free run does not oscillate. At ss_hot and
+ff_hot it prints PAE at the chosen code and at its neighbours, and reports
+a miss where one code of detuning costs more than 1 point. The tests
+``codes_*`` check both rules on made-up sets: a neighbour that loses more
+on either side, a loss of exactly 1 point and one of 1.01, and a set where
+one code stops oscillating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt: margin, free run
+     - ss_cold: margin, free run
+     - ff_cold: margin, free run
+   * - 0
+     - 0.67, decays
+     - 1.23, 2500 MHz
+     - 1.67, 2425 MHz
+   * - 1
+     - 0.65, decays
+     - 1.19, 2467 MHz
+     - 1.63, 2395 MHz
+   * - 2
+     - 0.63, decays
+     - 1.16, 2434 MHz
+     - 1.59, 2367 MHz
+   * - 3
+     - 0.61, decays
+     - 1.12, 2404 MHz
+     - 1.55, 2340 MHz
+   * - 4
+     - 0.60, decays
+     - 1.09, 2373 MHz
+     - 1.51, 2312 MHz
+   * - 5
+     - 0.58, decays
+     - 1.06, 2345 MHz
+     - 1.48, 2286 MHz
+   * - 6
+     - 0.57, decays
+     - 1.03, 2317 MHz
+     - 1.44, 2260 MHz
+   * - 7
+     - 0.55, decays
+     - 1.01, 2291 MHz
+     - 1.41, 2236 MHz
+
+The hand margin aims for 1.5 and reaches it only at ff_cold codes 0 to 4.
+The free runs are more generous than the hand margin, since with EN_INJ
+low the coupling capacitor no longer loads the tank in full: every code
+runs free at both cold corners, ss_cold code 7 with a hand margin of 1.01
+included. At tt no code runs free, so calibration at 27 C sees no frequency
+at any code and must be driven there.
+
+At ss_hot PAE is 19.22 % at code 4 against 18.98 % at code 3 and 19.05 % at
+code 5, and at ff_hot 20.70 % at code 3 against 20.52 % at code 2 and
+20.46 % at code 4, so one code of detuning costs at most 0.24 points.
+
 PAE at 125 C
 ------------
 
@@ -724,8 +792,8 @@ of this preamplifier, past the 0.53 to 0.58 that the plan's study found for
 the tuned inverter forms and past the 1.06 of its class-C stage. The row
 is therefore out of reach at 125 C with a preamplifier that supplies the
 whole gate drive; what moves it is a stage that runs free at 125 C and
-needs only a small injection there, which is the subject of the next
-attempts (Running free at 125 C in the plan).
+needs only a small injection there, which attempts 8 to 10 tried for
+and did not reach (see Running free at 125 C).
 
 Each of the runs below is ``tclsh blocks/ilpa/sizing.tcl`` on a copy of
 the parameters as stated, with ``--corners`` as named (tt is always run).
@@ -890,6 +958,101 @@ ff_cold, and L_t at d_in 90 um unless stated.
 Side runs of the hand figures alone at tt and ss_hot gave 0.77 at tt with
 35 uA/um of bias and 0.79 with a 42 ohm load and 35 uA/um, where the higher
 bias takes the PA past 30 mA at ff_cold.
+
+Running free at 125 C
+---------------------
+
+The lock rows at ss_hot and ff_hot count only where the stage runs free,
+and so does a smaller injection there, which is what PAE at 125 C needs.
+Attempts 8 to 10 tried for it with the preamplifier as devices. Each is a
+full run of ``blocks/ilpa/sizing.tcl`` on a copy of the committed
+parameters with one change, and none ran free at ss_hot or ff_hot: the
+envelope of the free run fell to 0.01 to 0.04 of its early value in every
+one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - hand margin: tt, ss_hot, ss_cold, ff_cold, ff_hot
+     - Pout (dBm): tt, ss_hot, ss_cold, ff_cold, ff_hot
+     - DE (%): the same
+     - PAE (%): the same
+     - PA DC at ff_cold (mA)
+   * - committed
+     - none
+     - 0.67, 0.19, 1.23, 1.67, 0.24
+     - 10.44, 7.54, 10.54, 11.28, 8.12
+     - 46.9, 30.6, 48.4, 51.6, 32.6
+     - 31.1, 19.2, 32.8, 33.1, 20.7
+     - 28.92
+   * - 8
+     - a 0.1 pF cap_cmim from drain to gate, L_t retuned to d_in 80 um
+       (the smallest that 3 turns of 15 um allow)
+     - 0.66, 0.18, 1.25, 1.69, 0.21
+     - 10.22, 7.23, 10.37, 10.90, 7.83
+     - 47.2, 29.7, 49.2, 50.8, 31.8
+     - 30.7, 18.3, 32.8, 31.7, 19.8
+     - 26.91
+   * - 9
+     - 35 uA/um of bias density
+     - 0.76, 0.24, 1.45, 1.91, 0.27
+     - 10.77, 8.13, 10.88, 11.57, 8.64
+     - 47.8, 31.6, 49.5, 52.5, 33.5
+     - 32.2, 20.6, 34.1, 34.2, 22.0
+     - 30.37
+   * - 10
+     - 45 uA/um of bias density
+     - 0.84, 0.26, 1.64, 2.10, 0.30
+     - 11.09, 8.63, 11.22, 11.96, 9.08
+     - 48.9, 32.2, 50.6, 54.5, 33.9
+     - 33.6, 21.8, 35.4, 36.1, 22.9
+     - 32.01
+
+Attempt 8 fell short because the added feedback raises -G1 only where the
+drain swings against the gate. A hand sweep of the capacitor (stage deck,
+L_t unchanged) gave -G1 at ss_hot of 1.67 mS with none and with 0.1 pF,
+1.22 mS with 0.2 pF, and +1.23 and +12.68 mS, a loss, with 0.4 and
+0.8 pF; at tt -G1 rose from 3.75 to 4.29 mS at 0.2 pF and then fell. Its
+Miller capacitance also asked for a smaller L_t, whose loss at ss_hot rose
+from 8.59 to 9.44 mS. Attempts 9 and 10 raise gm and with it -G1, by 17
+and 29 % at ss_hot, and the margin follows, but it stays near a quarter of
+what running free needs, while the PA's DC at ff_cold passes the 30 mA that
+the regulator is sized for (review finding F4). Attempt 10 is the only
+design of all the attempts whose DE at ss_hot keeps the 2 points in hand
+(32.2 %), and PAE there still misses 25 % by 3.2 points.
+
+A side run at 31 uA/um, the most bias that keeps the PA under 30 mA at
+ff_cold by the trend of attempts 9 and 10, gave hand margins of 0.72,
+0.22, 1.35, 1.80 and 0.26, DE of 31.2 % and PAE of 20.0 % at ss_hot
+(33.1 % and 21.4 % at ff_hot), and 29.52 mA at ff_cold. It meets the same
+rows as the committed design and misses the same ones, and leaves 0.48 mA
+to the regulator's 30 mA against the committed design's 1.08 mA, before
+extraction and mismatch have moved the PA's current. We keep the committed
+design, at 27 uA/um, for that margin.
+
+The start-up margin is (-G1 / omega C_tank) Q_tank, and at ss_hot it is
+0.19, a factor of five short of running free and ten short of the 2 of
+review finding R4. The tank cannot grow its Q much. The switch's input
+capacitance (2.67 pF at tt) is most of the tank, so L_t cannot be larger
+at 2.4 GHz, and the inductor model holds every spiral to its stated Q of
+17 at -40 C, which limits L_t to 7.0 at 125 C and rmetal 1 whatever its
+size (6.2 at d_in 87 um). A TopMetal1 shunt beneath the turns would raise
+what the metal supports to about 26 for a spiral like the feed (section
+The stated Q), at most 1.5 times the Q, which would give a margin near
+0.29; the generator does not draw that shunt, and the model would need a
+stated Q past 20, so it was not run. The feed cannot be detuned within the
+sizing: its Class-E solution covers q up to 1.53, and the smaller feeds
+that raised -G1 in attempt 7 (d_in 100 and 90 um) fall outside it. Taken
+together, a Q 1.5 times higher, the bias of attempt 10 and a feed like
+attempt 7's would multiply the margin by about 1.5 x 1.4 x 1.4, near 0.55
+at ss_hot, still under 1. Running free at 125 C is therefore out of reach
+with this switch, tank and model, and the lock rows at ss_hot and ff_hot
+stay open with these attempts named. What the runs show instead is that
+DE at the hot corners follows the bias, so a bias that rises with
+temperature, and falls at ff_cold, would trade the PA's current at ff_cold
+for DE at ss_hot.
 
 The stated Q
 ------------

@@ -245,7 +245,7 @@ proc sizing_transient_problems {driven {runs_free 1}} {
     set sizing [dict create specs {pout_dbm {min 5} de_pct {min 30} pae_pct {min 25}
         vd_peak_v {max 3.3} lock_range_mhz {min 100}} results {}]
     dict set sizing transient tt [dict create code 3 driven $driven frees {} free [dict create runs_free $runs_free]]
-    return [sizing::judge $sizing]
+    return [sizing::judge_transient $sizing]
 }
 ok sizing_judge_transient_within {
     set problems [sizing_transient_problems [sizing_driven pout_dbm 6.0 de_pct 32.0 \
@@ -296,10 +296,10 @@ ok sizing_judge_free_coverage {
         vd_peak_v {max 3.3} lock_range_mhz {min 100}} results {}]
     dict set sizing transient tt [dict create code 1 driven [sizing_driven] frees $frees \
         free [dict create runs_free 1]]
-    set problems [sizing::judge $sizing]
+    set problems [sizing::judge_transient $sizing]
     assert {![llength $problems]} "problems: $problems"
     dict set sizing transient tt frees 0 frequency_hz 2.4299e9
-    set problems [sizing::judge $sizing]
+    set problems [sizing::judge_transient $sizing]
     assert {$problems eq [list "free-running trim at tt leaves 29.9 MHz above and 180.0 MHz below 2.4 GHz, under one 30.0 MHz step"]} \
         "problems: $problems"
 }
@@ -354,6 +354,7 @@ foreach {case pattern} {
     negative "sizing: load_ohm = '-50.0' is not a positive number"
     spiral "sizing: tank spiral: inductor: turns = 9*"
     unknown_filter "sizing: filter = 'pi' is not trap or lsection"
+    feedback_negative "sizing: feedback_capacitor_f = '-0.2e-12' is not zero or a capacitance"
 } {
     fails sizing_params_$case $pattern [list sizing::read_params tests/cases/sizing_$case.params]
 }
@@ -405,6 +406,8 @@ if {[catch {sizing::run -runs $sizing_runs/design} sizing_result]} {
         pa_current "transient PA current*"
         drain_peak "transient drain peak*"
         runs_free "*does not run free*"
+        free_codes "free run at * code *"
+        neighbour_pae "PAE at * falls *"
     } {
         ok sizing_design_$case [list apply {{problems pattern} {
             set found [lsearch -all -inline -glob $problems $pattern]

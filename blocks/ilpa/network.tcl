@@ -166,7 +166,9 @@ proc ::sizing::design {params tt} {
         load_shunt [mim_side_um $terms [dict get $network load_shunt_f] "load shunt"] \
         trap [expr {$trap_h eq "none" ? 0.0 : [mim_side_um $terms [dict get $network trap_f] trap]}] \
         decoupling [mim_side_um $terms $decoupling decoupling] \
-        vddh_decoupling [mim_side_um $terms [dict get $params vddh_decoupling_f] "VDDH decoupling"]]
+        vddh_decoupling [mim_side_um $terms [dict get $params vddh_decoupling_f] "VDDH decoupling"] \
+        feedback [expr {[dict get $params feedback_capacitor_f] > 0 ? \
+            [mim_side_um $terms [dict get $params feedback_capacitor_f] feedback] : 0.0}]]
     return [dict merge $network [dict create omega $omega terms $terms solution $solution \
         return_ohm $return feed_ohm $feed_ohm shunt_f $shunt drain_f $drain feed_end_f $feed_end \
         added_f $added excess_ohm $excess sides $sides]]

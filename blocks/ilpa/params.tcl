@@ -4,7 +4,7 @@ namespace eval ::sizing {
     variable keys {
         frequency_hz load_ohm drain_ohm filter switch bias_ua_per_um gate_swing_v injection_ma
         feed tank series trap decoupling_f vddh_decoupling_f bias_capacitor_f
-        coupling_capacitor_f trim bias hold preamp
+        coupling_capacitor_f feedback_capacitor_f trim bias hold preamp
     }
     variable group_keys {
         switch {fingers finger_width length}
@@ -67,6 +67,10 @@ proc ::sizing::read_params {path} {
     foreach name {frequency_hz load_ohm drain_ohm bias_ua_per_um gate_swing_v injection_ma
             decoupling_f vddh_decoupling_f bias_capacitor_f coupling_capacitor_f} {
         positive $name [dict get $params $name]
+    }
+    set feedback [dict get $params feedback_capacitor_f]
+    if {![string is double -strict $feedback] || $feedback < 0 || $feedback > 1e-9} {
+        error "sizing: feedback_capacitor_f = '$feedback' is not zero or a capacitance"
     }
     if {[dict get $params filter] ni {trap lsection}} {
         error "sizing: filter = '[dict get $params filter]' is not trap or lsection"

@@ -130,24 +130,6 @@ proc ::sizing::report_transient {sizing} {
     }
     lappend lines [format "  preamplifier DC at tt and the cold corners: %s, beside the %.2f mW of the injection-locked Class-E paper (section IV)" \
         [join $free ", "] $paper_preamp_mw]
-    lappend lines "" "Free runs at each code"
-    dict for {name check} [dict get $sizing transient] {
-        if {[dict size [dict get $check frees]] > 1} {
-            lappend lines [format "%-8s %s" $name [join [lmap code [lsort -integer [dict keys [dict get $check frees]]] {
-                format "%d: %s" $code [free_text [dict get $check frees $code]]
-            }] "  "]]
-        }
-    }
-    lappend lines "" "Driven runs at each code"
-    dict for {name check} [dict get $sizing transient] {
-        if {[dict size [dict get $check drivens]] > 1} {
-            lappend lines [format "%-8s %s" $name [join [lmap code [lsort -integer [dict keys [dict get $check drivens]]] {
-                set driven [dict get $check drivens $code]
-                format "%d: %.2f dBm %.1f %% PAE %.1f %%" $code [dict get $driven pout_dbm] \
-                    [dict get $driven de_pct] [dict get $driven pae_pct]
-            }] "  "]]
-        }
-    }
     return $lines
 }
 
@@ -157,7 +139,7 @@ proc ::sizing::report {sizing} {
         set lines [concat $lines {{}} [report_bench $sizing]]
     }
     if {[dict exists $sizing transient]} {
-        set lines [concat $lines {{}} [report_transient $sizing]]
+        set lines [concat $lines {{}} [report_transient $sizing] {{}} [report_codes $sizing]]
     }
     return [join $lines \n]
 }
@@ -289,7 +271,7 @@ proc ::sizing::free_coverage {frees {frequency 2.4e9}} {
 proc ::sizing::judge {sizing} {
     set problems [judge_hand $sizing]
     if {[dict exists $sizing transient]} {
-        set problems [concat $problems [judge_transient $sizing]]
+        set problems [concat $problems [judge_transient $sizing] [judge_codes $sizing]]
     }
     return $problems
 }

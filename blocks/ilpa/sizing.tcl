@@ -32,7 +32,7 @@ namespace eval ::sizing {
 source [file join $::sizing::root scripts spice.tcl]
 lappend auto_path [file join $::sizing::root lib]
 package require arlic
-foreach part {classe params network figures waveform preamp preamp_bench transient report} {
+foreach part {classe params network figures waveform preamp preamp_bench transient report codes} {
     source [file join $::sizing::here $part.tcl]
 }
 
@@ -164,6 +164,9 @@ proc ::sizing::network_text {params design bias} {
     if {[dict get $params filter] eq "trap"} {
         lappend lines "Xtrap out trap 0 inductor2 [spiral_text [dict get $params trap]]" \
             [mim_text trap_capacitor trap 0 [dict get $sides trap]]
+    }
+    if {[dict get $sides feedback] > 0} {
+        lappend lines "* drain-to-gate capacitor beside Cgd" [mim_text feedback drain gate [dict get $sides feedback]]
     }
     return [join $lines \n]
 }
