@@ -13,9 +13,9 @@ export PDK_ROOT PYTHON_EXE
 PARAMS := $(sort $(wildcard prims/*.params))
 CELLS := $(notdir $(basename $(PARAMS)))
 LIBRARY := $(wildcard lib/arlic/*.tcl)
-CONFIGS := signoff/prims.toml
+CONFIGS := signoff/prims.toml signoff/ilpa.toml
 
-.PHONY: all kit layout schematics guard sizing signoff test clean
+.PHONY: all kit layout schematics guard sizing schematic-ilpa signoff test clean
 
 all: signoff
 
@@ -45,6 +45,10 @@ guard:
 # check; it reads the extracted switch_ilpa, so it needs the layouts
 sizing: layout
 	$(TCLSH) blocks/ilpa/sizing.tcl
+
+# the block's committed schematic, written again from the sizing
+schematic-ilpa: layout
+	$(TCLSH) blocks/ilpa/schematic.tcl
 
 signoff: layout schematics
 	@status=0; for config in $(CONFIGS); do \

@@ -124,7 +124,10 @@ Findings of the first review
      - Open. With L_x near zero in the parallel-circuit network, eq. (3)
        lands at 7.8 to 10.5 GHz over the corners, and the AC run there gives
        G1 of +33 to +58 mS, so no negative conductance is left at that
-       frequency. The freerun bench is not built.
+       frequency. The freerun bench runs on the schematic in
+       ``signoff run signoff/ilpa.toml``: at tt no code runs free, the trim
+       search falls back to the driven rule and picks code 5, and the bench
+       prints no frequency, so freerun_eq3_pct stays listed.
    * - R6
      - The first study fed the gate from an ideal source. A self-oscillating
        stage spends about 2 mW in its own gate tank at Q = 10 and 1 V of
@@ -176,8 +179,9 @@ Findings of the first review
        the model card's 3.0 V.
      - Drain bench at the chosen code and at code 000 at every corner, and
        the standby bench at ff_hot.
-     - Open until the trim bank with its divider and the drain and standby
-       benches are built.
+     - Open for the benches. The schematic holds every off trim drain at
+       1.2 V through 100 kohm of rppd from a divider that EN_BIAS feeds
+       through a PMOS switch. The drain and standby benches are not built.
    * - R9
      - Doubling a small fixed gate capacitor shifts the locking range by only
        about 10 %, so lock_range_mhz can still pass. A bisection that assumes

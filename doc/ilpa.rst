@@ -50,6 +50,8 @@ The code is split along its steps:
      - the transient decks, the free and driven runs and the choice of code
    * - ``report.tcl``
      - the report, and the list of targets missed
+   * - ``schematic.tcl``
+     - the block's schematic and the sizing figures for the benches
    * - ``codes.tcl``
      - the figures at every trim code: margin and free run where the stage
        should run free, PAE at the neighbouring codes where it is driven
@@ -342,6 +344,166 @@ tank's lower loss makes the load largest (267 ohm against 116 to 178 ohm),
 and the voltage across it is highest there. At 0.59 mA per mW at
 ss_hot the preamplifier lies in the range that the plan's study measured
 for the tuned inverter forms (0.53 to 0.58 mA per mW).
+
+The block's schematic
+---------------------
+
+``blocks/ilpa/schematic.tcl`` writes ``blocks/ilpa/ilpa.spice`` from the
+sizing (``make schematic-ilpa``), and the test ``schematic_matches_sizing``
+holds the committed file to a fresh sizing, line by line. The cell has the
+plan's ports, VDDPA, VDDH, VSS, RFIN, RFOUT, EN_BIAS, EN_INJ and TRIM0 to
+TRIM2 (TRIM0 the smallest step), and every line of it instantiates a
+subcircuit: the switch and the trim fingers finger by finger, every spiral
+as an inductor2 of ``models/inductor.lib``, cap_cmim and rppd from the PDK,
+and plain sg13_hv devices. The 50 ohm load, the supplies and their bond
+wires belong to the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - in the schematic
+   * - power switch
+     - 90 fingers of 10 um at L = 0.45 um, each its own instance
+   * - load network
+     - the feed from VDDPA, the shunt cap_cmim, C0, the series spiral to
+       RFOUT, the load shunt and the second-harmonic trap, as sized
+   * - gate tank
+     - L_t from the gate to the bias node, 30 pF of cap_cmim there, and the
+       trim bank: three binary-weighted cap_cmim, each to VSS through
+       4 x 2^b fingers that TRIM b drives, with each off drain held at
+       1.2 V through 100 kohm of rppd from a divider that EN_BIAS feeds
+   * - bias
+     - an rppd from VDDH into the 2 um replica finger and 2 kohm of rppd to
+       the bias node, fed through a PMOS of four 10 um fingers that EN_BIAS
+       turns on; with EN_BIAS low an NMOS holds the bias node at VSS
+   * - preamplifier
+     - as sized (see The preamplifier), RFIN to the gate, with EN_INJ
+   * - decoupling
+     - 20 pF of cap_cmim on VDDPA and 5 pF on VDDH
+
+The EN_BIAS switches are the schematic's own. The sizing decks feed the
+mirror and the divider straight from VDDH; the feed switch is wide enough
+that its drop leaves the mirror's current within 0.5 % (7 mV, 0.31 %, in an
+operating point of the schematic at tt). A driven run of the
+schematic at tt, code 5, with the bench's supplies and load, gave 11.20 mW
+of total output power against the 11.20 mW (10.44 dBm times 1.0120) of the
+sizing's transient check (ngspice on the committed schematic, outside the
+tests). ``blocks/ilpa/benches/sizing.ctl``, written with the schematic,
+holds the sizing's figures that the benches compare with, eq. (3) at tt.
+
+The trim search and the freerun bench
+-------------------------------------
+
+Every bench that needs a code takes it from the trim search in
+``benches/lib/``, which applies the host's two calibrations. With EN_BIAS
+high, EN_INJ low and no RF, it kicks the gate (1 mA for 0.2 ns) and runs
+each code free for 128 periods at 64 points a period. A code runs free when
+the gate's envelope grows by 1.1 times from periods 8 to 23 to the last 32,
+or ends above 0.2 V, the rule of the sizing's transient check, and its
+frequency comes from the rising crossings of RFOUT's mean over the last 32
+periods. The code running free nearest 2.4 GHz is chosen. Where no code
+runs free, each code is driven for 96 periods with EN_INJ high and -6 dBm
+available at RFIN, and the code with the largest fundamental at RFOUT over
+the last 32 periods is chosen. The search prints ``trim_code`` and
+``trim_free`` (1 for the free rule, 0 for the driven one), and leaves the
+trim inputs at the chosen code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - step
+   * - ``trim_settings.ctl``
+     - the windows, thresholds, kick and RF level
+   * - ``trim_search.ctl``
+     - the free runs at every code, the driven runs where none runs free,
+       and the chosen code set on the trim inputs
+   * - ``trim_free.ctl``, ``trim_driven.ctl``
+     - the figures of one free or driven run
+   * - ``trim_choose.ctl``
+     - the choice from the eight codes' figures, refusing an incomplete set
+
+A bench includes ``trim_search.ctl`` inside its control section, from
+``$ROOT``, because ngspice's ``source`` would replace the circuit. The deck
+must name its sources ``Vvddh``, ``Vtrim0`` to ``Vtrim2``, ``Ven_bias``,
+``Ven_inj``, ``Vrf`` (the EMF behind the 50 ohm of ``Rrf``) and ``Ikick``
+(into ``xdut.gate``). The tests ``trim_*`` check the choice on made-up
+vectors (the nearer code in both orders, a code that does not oscillate,
+the fall-back to the driven rule, the larger output in both orders, and
+incomplete sets), the crossing frequency of a made-up growing sine against
+ngspice's FFT peak of the same waveform (2.30996 against 2.30653 GHz, two
+bins of 9.4 MHz), flat and short waveforms, which must fail, and the whole
+search on a stand-in oscillator whose codes are known by hand.
+
+``blocks/ilpa/benches/freerun.sp`` runs the search, then the chosen code
+free for 240 periods, and prints ``freq_mhz`` and ``eq3_error_pct``
+against eq. (3) at tt from the sizing. It prints neither where the stage
+does not run free, so that the row fails. The row reads tt only.
+
+The bench on the schematic, ``signoff run signoff/ilpa.toml`` at tt and
+``signoff sim signoff/ilpa.toml freerun --corner NAME --schematic`` at the
+other corners, chose the same code by the same rule as the sizing's
+transient check at every corner. At the corners other than tt its
+eq3_error_pct is taken against eq. (3) at tt, which the row does not read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - chosen by
+     - free-running frequency (MHz)
+     - eq. (3) (MHz)
+     - start-up margin at the code (sizing)
+     - schematic runs free
+     - sizing's transient check runs free
+   * - tt
+     - 5
+     - driven
+     - does not run free
+     - 9300
+     - 0.58
+     - no
+     - no
+   * - ss_hot
+     - 4
+     - driven
+     - does not run free
+     - 7818
+     - 0.17
+     - no
+     - no
+   * - ss_cold
+     - 3
+     - free
+     - 2406
+     - 9440
+     - 1.12
+     - yes
+     - yes, 2404 MHz
+   * - ff_cold
+     - 1
+     - free
+     - 2396.5
+     - 10510
+     - 1.63
+     - yes
+     - yes, 2395 MHz
+   * - ff_hot
+     - 3
+     - driven
+     - does not run free
+     - 8040
+     - 0.21
+     - no
+     - no
+
+At ss_cold and ff_cold the free-running frequency is 74 % below eq. (3),
+against the row's 10 %, and at tt there is none, so freerun_eq3_pct stays
+listed (review finding R5). The signoff run at tt took 8 min 2 s of wall
+time on one ngspice thread, 16 runs of the search and the free run of the
+bench, against the 8 minutes that the plan allows one run.
 
 The transient check
 -------------------

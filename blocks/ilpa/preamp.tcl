@@ -80,11 +80,11 @@ proc ::sizing::preamp_text {params design} {
         "Xref_pd pb pb vddh vddh pre_mirror_p" \
         "Xref_n nb nb vss vss pre_ref_n" \
         "Xref_nk pb nb ns vss pre_ref_nk" \
-        [rppd_text Rref ns vss [dict get $reference resistor_ohm]] \
+        [rppd_text Rref ns vss [dict get $reference resistor_ohm] vss] \
         "Xoff_p pb en vddh vddh pre_logic_p" \
         "Xoff_n nb en_b vss vss pre_logic_n" \
         "* start-up: EN_INJ raises x through the rppd, x draws on pb until nb rises" \
-        [rppd_text Rstart en x [dict get $reference start_ohm]] \
+        [rppd_text Rstart en x [dict get $reference start_ohm] vss] \
         "Xstart_sense x nb vss vss pre_logic_n" \
         "Xstart_kick pb x vss vss pre_logic_n" \
         "* the rail, fed by the mirror and held by its capacitor" \

@@ -128,9 +128,9 @@ proc ::sizing::rppd_length_um {resistance} {
     return $length
 }
 
-proc ::sizing::rppd_text {name plus minus resistance} {
+proc ::sizing::rppd_text {name plus minus resistance {body 0}} {
     variable rppd_width_um
-    return [format "X%s %s %s 0 rppd w=%su l=%.3fu b=0" $name $plus $minus $rppd_width_um \
+    return [format "X%s %s %s %s rppd w=%su l=%.3fu b=0" $name $plus $minus $body $rppd_width_um \
         [rppd_length_um $resistance]]
 }
 
