@@ -421,6 +421,8 @@ trim inputs at the chosen code.
        and the chosen code set on the trim inputs
    * - ``trim_free.ctl``, ``trim_driven.ctl``
      - the figures of one free or driven run
+   * - ``trim_set.ctl``
+     - the trim inputs at one code
    * - ``trim_choose.ctl``
      - the choice from the eight codes' figures, refusing an incomplete set
 

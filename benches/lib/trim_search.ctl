@@ -14,9 +14,8 @@ alter @vrf[sin] = [ 0 0 $&trim_carrier_hz 0 0 0 ]
 alter @ikick[pulse] = [ 0 $&trim_kick_a $&trim_kick_delay 10p 10p $&trim_kick_width ]
 let trim_index = 0
 while trim_index lt 8
-  alter vtrim0 dc = trim_high_v * (trim_index % 2)
-  alter vtrim1 dc = trim_high_v * (floor(trim_index / 2) % 2)
-  alter vtrim2 dc = trim_high_v * floor(trim_index / 4)
+  let trim_set_code = trim_index
+.include trim_set.ctl
   tran $&trim_step $&trim_free_stop 0 $&trim_step
 .include trim_free.ctl
   destroy $trim_run_plot
@@ -34,9 +33,8 @@ alter @vrf[sin] = [ 0 $&trim_rf_v $&trim_carrier_hz 0 0 0 ]
 if vecmax(trim_runs_free) eq 0
   let trim_index = 0
   while trim_index lt 8
-    alter vtrim0 dc = trim_high_v * (trim_index % 2)
-    alter vtrim1 dc = trim_high_v * (floor(trim_index / 2) % 2)
-    alter vtrim2 dc = trim_high_v * floor(trim_index / 4)
+    let trim_set_code = trim_index
+.include trim_set.ctl
     tran $&trim_step $&trim_driven_stop 0 $&trim_step
 .include trim_driven.ctl
     destroy $trim_run_plot
@@ -51,7 +49,6 @@ end
 
 * chosen code for the bench that follows
 if trim_code ge 0
-  alter vtrim0 dc = trim_high_v * (trim_code % 2)
-  alter vtrim1 dc = trim_high_v * (floor(trim_code / 2) % 2)
-  alter vtrim2 dc = trim_high_v * floor(trim_code / 4)
+  let trim_set_code = trim_code
+.include trim_set.ctl
 end

@@ -94,24 +94,29 @@ proc ::sizing::switch_netlist {name data type} {
     return [arlic::netlist switch $name [dict merge {strap_current_ma 0.1} $data [list type $type]]]
 }
 
-# Trim bit b is lsb_fingers x 2^b fingers, each its own instance
-proc ::sizing::device_netlists {params} {
-    set switch [dict get $params switch]
-    set finger [dict replace $switch fingers 1]
+# The trim finger, the bias replica and the trim bits, named with prefix.
+# Trim bit b is lsb_fingers x 2^b fingers, each its own instance.
+proc ::sizing::trim_devices {params prefix} {
     set trim [dict create fingers 1 finger_width [dict get $params trim finger_width] \
         length [dict get $params trim length]]
     set replica [dict create fingers 1 finger_width [dict get $params bias replica_width] \
-        length [dict get $switch length]]
-    set text "[switch_netlist switch $switch n][switch_netlist finger $finger n]"
-    append text "[switch_netlist trimfinger $trim n][switch_netlist replica $replica n]"
+        length [dict get $params switch length]]
+    set text "[switch_netlist ${prefix}trimfinger $trim n][switch_netlist ${prefix}replica $replica n]"
     for {set bit 0} {$bit < 3} {incr bit} {
-        append text ".subckt trim$bit D G S B\n"
+        append text ".subckt ${prefix}trim$bit D G S B\n"
         for {set finger 0} {$finger < ([dict get $params trim lsb_fingers] << $bit)} {incr finger} {
-            append text "X$finger D G S B trimfinger\n"
+            append text "X$finger D G S B ${prefix}trimfinger\n"
         }
-        append text ".ends trim$bit\n"
+        append text ".ends ${prefix}trim$bit\n"
     }
-    append text [preamp_devices $params]
+    return $text
+}
+
+proc ::sizing::device_netlists {params} {
+    set switch [dict get $params switch]
+    set finger [dict replace $switch fingers 1]
+    set text "[switch_netlist switch $switch n][switch_netlist finger $finger n]"
+    append text [trim_devices $params ""] [preamp_devices $params]
     return $text
 }
 

@@ -16,17 +16,26 @@ namespace eval ::sizing {
 
 # Decks
 
-# Trim bank at a code, each off drain held through its rppd from the
-# divider, whose rppd are sized at tt's VDDH
+# The hold divider's top and bottom rppd (ohm), sized at tt's VDDH
+proc ::sizing::hold_divider_ohm {params vddh} {
+    set current [expr {[dict get $params hold divider_ua] * 1e-6}]
+    set low [expr {[dict get $params trim off_v] / $current}]
+    return [list [expr {$vddh / $current - $low}] $low]
+}
+
+proc ::sizing::trim_side_um {design tank bit} {
+    return [mim_side_um [dict get $design terms] [expr {[dict get $tank unit_f] * (1 << $bit)}] "trim bit $bit"]
+}
+
+# Trim bank at a code, each off drain held through its rppd from the divider
 proc ::sizing::trim_text {params tank design code vddh} {
     set hold [dict get $params hold]
-    set current [expr {[dict get $hold divider_ua] * 1e-6}]
-    set low [expr {[dict get $params trim off_v] / $current}]
+    lassign [hold_divider_ohm $params $vddh] top bottom
     set lines [list "* trim bank and its hold divider" \
-        [rppd_text Rhold_top vddh hold [expr {$vddh / $current - $low}]] \
-        [rppd_text Rhold_bottom hold 0 $low]]
+        [rppd_text Rhold_top vddh hold $top] \
+        [rppd_text Rhold_bottom hold 0 $bottom]]
     for {set bit 0} {$bit < 3} {incr bit} {
-        set side [mim_side_um [dict get $design terms] [expr {[dict get $tank unit_f] * (1 << $bit)}] "trim bit $bit"]
+        set side [trim_side_um $design $tank $bit]
         set level [expr {($code >> $bit) & 1 ? "\{vddh\}" : 0}]
         lappend lines [mim_text trim$bit gate trim$bit $side] \
             "Xtrim_switch$bit trim$bit trim_gate$bit 0 0 trim$bit" \
