@@ -12,7 +12,10 @@ At this stage the switch primitive, written finger by finger in its
 schematic, the stage's own switch cell switch_ilpa, the substrate and n-well
 guard rings, the MIM capacitor array, the rppd resistor, the spiral inductor
 with its model, and the stage's sizing with its preamplifier as devices,
-its preamplifier bench and its transient check (the sizing document) exist. Every other part named below is still to be built. The
+its preamplifier bench and its transient check (the sizing document), the
+stage's schematic, and its freerun, fft and drain benches with the trim
+search and the switch faults exist. Every other part named below is still to
+be built. The
 sizing figures quoted below come from ``make sizing`` on the committed
 parameters. The MIM array covers the plan's VDDPA decoupling of at least
 20 pF, which case 5 and C2 below rely on: its largest size gives 78.9 pF
@@ -50,8 +53,10 @@ Findings of the first review
        runs it at every corner: it injects 5.84 to 9.27 mA over the
        corners for 9.52 to 13.51 mW of VDDH, and PAE is 19.2 % at ss_hot
        (G1). The hand figures' eq. (4) still takes the 5.5 mA of
-       ``injection_ma`` and gives 297 to 339 MHz. The fft and lock benches
-       are not built.
+       ``injection_ma`` and gives 297 to 339 MHz. The fft bench on the
+       schematic, one netlist, gives pae_pct 19.05 % at ss_hot and 32.35 %
+       at ff_cold, and i_preamp_ma 3.20 and 3.91 mA, 1.22 times apart. PAE
+       at ss_hot fails. The lock bench is not built.
    * - R2
      - The CI budget assumed one run per fault at one corner. signoff runs
        every fault's row at every corner, after the other checks and on shared
@@ -64,8 +69,12 @@ Findings of the first review
        minutes on 8 cores. Corners and faults are never cut to fit.
      - A timed full signoff run of ilpa and a timed CI run, with the time of
        each check recorded in the project's documents.
-     - Open until the block's benches and faults run in CI and their times
-       are recorded.
+     - Open. The fft, drain and freerun benches and the two switch faults
+       run in CI on the schematic. In a timed ``signoff run
+       signoff/ilpa.toml`` on 8 cores every single run took 91 to 228 s and
+       the whole run 752 s, and CI's times are in the sizing document
+       (section Run times). The lock and enable benches and their fault are
+       not built, so the budget is not closed.
    * - R3
      - A single switch instance with ng=130 applies the model's gate
        resistance once, about 36 ohm in series with 2 pF. The schematic then
@@ -146,7 +155,10 @@ Findings of the first review
        (G1). At ff_cold it gives 11.28 dBm and 51.6 %. With the stand-in
        source ss_hot gave 32.5 % DE. Listed in signoff/pending as
        sizing_design_transient_de, sizing_design_transient_pae and
-       sizing_design_budget_ss_hot. The fft bench is not built.
+       sizing_design_budget_ss_hot. The fft bench on the schematic agrees
+       within 0.8 points: 30.56 % DE and 19.05 % PAE at ss_hot, 46.86 and
+       30.77 % at tt, 51.46 and 32.35 % at ff_cold. DE holds with 0.56
+       points, PAE fails.
    * - R7
      - An on-fraction above one half raises the drain peak (about 3.5 V at 0.55
        with 0.9 V). The 1.3 mm switch alone has more drain capacitance than
@@ -167,8 +179,9 @@ Findings of the first review
        drain of switch_ilpa (90 fingers of 10 um at L = 0.45 um) holds
        589.6 fF of it and the feed's end 64.9 fF, so 521.8 fF of cap_cmim is
        added. The transient check gives drain peaks of 1.84 to 2.74 V over
-       the corners against 3.3 V. The drain and enable benches are not
-       built.
+       the corners against 3.3 V. The drain bench on the schematic gives
+       2.68 V at ff_cold, the highest, as the worse of the chosen code and
+       code 000. The enable bench is not built.
    * - R8
      - An off trim switch with its drain at VDDH sees VDDH plus 0.85 of the
        gate swing, about 4.4 V at ff_cold, and no signoff check looks at
@@ -179,9 +192,12 @@ Findings of the first review
        the model card's 3.0 V.
      - Drain bench at the chosen code and at code 000 at every corner, and
        the standby bench at ff_hot.
-     - Open for the benches. The schematic holds every off trim drain at
-       1.2 V through 100 kohm of rppd from a divider that EN_BIAS feeds
-       through a PMOS switch. The drain and standby benches are not built.
+     - Passed for the drain bench, open for the standby bench. The
+       schematic holds every off trim drain at 1.2 V through 100 kohm of
+       rppd from a divider that EN_BIAS feeds through a PMOS switch. The
+       drain bench at the chosen code and at code 000 gives trim_v_peak_v
+       of 1.49 to 1.95 V over the corners and vdg_peak_v of 1.32 to 2.54 V,
+       both against 3.0 V. The standby bench is not built.
    * - R9
      - Doubling a small fixed gate capacitor shifts the locking range by only
        about 10 %, so lock_range_mhz can still pass. A bisection that assumes
@@ -483,8 +499,9 @@ preamplifier, which the preamplifier as devices has since replaced.
        3.05 nH and 359.9 fF across the load.
      - The transient check at every corner, with the total over fundamental
        under 1.02, and the fft bench's de_error_pct at every corner.
-     - Passed in the transient check with the preamplifier as devices,
-       with 1.0054 to 1.0154 over the corners. The fft bench is not built.
+     - Passed. The transient check with the preamplifier as devices gives
+       1.0054 to 1.0154 over the corners, and the fft bench on the
+       schematic gives de_error_pct of 0.55 to 1.62 % against 2 %.
    * - D2
      - signoff counts a fault as caught only by a row that passes without it
        and fails with it, and it judges each row over all corners at once.
@@ -578,8 +595,8 @@ check shows for each.
        holds the total over fundamental under 1.02 at every corner.
      - The transient check at every corner, and the fft bench's
        de_error_pct at every corner.
-     - Passed in the transient check at every corner, with the figures of
-       D1. The fft bench is not built.
+     - Passed in the transient check and the fft bench at every corner,
+       with the figures of D1.
    * - F2
      - A filter that holds the harmonics everywhere can stop the stage
        running free at tt, which calibration and the lock rows at tt need.
@@ -661,9 +678,9 @@ check shows for each.
        carries anything besides the feed, DE comes from the feed's own
        current.
      - The transient check and the fft bench print DE from the feed current.
-     - Open for the fft bench. The preamplifier returns its current to VSS,
-       and the transient check takes DE from the feed's own current, with
-       the figures of R6.
+     - Passed. The preamplifier returns its current to VSS. The transient
+       check and the fft bench take DE from the feed spiral's own current,
+       and the bench stops when that differs from VDDPA's by more than 1 %.
    * - G4
      - A preamplifier sized for ss_hot injects more at ff_cold, which raises
        the harmonics and the PA current, and a starving current that VDDH
@@ -683,7 +700,8 @@ check shows for each.
        28.92 mA of PA current and a drain peak of 2.69 V with 2.51 V from
        drain to gate, each within its limit (1.02, 30 mA, 3.3 V, the model
        card's 3.0 V), so no amplitude control or falling bias was added.
-       The crossing run is not built.
+       The fft and drain benches on the schematic give 1.48 %, 28.59 mA,
+       2.68 V and 2.54 V there. The crossing run is not built.
    * - G5
      - With 3 to 4 mA of injection, I_inj/I_osc is about 1 to 5 where the
        stage runs free. Adler's form of eq. (4) then has no real value, and
@@ -704,7 +722,9 @@ This table is kept with the design, and a row's status changes to passed or
 failed only when its part is built and its test runs. The sizing with its
 transient check, the inductor model and the preamplifier as devices have
 moved R4, R6, R7, case 2, D1, D3, F1 to F4 and G1 to G4 as far as the sizing
-reaches, and the benches that those rows name still wait. The benches and
-faults move R1, R5, R8, R9, D2, G5 and cases 4 and 6, the control RTL moves
+reaches. The fft and drain benches and the switch faults moved R1, R6, R8,
+D1, F1, G3 and G4 on the schematic, and the layout will move them again. The
+lock, enable and standby benches and their faults move R9, D2, G5 and
+cases 4 and 6, R5 waits for a stage that runs free at tt, the control RTL moves
 R10, D4 and cases 1, 5 and 6, the regulator moves D5 and cases 3 and 5, and
 the timed CI run moves R2.

@@ -398,14 +398,18 @@ The trim search and the freerun bench
 Every bench that needs a code takes it from the trim search in
 ``benches/lib/``, which applies the host's two calibrations. With EN_BIAS
 high, EN_INJ low and no RF, it kicks the gate (1 mA for 0.2 ns) and runs
-each code free for 128 periods at 64 points a period. A code runs free when
-the gate's envelope grows by 1.1 times from periods 8 to 23 to the last 32,
-or ends above 0.2 V, the rule of the sizing's transient check, and its
-frequency comes from the rising crossings of RFOUT's mean over the last 32
-periods. The code running free nearest 2.4 GHz is chosen. Where no code
-runs free, each code is driven for 96 periods with EN_INJ high and -6 dBm
-available at RFIN, and the code with the largest fundamental at RFOUT over
-the last 32 periods is chosen. The search prints ``trim_code`` and
+each code free for 48 periods at 64 points a period. A code runs free when
+the gate's envelope grows by 1.1 times from periods 4 to 11 to the last 16,
+or ends above 0.2 V, and its frequency comes from the rising crossings of
+RFOUT's mean over the last 16 periods. The code running free nearest
+2.4 GHz is chosen. Where no code runs free, each code is driven for 32
+periods with EN_INJ high and -6 dBm available at RFIN, and the code with
+the largest fundamental at RFOUT over the last 16 periods is chosen. The
+windows are shorter than the sizing's transient check (128 and 96 periods)
+so that a bench with the search stays under 8 minutes at 125 C, where all
+16 runs are made. The rule is the same, and on the schematic the fft and
+drain benches chose the sizing's code at every corner (the timed signoff
+run below). The search prints ``trim_code`` and
 ``trim_free`` (1 for the free rule, 0 for the driven one), and leaves the
 trim inputs at the chosen code.
 
@@ -503,9 +507,272 @@ eq3_error_pct is taken against eq. (3) at tt, which the row does not read.
 
 At ss_cold and ff_cold the free-running frequency is 74 % below eq. (3),
 against the row's 10 %, and at tt there is none, so freerun_eq3_pct stays
-listed (review finding R5). The signoff run at tt took 8 min 2 s of wall
-time on one ngspice thread, 16 runs of the search and the free run of the
-bench, against the 8 minutes that the plan allows one run.
+listed (review finding R5). The table's runs were made with the search's
+earlier windows of 128 and 96 periods, with which the signoff run at tt took
+8 min 2 s, past the 8 minutes that the plan allows one run.
+
+The fft and drain benches
+-------------------------
+
+The fft and drain benches measure the stage as the specification asks, on
+the block's schematic at every corner. Each runs the trim search, then the
+locked steady state at the chosen code, 2.4 GHz and -6 dBm available from
+50 ohm, for 16 periods of settling and 32 measured periods at 64 points a
+period (``benches/lib/locked.ctl``). The locked run starts from the .ic
+values that ``make sizing`` writes into ``blocks/ilpa/benches/start.ic``:
+VDDPA and VDDH below their sources by the bond wire's DC drop, and the gate
+and L_t's bias node at the gate's mean in the sizing's transient check at
+the chosen code. The bias node settles through the 2 kohm rppd and the
+30 pF bias capacitor with a time constant of about 120 ns, so a start from
+the operating point would drift by 0.1 dB and 1.5 % of the PA current over
+the first 200 periods. A deck alone cannot tell ss_hot from ff_hot, whose
+parameters are the same, so both benches run as signoff commands
+(``blocks/ilpa/benches/run.tcl fft`` or ``drain``), which write the deck
+``fft.sp`` or ``drain.sp`` into the run folder with the corner's .ic line,
+run ngspice on one thread and measure the waveform that it writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - ``pout_dbm``
+     - fundamental at RFOUT into the 50 ohm load, from the bin of a coherent
+       transform over the 32 periods (whole periods, no window function)
+   * - ``de_pct``
+     - Pout over VDDPA times the feed spiral's own DC current (review
+       finding G3); the bench stops when that current and VDDPA's differ
+       by more than 1 %, because VDDPA feeds nothing else in this block
+   * - ``pae_pct``
+     - Pout less the 0.251 mW available at the input, over the DC power of
+       every source of the bench: VDDPA, VDDH, EN_BIAS, EN_INJ and TRIM0 to
+       TRIM2
+   * - ``h2_dbc``
+     - second harmonic at RFOUT against the fundamental
+   * - ``i_preamp_ma``
+     - VDDH's DC current in the locked state less VDDH's current in an
+       operating point with EN_INJ low at the same code, which is what
+       EN_INJ turns on
+   * - ``de_error_pct``
+     - DE from the time average of v*i at the load against DE from the
+       fundamental, relative, in %
+   * - ``vd_peak_v``, ``vdg_peak_v``
+     - largest drain voltage and drain-to-gate voltage of the switch, the
+       worse of the chosen code and code 000
+   * - ``zvs_pct``
+     - drain voltage at turn-on over the drain's peak, at the chosen code,
+       the worst period. Turn-on is the gate's rising crossing of its own
+       mean, which is L_t's bias node, the level at which the switch carries
+       its quiescent current
+   * - ``trim_v_peak_v``
+     - largest drain-to-source or drain-to-gate voltage of the three trim
+       switches (drain on the trim capacitor's plate, gate on TRIMn), the
+       worse of the chosen code and code 000 (review finding R8)
+
+The peaks are maxima of signed differences, drain less source or gate. An
+on trim switch has its gate at VDDH and its drain near VSS, which is a
+gate-to-drain stress that the rows do not read.
+
+Both benches print no figure of the locked state unless RFOUT follows the
+input. The 32 periods are cut into quarters, and the phase of each
+quarter's fundamental against the source must move by less than 3 degrees
+in all from quarter to quarter, with every quarter's fundamental within
+1 dB of the whole window's. A stage 1 MHz off the carrier moves 3.6
+degrees over the three steps. At ss_hot and ff_hot, where the stage is driven, this is
+the check that the bench makes. Code 000 in the drain bench is a stress
+case, and its waveform is not held to the input.
+
+The tests ``bench_fft_*`` and ``bench_drain_*`` run the measurement on
+made-up waveform files. They hold Pout, DE, PAE, the harmonic, the
+preamplifier current and the agreement to hand figures, Pout of a pure sine
+to the mean of v squared over R within 1e-6, and both FFT figures of a
+waveform with three harmonics to numpy's FFT of the same file
+(``tests/cases/bench_fft_numpy.py``) within 1e-6 dB. A stage 10 MHz off the
+carrier, phase drifts of 2.9 and 3.1 degrees, a last quarter 0.95 and
+1.04 dB above the rest, and a feed 0.99 and 1.04 % off VDDPA each land on
+their side of the limit. The drain figures are held to a hand waveform with
+a known peak and turn-on instant, and to the same waveform with the gate
+turned over, which moves turn-on to the drain's peak. The trim peak and
+the worse of two codes are checked in both orders, and missing, garbled
+and short waveform files, a start file without the corner and a run
+outside signoff all fail.
+
+Figures on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of the two tables comes from one ``signoff run
+signoff/ilpa.toml`` on the committed schematic (ngspice-45, 8 cores, the
+timed run below). The bench chose the sizing's code by the sizing's rule at
+every corner.
+
+.. list-table:: fft bench
+   :header-rows: 1
+
+   * - corner
+     - code, rule
+     - Pout (dBm)
+     - DE (%)
+     - PAE (%)
+     - H2 (dBc)
+     - preamplifier (mA)
+     - DE agreement (%)
+     - feed (mA)
+     - drift (deg)
+   * - tt
+     - 5, driven
+     - 10.41
+     - 46.86
+     - 30.77
+     - -22.6
+     - 3.38
+     - 1.23
+     - 26.04
+     - 0.08
+   * - ss_hot
+     - 4, driven
+     - 7.50
+     - 30.56
+     - 19.05
+     - -25.7
+     - 3.20
+     - 0.55
+     - 20.43
+     - 0.05
+   * - ss_cold
+     - 3, free
+     - 10.45
+     - 48.15
+     - 32.02
+     - -23.9
+     - 3.53
+     - 1.62
+     - 25.60
+     - 1.39
+   * - ff_cold
+     - 1, free
+     - 11.22
+     - 51.46
+     - 32.35
+     - -23.6
+     - 3.91
+     - 1.48
+     - 28.59
+     - 1.28
+   * - ff_hot
+     - 3, driven
+     - 8.09
+     - 32.61
+     - 20.56
+     - -24.9
+     - 3.39
+     - 0.63
+     - 21.96
+     - 0.12
+
+.. list-table:: drain bench (peaks are the worse of the chosen code and code 000)
+   :header-rows: 1
+
+   * - corner
+     - drain peak (V)
+     - drain to gate (V)
+     - zvs at the chosen code (%)
+     - trim switch peak (V)
+     - drain peak at code 000 (V)
+   * - tt
+     - 2.36
+     - 2.32
+     - 37.5
+     - 1.73
+     - 2.17
+   * - ss_hot
+     - 1.76
+     - 1.32
+     - 50.7
+     - 1.49
+     - 1.66
+   * - ss_cold
+     - 2.50
+     - 2.20
+     - 37.9
+     - 1.58
+     - 2.24
+   * - ff_cold
+     - 2.68
+     - 2.54
+     - 32.1
+     - 1.95
+     - 2.60
+   * - ff_hot
+     - 1.84
+     - 1.59
+     - 47.8
+     - 1.55
+     - 1.79
+
+Pout holds at every corner with more than the 1 dB in hand (7.50 dBm at
+ss_hot against 5). DE holds, but at ss_hot only by 0.56 points, short of
+the 3 points that the row's margin asks and the 2 of review finding R6.
+PAE misses 25 % at ss_hot and ff_hot (see PAE at 125 C below). The drain
+peaks at 2.68 V at ff_cold against 3.3 V, and the agreement of the two DE
+figures is within 1.62 % against 2 %, the worst at ss_cold, where the
+harmonics are highest. Of the stretch rows, the drain-to-gate and trim
+switch peaks hold 3.0 V with 0.46 V and 1.05 V to spare, and H2 (-22.6 to
+-25.7 dBc against -30) and zvs (32 to 51 % against 10) miss, because the
+switch conducts for more than half the period at this bias (ARLIC
+architecture, section Power stage). At ss_cold and ff_cold, where the stage runs free and the
+injection pulls it in, the phase still moves by 1.3 to 1.4 degrees over the
+window, the slow settling of the bias node from the sizing's start, which
+the schematic's EN_BIAS switch moves by a few mV.
+
+The bench agrees with the sizing's transient check, which has no EN_BIAS
+switches and ideal levels on the trim gates, within 0.8 points of PAE and
+0.2 points of DE at every corner (30.56 against 30.60 % DE and 19.05
+against 19.22 % PAE at ss_hot, 51.46 against 51.6 % and 32.35 against
+33.1 % at ff_cold), so the sizing needed no mending for review findings R1,
+R6 and G4. With one netlist, ss_hot gives 19.05 % and ff_cold 32.35 % of
+PAE against the 25 % of R1, ff_cold draws 28.59 mA through the feed against
+the regulator's 30 mA and agrees within 1.48 %, and the preamplifier draws
+3.20 mA at ss_hot and 3.91 mA at ff_cold, 1.22 times apart against R1's 1.3.
+
+Switch faults
+~~~~~~~~~~~~~
+
+``tests/cases/switch_halved.patch`` halves the switch from 90 to 45 fingers
+in ``blocks/ilpa/ilpa.params`` and in the drawn switch, whose strap current
+and committed schematic it changes to match, because the sizing and the
+switch's build refuse them otherwise. signoff plants it in a copy, where
+``make schematic-ilpa`` writes the block's schematic again from the sizing,
+and runs the fft bench at every corner. The faults ``switch_halved_pout``
+and ``switch_halved_de`` were caught in the timed run, at ss_hot, with
+3.52 dBm against 5 and 20.8 % against 30. The sizing retunes the drain
+network and the gate tank around the smaller switch, so the output falls
+by 4 dB rather than 6. The design is unchanged by the faults.
+
+Run times
+~~~~~~~~~
+
+Each bench run is one ngspice thread. The times are wall times of the timed
+``signoff run signoff/ilpa.toml`` on the 8-core machine, with eight runs at
+once. At 125 C and at tt the search makes all 16 runs (8 free and 8
+driven), 640 periods or 267 ns, and the locked state adds 20 ns a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check or run
+     - wall time
+   * - fft, one corner
+     - 150 s (ss_cold) to 227 s (tt)
+   * - drain, one corner
+     - 166 s (ss_cold) to 228 s (tt)
+   * - freerun at tt
+     - 91 s
+   * - spec, 11 runs
+     - 410 s
+   * - faults, 2 rebuilds and 10 fft runs
+     - 341 s
+   * - whole ``signoff run signoff/ilpa.toml``
+     - 752 s
 
 The transient check
 -------------------
@@ -1254,6 +1521,11 @@ What stays open
   ``sizing_design_budget_ss_hot``.
 - DE at ss_hot is 30.6 %, within the row but 1.4 points short of the 2
   points kept in hand. Listed as ``sizing_design_transient_de``.
+- On the schematic the fft bench gives the same picture: PAE 19.05 % at
+  ss_hot and 20.56 % at ff_hot, DE 30.56 % at ss_hot (see Figures on the
+  schematic). pae_pct stays listed in signoff/pending for the schematic and
+  the layout, and pout_dbm, de_pct, vd_peak_v and de_agreement_pct for the
+  layout only.
 
 Run time
 --------

@@ -82,13 +82,7 @@ proc ::spice::extracted {cell} {
 # .spiceinit. files is a list of {name source} pairs, sources relative to
 # the project root.
 proc ::spice::prepare {folder deck_name deck_text files} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file isfile $init]} {
-        error "missing $init"
-    }
+    set init [init_text]
     foreach {name source} $files {
         if {![file isfile [path $source]]} {
             error "missing [path $source]"
@@ -103,9 +97,21 @@ proc ::spice::prepare {folder deck_name deck_text files} {
         file copy [path $source] [file join $folder $name]
     }
 
-    # We ask for one thread because the system init file can start several
-    write_text [file join $folder .spiceinit] "[read_text $init]\nset num_threads=1\n"
+    write_text [file join $folder .spiceinit] $init
     return $folder
+}
+
+# The kit's .spiceinit, asking for one thread because the system init file
+# can start several, and without the progress lines of long runs
+proc ::spice::init_text {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        error "missing $init"
+    }
+    return "[read_text $init]\nset num_threads=1\nset norefvalue\n"
 }
 
 # ngspice picks up .spiceinit from its working folder

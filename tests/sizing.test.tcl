@@ -388,6 +388,11 @@ if {[catch {sizing::run -runs $sizing_runs/design} sizing_result]} {
         set names [dict keys [dict get $sizing_result results]]
         assert {[lsort $names] eq [lsort {tt ss_hot ss_cold ff_cold ff_hot}]} "corners $names"
     }
+    ok sizing_start_matches {
+        set committed [spice::read_text [file join $::t::root blocks ilpa benches start.ic]]
+        set written [sizing::start_text $sizing_result]
+        assert {$committed eq $written} "blocks/ilpa/benches/start.ic differs from the sizing (make sizing)"
+    }
     set sizing_problems [sizing::judge $sizing_result]
     foreach problem $sizing_problems {
         puts "  $problem"

@@ -143,8 +143,12 @@ fails trim_free_slow_output "*trim search: ? crossings at RFOUT in a free run*" 
     trim_run free_slow_output [trim_measure_deck wave_slow free 128 $trim_free_echo] {run_free run_hz}
 }
 
-fails trim_free_short_run "*trim search: a free run of 40 periods is too short*" {
-    trim_run free_short [trim_measure_deck wave_grown free 40 $trim_free_echo] {run_free run_hz}
+# the early window ends at period 11 and the late one is 16 periods long
+ok trim_free_shortest_run {
+    trim_run free_shortest [trim_measure_deck wave_grown free 28 $trim_free_echo] {run_free run_hz}
+}
+fails trim_free_short_run "*trim search: a free run of 27 periods is too short*" {
+    trim_run free_short [trim_measure_deck wave_grown free 27 $trim_free_echo] {run_free run_hz}
 }
 
 # coherent fundamental over the last 32 periods, beside DC and a second harmonic

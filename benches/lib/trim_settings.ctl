@@ -8,11 +8,11 @@ let trim_period = 1 / trim_carrier_hz
 let trim_step = trim_period / trim_points
 
 * free runs
-let trim_free_periods = 128
+let trim_free_periods = 48
 let trim_free_stop = trim_free_periods * trim_period
-let trim_early_first = 8
-let trim_early_last = 23
-let trim_late_periods = 32
+let trim_early_first = 4
+let trim_early_last = 11
+let trim_late_periods = 16
 let trim_growth_min = 1.1
 let trim_swing_min_v = 0.2
 let trim_kick_a = 1e-3
@@ -20,7 +20,7 @@ let trim_kick_delay = 0.1e-9
 let trim_kick_width = 0.2e-9
 
 * driven runs, -6 dBm available from 50 ohm
-let trim_driven_periods = 96
+let trim_driven_periods = 32
 let trim_driven_stop = trim_driven_periods * trim_period
 let trim_rf_v = 0.317
 

@@ -32,7 +32,7 @@ namespace eval ::sizing {
 source [file join $::sizing::root scripts spice.tcl]
 lappend auto_path [file join $::sizing::root lib]
 package require arlic
-foreach part {classe params network figures waveform preamp preamp_bench transient report codes} {
+foreach part {classe params network figures waveform preamp preamp_bench transient report codes start} {
     source [file join $::sizing::here $part.tcl]
 }
 
@@ -327,6 +327,7 @@ proc ::sizing::main {argv} {
     puts $text
     set folder [expr {[dict exists $options -runs] ? [dict get $options -runs] : $::sizing::runs}]
     spice::write_text [file join [spice::path $folder] report.txt] "$text\n"
+    spice::write_text [spice::path $::sizing::start_path] [start_text $sizing]
     return [expr {[llength $problems] == 0}]
 }
 

@@ -43,6 +43,7 @@ capacitance.
 | KLayout and its Python module (`klayout.db`) | the kit's DRC deck, and our own guard-ring check `rules/guard.py` |
 | netgen | layout against schematic |
 | Tcl 8.6 (`tclsh`) and GNU make | the build and the test runner |
+| Python 3 with numpy | the second FFT that the fft bench's test compares with |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 
 Magic, ngspice, netgen, KLayout, the kit under `PDK_ROOT` and `signoff` come
@@ -67,7 +68,10 @@ figures, a bench of the preamplifier alone, then short transient runs of
 the whole stage with the preamplifier as devices. It ends with a
 MISS line for each target that the design does not meet yet, and
 `make test` runs it too. Its ngspice runs go in parallel, one a core;
-`ARLIC_WORKERS` sets how many.
+`ARLIC_WORKERS` sets how many. It also writes `blocks/ilpa/benches/start.ic`,
+the .ic values from which the fft and drain benches start at each corner.
+`make schematic-ilpa` writes the stage's schematic `blocks/ilpa/ilpa.spice`
+from the sizing.
 
 What is not met yet is listed, with its reason, in `signoff/pending`, which
 CI prints. The specification tables in `signoff/*.limits.toml` are locked
