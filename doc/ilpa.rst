@@ -774,6 +774,13 @@ driven), 640 periods or 267 ns, and the locked state adds 20 ns a run.
    * - whole ``signoff run signoff/ilpa.toml``
      - 752 s
 
+``.ci/run`` on a clean clone with an empty HOME took 28 min 16 s on the
+same machine, against the 30 minutes planned: the prims configuration's
+lvs 16 s, drc 65 s, pex 165 s and faults 71 s, the ilpa configuration's
+spec 436 s and faults 340 s, and ``make test``, with its full sizing, most
+of the remaining 9 to 10 minutes (601 passed, 0 failed). Each check's time
+is the one that signoff printed in that run.
+
 The transient check
 -------------------
 
