@@ -13,8 +13,8 @@ schematic, the stage's own switch cell switch_ilpa, the substrate and n-well
 guard rings, the MIM capacitor array, the rppd resistor, the spiral inductor
 with its model, and the stage's sizing with its preamplifier as devices,
 its preamplifier bench and its transient check (the sizing document), the
-stage's schematic, and its freerun, fft and drain benches with the trim
-search and the switch faults exist. Every other part named below is still to
+stage's schematic, and its freerun, fft, drain and lock benches with the
+trim search, the switch faults and the gate capacitor fault exist. Every other part named below is still to
 be built. The
 sizing figures quoted below come from ``make sizing`` on the committed
 parameters. The MIM array covers the plan's VDDPA decoupling of at least
@@ -56,7 +56,10 @@ Findings of the first review
        ``injection_ma`` and gives 297 to 339 MHz. The fft bench on the
        schematic, one netlist, gives pae_pct 19.05 % at ss_hot and 32.35 %
        at ff_cold, and i_preamp_ma 3.20 and 3.91 mA, 1.22 times apart. PAE
-       at ss_hot fails. The lock bench is not built.
+       at ss_hot fails. The lock bench gives 560 MHz of range at ff_cold,
+       and at ss_hot, where the stage does not run free, no range but a
+       follow band of 2250 to 2620 MHz, so lock_range_mhz at ss_hot fails
+       too.
    * - R2
      - The CI budget assumed one run per fault at one corner. signoff runs
        every fault's row at every corner, after the other checks and on shared
@@ -74,7 +77,10 @@ Findings of the first review
        signoff/ilpa.toml`` on 8 cores every single run took 91 to 228 s and
        the whole run 752 s, and CI's times are in the sizing document
        (section Run times). The lock and enable benches and their fault are
-       not built, so the budget is not closed.
+       not built, so the budget is not closed. With the lock bench and
+       gate_cap_doubled the whole run took 867 s, every single run 85 to
+       340 s, and the search steps at 32 points a period to keep CI within
+       its 30 minutes (the sizing document, section Run times).
    * - R3
      - A single switch instance with ng=130 applies the model's gate
        resistance once, about 36 ohm in series with 2 pF. The schematic then
@@ -211,11 +217,14 @@ Findings of the first review
      - The faults run of signoff catches the fault at lock_high_mhz. A test
        case in which the resistance of L_t stops oscillation leaves the lock
        figures unmeasured.
-     - Open. The plan withdrew the rule that the fixed capacitor be at
-       least a twelfth of the tank, because it shaped the design so that a
-       fault would be caught, and the stage now has no fixed gate capacitor.
-       The fault instead adds a capacitor as large as the whole tank and
-       aims at the row of D2. The fault and the lock bench are not built.
+     - Passed on the schematic. The plan withdrew the rule that the fixed
+       capacitor be at least a twelfth of the tank, because it shaped the
+       design so that a fault would be caught, and the stage has no fixed
+       gate capacitor. gate_cap_doubled adds a capacitor as large as the
+       whole tank and is caught at lock_high_free_mhz (D2). The lock bench
+       prints no lock figures unless the code runs free and locks at its own
+       frequency, and the test ``lock_standin_lossy``, with 10 ohm in series
+       with the stand-in's inductor, leaves them unmeasured.
    * - R10
      - The benches' trim search takes 15 ns a code, which a 32 MHz sequencer
        whose register holds its code while enabled cannot reproduce.
@@ -511,7 +520,11 @@ preamplifier, which the preamplifier as devices has since replaced.
        the upper lock edge at tt, ss_cold and ff_cold, where the stage runs
        free. The fault is aimed at that row, and the locked rows are kept.
      - ``signoff run`` catches gate_cap_doubled at lock_high_free_mhz.
-     - Open, not built yet (the row, the lock bench, the fault).
+     - Passed on the schematic. The row reads ss_cold and ff_cold only,
+       because on the schematic the stage does not run free at tt either
+       (margin 0.58 at the chosen code); there it holds with 2529.1 and
+       2851.3 MHz, and with the tank doubled no code runs free at either
+       corner, so the row fails and the fault is caught.
    * - D3
      - The study's tank ran free well below 2.4 GHz at tt with nothing else
        on the gate, and the trim bank and coupling capacitor pull it lower.
@@ -713,7 +726,12 @@ check shows for each.
      - A test of the edge search on a made-up phase-drift response with
        known edges at a ratio of 5, which must find both within 10 MHz, and
        the lock bench at tt.
-     - Open, not built yet (the lock bench).
+     - Passed. ``edges_adler_ratio_5`` finds edges 183 MHz below and
+       231 MHz above 2.4 GHz within 10 MHz from a 160 MHz bracket that it
+       widens twice. The lock bench checks both ends of each bracket and
+       prints I_inj/I_osc of 2.37 and 2.72 beside eq. (4) at ss_cold and
+       ff_cold. At tt the stage does not run free, so the bench prints the
+       follow band there (2250 to 2610 MHz).
 
 Keeping this table
 ------------------
@@ -723,8 +741,9 @@ failed only when its part is built and its test runs. The sizing with its
 transient check, the inductor model and the preamplifier as devices have
 moved R4, R6, R7, case 2, D1, D3, F1 to F4 and G1 to G4 as far as the sizing
 reaches. The fft and drain benches and the switch faults moved R1, R6, R8,
-D1, F1, G3 and G4 on the schematic, and the layout will move them again. The
-lock, enable and standby benches and their faults move R9, D2, G5 and
-cases 4 and 6, R5 waits for a stage that runs free at tt, the control RTL moves
+D1, F1, G3 and G4 on the schematic, and the lock bench and its fault moved
+R9, D2 and G5; the layout will move them again. The enable and standby
+benches move cases 4 and 6, R5 waits for a stage that runs free at tt, the
+control RTL moves
 R10, D4 and cases 1, 5 and 6, the regulator moves D5 and cases 3 and 5, and
 the timed CI run moves R2.

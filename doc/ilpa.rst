@@ -398,7 +398,7 @@ The trim search and the freerun bench
 Every bench that needs a code takes it from the trim search in
 ``benches/lib/``, which applies the host's two calibrations. With EN_BIAS
 high, EN_INJ low and no RF, it kicks the gate (1 mA for 0.2 ns) and runs
-each code free for 48 periods at 64 points a period. A code runs free when
+each code free for 40 periods at 64 points a period. A code runs free when
 the gate's envelope grows by 1.1 times from periods 4 to 11 to the last 16,
 or ends above 0.2 V, and its frequency comes from the rising crossings of
 RFOUT's mean over the last 16 periods. The code running free nearest
@@ -407,7 +407,7 @@ periods with EN_INJ high and -6 dBm available at RFIN, and the code with
 the largest fundamental at RFOUT over the last 16 periods is chosen. The
 windows are shorter than the sizing's transient check (128 and 96 periods)
 so that a bench with the search stays under 8 minutes at 125 C, where all
-16 runs are made. The rule is the same, and on the schematic the fft and
+16 runs are made, and CI within its 30 minutes. The rule is the same, and on the schematic the fft and
 drain benches chose the sizing's code at every corner (the timed signoff
 run below). The search prints ``trim_code`` and
 ``trim_free`` (1 for the free rule, 0 for the driven one), and leaves the
@@ -751,10 +751,11 @@ by 4 dB rather than 6. The design is unchanged by the faults.
 Run times
 ~~~~~~~~~
 
-Each bench run is one ngspice thread. The times are wall times of the timed
-``signoff run signoff/ilpa.toml`` on the 8-core machine, with eight runs at
-once. At 125 C and at tt the search makes all 16 runs (8 free and 8
-driven), 640 periods or 267 ns, and the locked state adds 20 ns a run.
+Each bench run is one ngspice thread. The times are wall times of the
+timed ``signoff run signoff/ilpa.toml`` with the lock bench on the 8-core
+machine, with eight runs at once. At 125 C and at tt the search makes all
+16 runs, 576 periods at 32 points a period, and the locked state adds 48
+periods at 64.
 
 .. list-table::
    :header-rows: 1
@@ -762,24 +763,162 @@ driven), 640 periods or 267 ns, and the locked state adds 20 ns a run.
    * - check or run
      - wall time
    * - fft, one corner
-     - 150 s (ss_cold) to 227 s (tt)
+     - 85 s (ff_cold) to 143 s (tt)
    * - drain, one corner
-     - 166 s (ss_cold) to 228 s (tt)
+     - 110 s (ff_cold) to 160 s (tt)
+   * - lock, one corner
+     - 239 s (ss_cold) to 340 s (ff_hot)
    * - freerun at tt
-     - 91 s
-   * - spec, 11 runs
-     - 410 s
-   * - faults, 2 rebuilds and 10 fft runs
-     - 341 s
+     - 232 s
+   * - spec, 16 runs
+     - 512 s
+   * - faults, 3 rebuilds, 10 fft runs and 2 lock runs
+     - 354 s
    * - whole ``signoff run signoff/ilpa.toml``
-     - 752 s
+     - 867 s
 
-``.ci/run`` on a clean clone with an empty HOME took 28 min 16 s on the
-same machine, against the 30 minutes planned: the prims configuration's
-lvs 16 s, drc 65 s, pex 165 s and faults 71 s, the ilpa configuration's
-spec 436 s and faults 340 s, and ``make test``, with its full sizing, most
-of the remaining 9 to 10 minutes (601 passed, 0 failed). Each check's time
-is the one that signoff printed in that run.
+@CI@
+
+The lock bench
+--------------
+
+The lock bench measures the locking range at the code that the trim search
+chooses, and so at the code that the fft bench judges. It runs as a signoff
+command (``blocks/ilpa/benches/run.tcl lock``) because each step is a run of
+its own: ``lock.sp`` makes the search, then ``lock_step.sp`` drives the
+chosen code at one injection frequency, -6 dBm available, from the corner's
+.ic start, for 16 periods of settling and 16 measured periods at 64 points a
+period of that frequency. A step counts as locked when the phase of RFOUT
+against the source moves by less than 3 degrees from quarter to quarter of
+the measured periods, every quarter's fundamental stays within 1 dB of the
+whole window's, and the fundamental is within 1 dB of the one at 2.4 GHz.
+With 16 measured periods a stage 1.7 MHz off the input moves the 3 degrees.
+
+The bench first drives 2.4 GHz, whose fundamental is the reference and which
+must itself follow. Where the chosen code runs free, the stage must then
+lock at the code's own free-running frequency from the search, and only
+then is each edge searched outward from there. A stage that does not
+oscillate but amplifies would follow the input everywhere, so where the
+code does not run free the bench prints no lock figures (review finding
+R9) and searches outward from 2.4 GHz for ``follow_low_mhz`` and
+``follow_high_mhz``, the band over which the output follows the input in
+phase within 1 dB of its power at 2.4 GHz. No row reads that band.
+
+Each edge search (``edges.tcl``) checks both ends of its bracket first, the
+inner end locked and the outer end 160 MHz further out not locked. An outer
+end that still locks moves the bracket out and doubles it, at most twice,
+and a bracket that locks at its widest leaves the edge unmeasured, never
+bisected. The bisection then takes as many steps as bring the bracket under
+10 MHz (four from 160 MHz), and the edge is the last frequency that locked,
+so the measured range is never wider than the true one by the bench's
+criterion (review finding G5). The bench prints ``low_mhz``,
+``high_mhz``, ``range_mhz``, ``code`` and, beside them, eq. (4) of the
+injection-locked Class-E paper (section III) in the sizing's form, with
+the injected current and the tank's capacitance and Q that the sizing finds
+at the chosen code (``blocks/ilpa/benches/tank.txt``, written by ``make
+sizing``) and the gate swing of the locked step at the free-running
+frequency. ``injection_ratio`` is I_inj over I_osc, I_osc being the current
+that this swing drives through the tank's loss.
+
+The tests ``lock_*`` and ``edges_*`` hold the step's phase drift to a hand
+figure for an output 1 MHz off the input (1.8 degrees) and at no offset,
+the power criterion at 0.9, 1.1 and 2 dB below the reference, a 2 MHz beat,
+the edge search on made-up responses with unequal edges in both orders and
+on Adler's phase drift at an injection ratio of 5 (edges 183 MHz below and
+231 MHz above 2.4 GHz, both found within 10 MHz), a bracket whose outer end
+locks, which is widened and then refused, eq. (4) and the ratio against a
+hand figure, and missing and garbled waveforms. They run the whole bench on
+the trim search's stand-in oscillator: running free at code 3 it locks
+over 20 MHz, against 22.9 MHz by Adler's form for its 0.317 mA into a 500
+ohm tank with a Q of 33 and 0.5 V of swing, and with 10 ohm in series with
+its inductor, which stops the oscillation, it prints the follow band and no
+lock figures. The stand-in grows and pulls in slowly, so its steps settle
+for 240 periods in the test.
+
+.. list-table:: lock bench on the schematic (the timed signoff run of the lock bench)
+   :header-rows: 1
+
+   * - corner
+     - code
+     - runs free
+     - lock or follow band (MHz)
+     - range (MHz)
+     - eq. (4) (MHz)
+     - I_inj / I_osc
+     - steps
+   * - tt
+     - 5
+     - no
+     - follows 2250 to 2610
+     - none
+     - 
+     - 
+     - 13
+   * - ss_hot
+     - 4
+     - no
+     - follows 2250 to 2620
+     - none
+     - 
+     - 
+     - 13
+   * - ss_cold
+     - 3
+     - yes
+     - locks 2319.1 to 2529.1
+     - 210
+     - 430
+     - 2.37
+     - 12
+   * - ff_cold
+     - 1
+     - yes
+     - locks 2291.3 to 2851.3
+     - 560
+     - 438
+     - 2.72
+     - 14
+   * - ff_hot
+     - 3
+     - no
+     - follows 2240 to 2620
+     - none
+     - 
+     - 
+     - 15
+
+Where the stage runs free the range holds the rows with room: 210 and
+560 MHz against 100, and 2.4 GHz lies 81 MHz inside the lower edge and
+129 MHz inside the upper one at ss_cold. The injection ratio is 2.4 to
+2.7, so the stage is injection-dominated there, as the plan expected, and
+Adler's form of eq. (4) has no real value. The sizing's linear form gives
+430 and 438 MHz, about twice the measured range at ss_cold and three
+quarters of it at ff_cold, where the range reaches up to 2851 MHz, because
+at that corner the switch is driven hardest and the output holds within
+1 dB over a wide band. The hand figures' eq. (4), at the 5.5 mA that the
+parameters assume, gives 334 MHz at ss_cold and 297 MHz at ff_cold.
+
+At tt and at 125 C the chosen code does not run free, so the bench prints
+the band over which the output follows the input, 2240 to 2620 MHz at
+every one of those corners, and the lock rows have no figure there. They
+stay listed in signoff/pending with attempts 8 to 10 and the analysis of
+Running free at 125 C and Why the stage does not run free at tt.
+
+Gate capacitor fault
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/cases/gate_cap_doubled.patch`` makes the schematic's generator add
+a cap_cmim from the gate to VSS equal to the tank's whole capacitance at tt
+at the hand model's code (3.40 pF, code 0), and signoff writes the schematic again with
+``make schematic-ilpa`` in its copy. The locked lock rows stay unmet at tt
+and 125 C, so the fault aims at a binding row of the project's own in
+``signoff/ilpa.toml``, lock_high_free_mhz, which reads lock.high_mhz at
+ss_cold and ff_cold, the corners where the stage runs free on the
+schematic (review finding D2). The plan named tt as well, but the stage
+does not run free there, so the row could not pass without the fault. In
+the timed run the fault was caught: with the tank doubled no code ran free
+at either corner, and the bench printed only the follow band, so the row
+had no figure.
 
 The transient check
 -------------------

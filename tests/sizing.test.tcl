@@ -393,6 +393,10 @@ if {[catch {sizing::run -runs $sizing_runs/design} sizing_result]} {
         set written [sizing::start_text $sizing_result]
         assert {$committed eq $written} "blocks/ilpa/benches/start.ic differs from the sizing (make sizing)"
     }
+    ok sizing_tank_matches {
+        set committed [spice::read_text [file join $::t::root blocks ilpa benches tank.txt]]
+        assert {$committed eq [sizing::tank_text $sizing_result]} "blocks/ilpa/benches/tank.txt differs from the sizing (make sizing)"
+    }
     set sizing_problems [sizing::judge $sizing_result]
     foreach problem $sizing_problems {
         puts "  $problem"

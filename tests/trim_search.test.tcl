@@ -155,7 +155,9 @@ fails trim_free_short_run "*trim search: a free run of 27 periods is too short*"
 ok trim_driven_fundamental {
     set figures [trim_run driven [trim_measure_deck wave_driven driven 96 {echo "run_v = $&trim_run_v"}] run_v]
     set run_v [dict get $figures run_v]
-    assert {abs($run_v / 0.37 - 1) < 2e-3} "run_v = $run_v, made with 0.37"
+    # linearize draws straight lines between the search's 32 points a
+    # period, which cuts a sine's peak by up to (2 pi / 32)^2 / 8 = 0.48 %
+    assert {$run_v <= 0.37 * 1.0005 && $run_v >= 0.37 * (1 - 0.0048)} "run_v = $run_v, made with 0.37"
 }
 
 fails trim_driven_flat "*trim search: RFOUT is flat in a driven run*" {

@@ -4,8 +4,8 @@
 * times are written out because $& prints six digits, which puts linearize's
 * grid off the period by a thousandth of a step over the window.
 setplot const
-if abs(trim_step / 6.5104166666667e-12 - 1) gt 1e-9
-  echo "Error: locked run: the trim settings no longer step at 64 points a period of 2.4 GHz"
+if abs(trim_period / 4.1666666666667e-10 - 1) gt 1e-9
+  echo "Error: locked run: the trim settings are no longer at a carrier of 2.4 GHz"
 end
 tran 6.5104166666667e-12 2e-8 6.6666666666667e-9 6.5104166666667e-12
 

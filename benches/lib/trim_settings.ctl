@@ -3,12 +3,15 @@ setplot const
 
 * carrier and time step
 let trim_carrier_hz = 2.4e9
-let trim_points = 64
+* The search steps at 32 points a period, half the benches' 64, because it
+* makes 16 runs at 125 C and at tt and only compares codes; every measured
+* state after it runs at 64.
+let trim_points = 32
 let trim_period = 1 / trim_carrier_hz
 let trim_step = trim_period / trim_points
 
 * free runs
-let trim_free_periods = 48
+let trim_free_periods = 40
 let trim_free_stop = trim_free_periods * trim_period
 let trim_early_first = 4
 let trim_early_last = 11

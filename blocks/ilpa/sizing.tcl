@@ -328,6 +328,7 @@ proc ::sizing::main {argv} {
     set folder [expr {[dict exists $options -runs] ? [dict get $options -runs] : $::sizing::runs}]
     spice::write_text [file join [spice::path $folder] report.txt] "$text\n"
     spice::write_text [spice::path $::sizing::start_path] [start_text $sizing]
+    spice::write_text [spice::path $::sizing::tank_path] [tank_text $sizing]
     return [expr {[llength $problems] == 0}]
 }
 

@@ -29,10 +29,11 @@ setplot const
 .include $ROOT/blocks/ilpa/benches/sizing.ctl
 let freerun_periods = 240
 let freerun_stop = freerun_periods * trim_period
+let freerun_step = trim_period / 64
 alter ven_inj dc = 0
 alter @vrf[sin] = [ 0 0 $&trim_carrier_hz 0 0 0 ]
 alter @ikick[pulse] = [ 0 $&trim_kick_a $&trim_kick_delay 10p 10p $&trim_kick_width ]
-tran $&trim_step $&freerun_stop 0 $&trim_step
+tran $&freerun_step $&freerun_stop 0 $&freerun_step
 .include $ROOT/benches/lib/trim_free.ctl
 setplot const
 if trim_run_free eq 1

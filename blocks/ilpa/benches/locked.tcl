@@ -41,25 +41,26 @@ proc ::bench::phase_deg {samples} {
     return [expr {atan2($imaginary, $real) * 180.0 / [sizing::pi]}]
 }
 
-# Raises an error unless RFOUT follows the input in phase and amplitude
-proc ::bench::check_follows {out} {
-    variable drift_max_deg
-    variable quarter_max_db
+# Phase movement from quarter to quarter of the window, summed (degrees),
+# the largest departure of a quarter's fundamental from the whole
+# window's (dB), and the whole window's fundamental. A quarter with no
+# fundamental departs without bound.
+proc ::bench::follow_figures {out} {
     set points $sizing::points_per_period
     set quarter [expr {[llength $out] / 4}]
-    if {$quarter % $points} {
+    if {$quarter == 0 || $quarter % $points || [llength $out] % 4} {
         error "bench: the window does not split into quarters of whole periods"
     }
     set whole [sizing::magnitude [sizing::harmonic $out 1]]
-    if {!($whole > 0)} {
-        error "bench: no fundamental at RFOUT"
-    }
+    set departure 0.0
     set phases {}
     for {set start 0} {$start < 4 * $quarter} {incr start $quarter} {
         set part [lrange $out $start [expr {$start + $quarter - 1}]]
         set level [sizing::magnitude [sizing::harmonic $part 1]]
-        if {!($level > 0) || abs(20.0 * log10($level / $whole)) > $quarter_max_db} {
-            error "bench: the output does not follow the input, a quarter of the window is more than $quarter_max_db dB off"
+        if {!($level > 0) || !($whole > 0)} {
+            set departure Inf
+        } else {
+            set departure [expr {max($departure, abs(20.0 * log10($level / $whole)))}]
         }
         lappend phases [phase_deg $part]
     }
@@ -67,10 +68,25 @@ proc ::bench::check_follows {out} {
     foreach earlier [lrange $phases 0 end-1] later [lrange $phases 1 end] {
         set drift [expr {$drift + abs(fmod($later - $earlier + 540.0, 360.0) - 180.0)}]
     }
-    if {$drift > $drift_max_deg} {
-        error [format "bench: the output does not follow the input in phase, it drifts %.2f degrees over the window" $drift]
+    return [dict create drift_deg $drift quarter_db $departure whole_v $whole]
+}
+
+# Raises an error unless RFOUT follows the input in phase and amplitude
+proc ::bench::check_follows {out} {
+    variable drift_max_deg
+    variable quarter_max_db
+    set follow [follow_figures $out]
+    if {!([dict get $follow whole_v] > 0)} {
+        error "bench: no fundamental at RFOUT"
     }
-    return $drift
+    if {[dict get $follow quarter_db] > $quarter_max_db} {
+        error "bench: the output does not follow the input, a quarter of the window is more than $quarter_max_db dB off"
+    }
+    if {[dict get $follow drift_deg] > $drift_max_deg} {
+        error [format "bench: the output does not follow the input in phase, it drifts %.2f degrees over the window" \
+            [dict get $follow drift_deg]]
+    }
+    return [dict get $follow drift_deg]
 }
 
 # DC power that each source delivers over the window (W), by supply
