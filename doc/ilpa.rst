@@ -398,16 +398,20 @@ The trim search and the freerun bench
 Every bench that needs a code takes it from the trim search in
 ``benches/lib/``, which applies the host's two calibrations. With EN_BIAS
 high, EN_INJ low and no RF, it kicks the gate (1 mA for 0.2 ns) and runs
-each code free for 40 periods at 64 points a period. A code runs free when
+each code free for 40 periods at 32 points a period. A code runs free when
 the gate's envelope grows by 1.1 times from periods 4 to 11 to the last 16,
 or ends above 0.2 V, and its frequency comes from the rising crossings of
 RFOUT's mean over the last 16 periods. The code running free nearest
 2.4 GHz is chosen. Where no code runs free, each code is driven for 32
 periods with EN_INJ high and -6 dBm available at RFIN, and the code with
 the largest fundamental at RFOUT over the last 16 periods is chosen. The
-windows are shorter than the sizing's transient check (128 and 96 periods)
-so that a bench with the search stays under 8 minutes at 125 C, where all
-16 runs are made, and CI within its 30 minutes. The rule is the same, and on the schematic the fft and
+windows are shorter than the sizing's transient check (128 and 96 periods),
+and the search steps at half the benches' 64 points a period, so that a
+bench with the search stays under 8 minutes at 125 C, where all 16 runs
+are made, and CI within its 30 minutes. The coarser step shifts every
+code's frequency alike and cuts the measured fundamental by up to 0.5 %
+(the test ``trim_driven_fundamental``), and the fft, drain and lock benches
+chose the sizing's code at every corner with it. The rule is the same, and on the schematic the fft and
 drain benches chose the sizing's code at every corner (the timed signoff
 run below). The search prints ``trim_code`` and
 ``trim_free`` (1 for the free rule, 0 for the driven one), and leaves the
@@ -777,7 +781,16 @@ periods at 64.
    * - whole ``signoff run signoff/ilpa.toml``
      - 867 s
 
-@CI@
+``.ci/run`` on a clean clone with an empty HOME took 27 min 40 s on the
+same machine with the lock bench and its fault, against the 30 minutes
+planned: the prims configuration's lvs 15 s, drc 64 s, pex 168 s and
+faults 72 s, the ilpa configuration's spec 416 s and faults 306 s, and
+``make test``, with its full sizing, most of the remaining 9 to 10
+minutes. Each check's time is the one that signoff printed in that run.
+In that run ``lock_standin_free`` failed while the runner reported no
+failure, because a test's own variable named ``failed`` reset the count;
+the counts now live in a namespace of their own (``tests/harness.test.tcl``),
+and the case is listed in signoff/pending.
 
 The lock bench
 --------------

@@ -14,8 +14,8 @@ foreach path $files {
         ::t::report [file rootname [file tail $path]] 0 "test file crashed: $message"
     }
 }
-if {$::t::missed} {
-    puts "$::t::missed listed misses"
+if {$::t::tally::missed} {
+    puts "$::t::tally::missed listed misses"
 }
-puts "$::t::passed passed, $::t::failed failed"
-exit [expr {$::t::failed > 0}]
+puts "$::t::tally::passed passed, $::t::tally::failed failed"
+exit [expr {$::t::tally::failed > 0}]

@@ -2,10 +2,15 @@
 
 namespace eval ::t {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable listed {}
+}
+
+# The counts live apart from ::t, where every test file runs, so that a
+# test's own variable of the same name cannot reset them
+namespace eval ::t::tally {
     variable passed 0
     variable failed 0
     variable missed 0
-    variable listed {}
 }
 
 lappend auto_path [file join $::t::root lib]
@@ -29,10 +34,8 @@ proc ::t::load_listed {} {
 }
 
 proc ::t::report {name ok detail} {
-    variable passed
-    variable failed
-    variable missed
     variable listed
+    upvar #0 ::t::tally::passed passed ::t::tally::failed failed ::t::tally::missed missed
     if {$ok} {
         incr passed
         puts "PASS $name"

@@ -122,8 +122,8 @@ schematic = "%2$s/schematic/{cell}.spice"
 
     set netlist [file join $root build extracted $rppd_cell.spice]
     file delete $netlist
-    set failed [catch {spice::in_root signoff extract $rppd_config $rppd_cell} output]
-    assert {!$failed} "signoff extract failed: $output"
+    set status [catch {spice::in_root signoff extract $rppd_config $rppd_cell} output]
+    assert {!$status} "signoff extract failed: $output"
     assert {[file isfile $netlist]} "signoff extract wrote no $netlist: $output"
 }
 

@@ -69,7 +69,9 @@ the whole stage with the preamplifier as devices. It ends with a
 MISS line for each target that the design does not meet yet, and
 `make test` runs it too. Its ngspice runs go in parallel, one a core;
 `ARLIC_WORKERS` sets how many. It also writes `blocks/ilpa/benches/start.ic`,
-the .ic values from which the fft and drain benches start at each corner.
+the .ic values from which the fft, drain and lock benches start at each
+corner, and `blocks/ilpa/benches/tank.txt`, the tank and injection at each
+corner's code that the lock bench puts into eq. (4).
 `make schematic-ilpa` writes the stage's schematic `blocks/ilpa/ilpa.spice`
 from the sizing.
 
