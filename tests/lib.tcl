@@ -2,15 +2,15 @@
 
 namespace eval ::t {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable listed {}
 }
 
-# The counts live apart from ::t, where every test file runs, so that a
-# test's own variable of the same name cannot reset them
+# The counts and the listed misses live apart from ::t, where every test
+# file runs, so that a test's own variable of the same name cannot reset them
 namespace eval ::t::tally {
     variable passed 0
     variable failed 0
     variable missed 0
+    variable listed {}
 }
 
 lappend auto_path [file join $::t::root lib]
@@ -19,7 +19,7 @@ package require arlic
 # Test names listed as misses in signoff/pending (rows tests:NAME)
 proc ::t::load_listed {} {
     variable root
-    variable listed
+    upvar #0 ::t::tally::listed listed
     set path [file join $root signoff pending]
     if {![file exists $path]} {
         return
@@ -34,8 +34,8 @@ proc ::t::load_listed {} {
 }
 
 proc ::t::report {name ok detail} {
-    variable listed
-    upvar #0 ::t::tally::passed passed ::t::tally::failed failed ::t::tally::missed missed
+    upvar #0 ::t::tally::passed passed ::t::tally::failed failed ::t::tally::missed missed \
+        ::t::tally::listed listed
     if {$ok} {
         incr passed
         puts "PASS $name"

@@ -61,11 +61,7 @@ proc ::bench::lock_figures {step free free_hz} {
     variable lock_steps [dict create]
     variable lock_step $step
     set reference [lock_figures_at 2.4e9]
-    if {[dict get $reference whole_v] > 0} {
-        set level [dict get $reference whole_v]
-    } else {
-        set level 0
-    }
+    set level [dict get $reference whole_v]
     if {![step_locked $reference $level]} {
         error "bench: the stage does not follow the input at 2.4 GHz, no lock figures"
     }

@@ -25,10 +25,7 @@ proc ::bench::read_locked {path} {
     set wave [sizing::read_wave $path $columns]
     set period [expr {1.0 / $carrier_hz}]
     set locked [dict create]
-    foreach column [concat time $columns] {
-        if {$column eq "time"} {
-            continue
-        }
+    foreach column $columns {
         dict set locked $column [sizing::last_periods $wave $column $measured_periods $period]
     }
     return $locked

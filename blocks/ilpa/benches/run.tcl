@@ -1,4 +1,4 @@
-# ILPA benches under signoff: tclsh blocks/ilpa/benches/run.tcl fft|drain
+# ILPA benches under signoff: tclsh blocks/ilpa/benches/run.tcl fft|drain|lock
 #
 # signoff runs this once a corner with SIGNOFF_DIR, _HEADER, _NETLIST and
 # _CORNER set. The deck takes the corner's .ic values from start.ic, which
@@ -45,11 +45,15 @@ proc ::bench::environment {name} {
     return $::env($name)
 }
 
-# A deck of this folder from its template, with the kit's .spiceinit
-proc ::bench::write_deck {folder name template substitutions} {
+# A deck in this folder, with the kit's .spiceinit
+proc ::bench::write_deck {folder name text} {
     file mkdir $folder
-    spice::write_text [file join $folder $name] [string map $substitutions [spice::read_text $template]]
+    spice::write_text [file join $folder $name] $text
     spice::write_text [file join $folder .spiceinit] [spice::init_text]
+}
+
+proc ::bench::deck_text {template substitutions} {
+    return [string map $substitutions [spice::read_text $template]]
 }
 
 proc ::bench::run {kind} {
@@ -83,7 +87,7 @@ proc ::bench::search_figures {printed} {
 
 proc ::bench::locked_run {kind folder corner header netlist start_path} {
     variable here
-    write_deck $folder run.sp [file join $here $kind.sp] [deck_values $folder $corner $header $netlist $start_path]
+    write_deck $folder run.sp [deck_text [file join $here $kind.sp] [deck_values $folder $corner $header $netlist $start_path]]
     set names [expr {$kind eq "fft" ? {trim_code trim_free vddh_off_ma} : {trim_code trim_free}}]
     set printed [spice::simulate $folder run.sp $names]
     if {$kind eq "fft"} {
@@ -100,7 +104,7 @@ proc ::bench::lock_run {folder corner header netlist start_path tank_path} {
     variable here
     variable lock_folder $folder
     variable lock_values [deck_values $folder $corner $header $netlist $start_path]
-    write_deck $folder run.sp [file join $here lock.sp] $lock_values
+    write_deck $folder run.sp [deck_text [file join $here lock.sp] $lock_values]
     set printed [spice::simulate $folder run.sp {trim_code trim_free}]
     set search [search_figures $printed]
     variable lock_code [dict get $search trim_code]
@@ -134,9 +138,7 @@ proc ::bench::lock_step_run {frequency} {
     variable lock_code
     set folder [file join $lock_folder [format "step_%.3f" [expr {$frequency / 1e6}]]]
     file delete -force $folder
-    spice::write_text [file join [file dirname $folder] step.sp] \
-        [step_text [spice::read_text [file join $here lock_step.sp]] $frequency $lock_code $lock_values]
-    write_deck $folder run.sp [file join [file dirname $folder] step.sp] {}
+    write_deck $folder run.sp [step_text [spice::read_text [file join $here lock_step.sp]] $frequency $lock_code $lock_values]
     spice::simulate $folder run.sp {}
     return [step_figures [file join $folder lock_step.txt] $frequency]
 }
