@@ -15,7 +15,7 @@ CELLS := $(notdir $(basename $(PARAMS)))
 LIBRARY := $(wildcard lib/arlic/*.tcl)
 CONFIGS := signoff/prims.toml signoff/ilpa.toml
 
-.PHONY: all kit layout schematics guard sizing schematic-ilpa signoff test clean
+.PHONY: all kit layout schematics guard sizing schematic-ilpa signoff mismatch test clean
 
 all: signoff
 
@@ -49,6 +49,12 @@ sizing: layout
 # the block's committed schematic, written again from the sizing
 schematic-ilpa: layout
 	$(TCLSH) blocks/ilpa/schematic.tcl
+
+# Monte Carlo of the mirror and pair benches with the kit's mismatch
+# models at fixed seeds, outside CI; signoff prints each figure's sigma
+mismatch: layout schematics
+	$(SIGNOFF) sim signoff/prims.toml mirror --samples 100
+	$(SIGNOFF) sim signoff/prims.toml pair --samples 100
 
 signoff: layout schematics
 	@status=0; for config in $(CONFIGS); do \

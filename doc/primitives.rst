@@ -113,6 +113,305 @@ stage's sizing the drain capacitance of that geometry. In a run of
 ``signoff run signoff/prims.toml`` it passed drc, lvs and pex, with 6099 um2
 of area and 546.9 fF of extracted wiring capacitance.
 
+Matched rows
+------------
+
+The pair and the mirror are drawn by one row generator, ``lib/arlic/row.tcl``.
+A row is a single strip of diffusion cut by vertical gates, as in the
+switch, but grouped into units of two fingers. The two fingers of a unit
+share the drain between them and have their sources on the outside, so
+neighbouring units meet only on a source and every drain stays inside its
+own unit. Each unit therefore has one finger of each orientation, and every
+finger has the same drain area and perimeter.
+
+Dummy fingers close the row at both ends. A dummy has source diffusion on
+both sides and its gate on the tap ring (B), so it is off and shorted, and
+the outer active fingers see the same diffusion beside them as the inner
+ones. The row sits in a closed tap ring 1.0 um clear of everything it holds,
+a substrate ring for an n row and an n-well ring with its well for a p row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - what it carries
+   * - Metal1 and Metal2 columns
+     - every source and drain region, with its contacts and Via1 cuts, as in
+       the switch
+   * - Metal2, up
+     - each drain to the drain tracks above the row
+   * - Metal2, down
+     - each unit's gate pad (a poly bridge under the drain, contacted to
+       Metal1) to the gate tracks, and each source to the source strap
+   * - Metal3 tracks
+     - one for each drain net above the row and one for each gate net
+       below it
+   * - Metal2 to Metal5 strap
+     - the common source, at the bottom, tied by Via2 to Via4 arrays
+
+The ports sit at the middle of their track or strap, and B on the lower
+side of the ring. Every drain column runs up to the outermost drain track,
+and every gate column down to the outermost gate track, whichever track it
+joins, so that the nets of the two devices carry the same length of metal
+and the same number of vias.
+
+Pair
+~~~~
+
+``pair`` is a differential pair of ``sg13_hv_nmos`` or ``sg13_hv_pmos``
+with a common source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - range
+     - meaning
+   * - type
+     - n or p
+     - device kind
+   * - fingers
+     - 8 to 24, a multiple of 8
+     - fingers of each half
+   * - finger_width
+     - 0.30 to 10.0 um
+     - width of one finger
+   * - length
+     - 0.45 (n) or 0.40 (p) to 2.0 um
+     - gate length
+   * - dummies
+     - 1 to 4
+     - dummy fingers at each end
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connects to
+   * - DA, DB
+     - Metal3
+     - drain of each half, tracks above the row (DA nearer)
+   * - GA, GB
+     - Metal3
+     - gate of each half, tracks below the row (GA nearer)
+   * - S
+     - Metal5
+     - the common source strap
+   * - B
+     - Metal1
+     - the ring, and the dummies' gates
+
+The units are placed in groups of four, ABBA and BAAB in turn, so with 16
+fingers a half the row reads ABBA BAAB ABBA BAAB. Each group has its
+centroid at its middle, so a linear gradient along the row cancels in each
+half, and the two halves also have the same second moment about the middle
+of the row. The groups alternate because the end sources of a row carry the
+current of one finger, not two, and so drop less in their columns. With
+ABBA in every group both end fingers belong to A. A first pair_max of 16
+fingers a half, drawn that way, gave 71 to 75 uV of offset from wiring
+alone over the three corners (the spec group of a signoff run on the four
+new cells while they were drawn), and alternating the groups brought it
+under 1 uV. An odd count of groups would end in A at both sides again, so
+the fingers come in multiples of 8.
+
+Both halves see the same metal. Their drain and gate tracks are equal in
+width and length, every column goes to the outer track of its side, and
+each half has the same count of columns and cuts. The gate tracks also have
+the same neighbours. The outer gate track lies beside the source strap, so
+a Metal3 line of the source net, tied to every source column, lies beside
+the inner track at the same spacing. In the extracted pair_max (test
+``pair_max_same_metal``) DA and DB hold 45.02 and 45.43 fF of wiring, and GA
+and GB 118.78 and 121.85 fF. On the first pair_max of 16 fingers a half,
+drawn without the source line, the gates held 74.4 and 81.5 fF.
+
+The pair bench (``prims/benches/run.tcl pair pair_max``) holds both drains
+at the supply, both gates at half of it, and draws an ideal tail current
+that puts 5 uA/um through each half (2.4 mA on pair_max). It finds the
+drain current imbalance at equal gates and the slope over a 1 mV step
+across the gates, and prints the gate difference (A less B) that balances
+the halves as ``offset_signed_uv`` and its size as ``offset_uv``. Note that
+the ring is the bulk, so a source that sits higher on its wiring also
+loses some threshold to the body effect, as it would in the circuit. The
+test ``tests/prims_bench.test.tcl`` checks the measurement on hand-made
+pairs with 1 ohm in one source at 100 uA a half, bulks on their own
+sources: 100.8 uV with the resistor on A, -100.8 uV on B, and -100.1 uV on A
+of a p pair, against 100 uV by hand.
+
+Mirror
+~~~~~~
+
+``mirror`` is a diode-connected reference interdigitated with an output
+device ``ratio`` times its size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - range
+     - meaning
+   * - type
+     - n or p
+     - device kind
+   * - ratio
+     - 1 to 8
+     - output size over reference size
+   * - unit_fingers
+     - 2 to 8, even
+     - fingers of the reference; the output has ratio times as many
+   * - finger_width
+     - 0.30 to 10.0 um
+     - width of one finger
+   * - length
+     - 0.45 (n) or 0.40 (p) to 2.0 um
+     - gate length
+   * - density_ua_um
+     - 0.1 to 20.0 uA/um
+     - drain current per um of width, which sizes the tracks and strap and
+       sets the bench's reference current
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connects to
+   * - IN
+     - Metal3
+     - reference drain and every gate, track above the row
+   * - OUT
+     - Metal3
+     - output drain, outer track above the row
+   * - S
+     - Metal5
+     - the common source strap
+   * - B
+     - Metal1
+     - the ring, and the dummies' gates
+
+Each side has two dummy fingers. The reference units are spread evenly
+through the output units in a row that reads the same both ways, so both
+centroids sit at its middle. With ratio 4 and 2 reference fingers the row is
+O O R O O, and with ratio 1 and 4 it is R O O R. Such a row can hold at most
+one device with an odd count of units, in the middle, so an odd ratio needs
+unit_fingers of 4 or 8, and the check says so.
+
+The reference current comes in on its own drain track and runs down each
+reference unit's column to the drain. The same column goes on down to the
+gate pad and to a gate track that joins every gate, so that track carries
+no DC current and every gate sees the reference drains' voltage. In the
+first layout IN was on the gate track, and the reference current flowing
+along it raised the output by 0.2 to 0.3 %. That extracted mirror_max gave
++0.10, -0.06 and +0.29 % at tt, ss_hot and ff_cold against -0.15, -0.26 and
+-0.005 % for the schematic, and the layout as drawn now is within 0.002 %
+of the schematic at every corner. Each track and each layer of the source strap
+is wide enough for its whole current at the switch's derated ratings, and
+never under 1 um.
+
+The mirror bench (``prims/benches/run.tcl mirror mirror_max``) drives the
+reference with the current that the dict's density gives (5 uA/um over
+8 fingers of 10 um, 400 uA on mirror_max), holds OUT 1 V from the source
+and prints ``ratio_error_signed_pct``, the output over ratio times the
+reference less one, and its size as ``ratio_error_pct``. The diode's own
+voltage is 1.00 to 1.10 V at this density, so the remaining error is
+mostly the output's channel-length modulation between its 1 V and that
+voltage, and it grows with the density. The same test file checks the
+measurement on hand-made mirrors of a 1 kohm reference and an 8.08 mS
+transconductor, which give 1.000 % for both types against 1.000 % by hand.
+
+Figures
+~~~~~~~
+
+The areas and wiring capacitances come from signoff's lvs and pex, and the
+benches' figures from its spec group, in the ``signoff run
+signoff/prims.toml`` that first measured both rows (4 min 37 s of wall time
+on eight cores). The schematic figures come from ``signoff sim
+signoff/prims.toml BENCH --schematic`` on the same build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - type, fingers, finger_width, length, dummies
+     - area (um2)
+     - wiring (fF)
+   * - pair_min
+     - p, 4, 0.30, 0.40, 1
+     - 319.3
+     - 31.6
+   * - pair_max
+     - n, 16, 10.0, 2.0, 4
+     - 3562.8
+     - 330.6
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - type, ratio, unit_fingers, finger_width, length, density_ua_um
+     - area (um2)
+     - wiring (fF)
+   * - mirror_min
+     - p, 1, 4, 0.30, 0.40, 0.1
+     - 167.75
+     - 13.14
+   * - mirror_max
+     - n, 8, 8, 10.0, 2.0, 5.0
+     - 4741.6
+     - 411.0
+
+mirror_min has ratio 1 and 4 reference fingers, because ratio 1 with 2
+fingers would leave both devices an odd count of units. mirror_max is drawn
+at every geometric key's top, at 5 uA/um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mirror_max ratio error, extracted (%)
+     - same, schematic (%)
+     - pair_max offset, extracted (uV)
+     - same, schematic (uV)
+   * - tt
+     - -0.147
+     - -0.148
+     - 0.40
+     - 0
+   * - ss_hot
+     - -0.260
+     - -0.260
+     - 0.44
+     - 0
+   * - ff_cold
+     - -0.003
+     - -0.005
+     - 0.35
+     - 0
+
+A Monte Carlo of both benches with the kit's mismatch models, 100 samples
+at tt with the seeds 1 to 100 (``make mismatch``, which runs ``signoff sim
+signoff/prims.toml BENCH --samples 100`` on the extracted cells), gives these
+datasheet figures. The mean and sigma were taken from the samples' printed
+figures, and the sigmas agree with the ones that signoff prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+   * - mirror_max ratio error, signed
+     - -0.159 %
+     - 0.278 %
+   * - pair_max offset, signed
+     - -11.7 uV
+     - 491 uV
+
+For 240 um by 2 um a half, Pelgrom's rule reads the pair's sigma as a
+matching coefficient of about 10.7 mV um. The random offset is about a
+thousand times the offset from wiring, which the stretch row holds to
+100 uV, so a designer who needs less offset makes the pair larger.
+
 MIM capacitor array
 -------------------
 

@@ -2,7 +2,7 @@
 
 namespace eval arlic {
     variable grid_nm 5
-    variable primitives {switch guard_ptap guard_ntap cmim_array rppd inductor}
+    variable primitives {switch guard_ptap guard_ntap cmim_array rppd inductor pair mirror}
 }
 
 # Parameter checks
@@ -199,6 +199,9 @@ source [file join $arlic_dir cmim.tcl]
 source [file join $arlic_dir rppd.tcl]
 source [file join $arlic_dir inductance.tcl]
 source [file join $arlic_dir inductor.tcl]
+source [file join $arlic_dir row.tcl]
+source [file join $arlic_dir pair.tcl]
+source [file join $arlic_dir mirror.tcl]
 unset arlic_dir
 
 package provide arlic 0.1

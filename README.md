@@ -21,7 +21,8 @@ stops the build with a message that names the key and its range.
 | rppd | segments, width, length | yes |
 | guard_ntap | inner_width, inner_height, ring_width | yes |
 | inductor | turns, width, spacing, inner_diameter, shield | yes |
-| pair, mirror | see the plan | not yet |
+| pair | type, fingers, finger_width, length, dummies | yes |
+| mirror | type, ratio, unit_fingers, finger_width, length, density_ua_um | yes |
 
 The parameter dicts of the signed-off cells are in `prims/*.params`, and
 their schematics, written from the dict by `scripts/write_schematic.tcl`
@@ -73,7 +74,9 @@ the .ic values from which the fft, drain and lock benches start at each
 corner, and `blocks/ilpa/benches/tank.txt`, the tank and injection at each
 corner's code that the lock bench puts into eq. (4).
 `make schematic-ilpa` writes the stage's schematic `blocks/ilpa/ilpa.spice`
-from the sizing.
+from the sizing. `make mismatch` runs the mirror and pair benches of
+`signoff/prims.toml` as a Monte Carlo of 100 fixed-seed samples with the
+kit's mismatch models, outside CI (doc/primitives.rst gives the sigmas).
 
 What is not met yet is listed, with its reason, in `signoff/pending`, which
 CI prints. The specification tables in `signoff/*.limits.toml` are locked
