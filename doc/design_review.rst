@@ -92,14 +92,17 @@ Findings of the first review
        takes gate C and G from an AC run at 2.4 GHz instead of the operating
        point.
      - Covered by tests/gate_admittance.test.tcl, an ngspice AC deck at
-       2.4 GHz on the switch_max schematic against its extracted netlist,
+       2.4 GHz on the switch_ilpa schematic against its extracted netlist,
        which must agree within 10 % in gate capacitance and 2 mS in gate
        conductance.
      - The test passes. The extracted switch_max gives 7.34 pF and 5.70 mS
        against 7.23 pF and 3.94 mS for its schematic (tt, 27 C, gate at
        0.9 V), after the layout gained a gate strap (see the primitives
        document). The sizing code reads gate C and G from its own AC run at
-       2.4 GHz on the stage's switch, switch_ilpa.
+       2.4 GHz on the stage's switch, switch_ilpa. The test has since moved
+       to switch_ilpa, whose extracted gate gives 2.044 pF and 0.796 mS
+       against 2.093 pF and 0.808 mS for its schematic, because switch_max
+       is no longer extracted with its wiring resistance (CI time).
    * - R4
      - With a choke feed the drain side gives the gate at most 5.7 mS of
        negative conductance at tt and 3.0 mS at ss_hot, while the gate tank at

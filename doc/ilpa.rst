@@ -17,10 +17,19 @@ and from device values that its own ngspice decks (``blocks/ilpa/sizing/``)
 measure at each corner of the specification. It then runs the whole stage
 in short transients at every corner, and those runs, not the hand figures,
 decide whether the design goes on to layout. Run it with ``make sizing``.
-It writes its run folders and ``report.txt`` under ``build/sizing`` and ends
-with a MISS line for every target that the design does not meet. The test
-file ``tests/sizing.test.tcl`` runs the same sizing, transients included,
-as part of ``make test``.
+It writes its run folders under ``build/sizing``, and its report, which
+ends with a MISS line for every target that the design does not meet, into
+``blocks/ilpa/sizing_report.txt``. The report, ``start.ic`` and ``tank.txt``
+are committed, and each carries a sha256 digest of every file that the run
+reads: its own code and decks, the parameters, the drawn switch's dict and
+the library that draws it, ``models/inductor.lib``, the locked corner table,
+and the names and sizes of the kit's model files. The whole run is
+characterisation and stays out of ``make test``, which takes about 25
+core-minutes less that way. ``tests/sizing.test.tcl`` fails when a recorded
+digest no longer matches the inputs, judges the design's MISS lines from the
+committed report, and keeps the unit tests of the sizing on short decks.
+A run with ``--params`` or ``--corners`` writes its report under its run
+folder only and leaves the committed files alone.
 
 The code is split along its steps:
 

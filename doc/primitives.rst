@@ -73,6 +73,16 @@ The design review asks for at most 2 mS (finding R3). A TopMetal2 layer on
 the strap raised the last figure to 2.2 mS in Magic's extraction, so it is
 not drawn.
 
+These figures were taken on switch_max while the feed was developed. The
+test now runs on switch_ilpa, the stage's own switch (90 fingers of 10 um at
+L = 0.45 um), where the extracted gate gives 2.044 pF and 0.796 mS against
+2.093 pF and 0.808 mS for the schematic (a run of the test file by itself).
+Only switch_min and switch_ilpa are extracted with their wiring resistance.
+switch_max keeps its wiring capacitance alone, because Magic's resistor
+network of its straps took 183 s of one core (``time signoff extract
+signoff/prims.toml switch_max``) against 5 s without it, twice in every CI
+run, and no bench simulates switch_max at 2.4 GHz.
+
 The drain and source straps are drawn on every metal from Metal1 to Metal5,
 tied by Via1 to Via4 arrays. Each layer's strap is wide enough to carry the
 whole strap current by itself, so the sizing does not depend on how the

@@ -8,11 +8,17 @@ if {[llength $files] == 0} {
     puts "no test files found"
     exit 1
 }
+# A test file runs in ::t, where a name that it sets and that is also
+# global lands in the global, so the file's name and start stay in ::t::tally
 foreach path $files {
-    puts "== [file tail $path]"
+    set ::t::tally::file [file tail $path]
+    set ::t::tally::started [clock milliseconds]
+    puts "== $::t::tally::file"
     if {[catch {namespace eval ::t [list source $path]} message]} {
-        ::t::report [file rootname [file tail $path]] 0 "test file crashed: $message"
+        ::t::report [file rootname $::t::tally::file] 0 "test file crashed: $message"
     }
+    puts [format "== time %s: %.0f s" $::t::tally::file \
+        [expr {([clock milliseconds] - $::t::tally::started) / 1000.0}]]
 }
 if {$::t::tally::missed} {
     puts "$::t::tally::missed listed misses"

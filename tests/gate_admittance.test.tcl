@@ -1,4 +1,4 @@
-# Gate admittance of switch_max at 2.4 GHz
+# Gate admittance of the stage's switch, switch_ilpa, at 2.4 GHz
 
 source [file join $root scripts gate_admittance.tcl]
 set admittance_runs build/tests/gate_admittance
@@ -9,7 +9,7 @@ proc schematic_figures {} {
     variable schematic_cache
     if {![info exists schematic_cache]} {
         set schematic_cache [gate_admittance::measure $admittance_runs/schematic \
-            prims/switch_max.spice]
+            prims/switch_ilpa.spice]
     }
     return $schematic_cache
 }
@@ -18,7 +18,7 @@ proc schematic_figures {} {
 ok gate_admittance_schematic_vs_extracted {
     set schematic [schematic_figures]
     set extracted [gate_admittance::measure $admittance_runs/extracted \
-        [gate_admittance::extracted switch_max]]
+        [gate_admittance::extracted switch_ilpa]]
     puts [format "  schematic C %.4f pF G %.4f mS, extracted C %.4f pF G %.4f mS" \
         [dict get $schematic c_pf] [dict get $schematic g_ms] \
         [dict get $extracted c_pf] [dict get $extracted g_ms]]
@@ -73,7 +73,7 @@ fails gate_admittance_ngspice_exit "ngspice failed in *" {
 # Second method. At 0.9 V the channel is only partly inverted, so we compare at
 # 3.0 V, where the gate sees the whole oxide over the channel plus both overlaps.
 ok gate_admittance_hand_capacitance {
-    lassign [arlic::read_params_file [file join $root prims switch_max.params]] \
+    lassign [arlic::read_params_file [file join $root prims switch_ilpa.params]] \
         primitive switch_params
     set fingers [dict get $switch_params fingers]
     set width [expr {[dict get $switch_params finger_width] * 1e-6}]
@@ -86,7 +86,7 @@ ok gate_admittance_hand_capacitance {
     set hand_pf [expr {$fingers * $cox * $width * ($length + 2 * $overlap) * 1e12}]
 
     set strong [gate_admittance::measure $admittance_runs/schematic_3v0 \
-        prims/switch_max.spice 3.0]
+        prims/switch_ilpa.spice 3.0]
     set ratio [expr {[dict get $strong c_pf] / $hand_pf}]
     puts [format "  Cox %.3f fF/um2, hand C %.4f pF, schematic C at 3.0 V %.4f pF (ratio %.3f)" \
         [expr {$cox * 1e3}] $hand_pf [dict get $strong c_pf] $ratio]
@@ -103,11 +103,11 @@ ok gate_admittance_series_resistance {
     set folder [file join $root $admittance_runs series_netlist]
     file delete -force $folder
     file mkdir $folder
-    set core [string map {".subckt switch_max " ".subckt switch_core " ".ends switch_max" ".ends switch_core"} \
-        [read_file [file join $root prims switch_max.spice]]]
+    set core [string map {".subckt switch_ilpa " ".subckt switch_core " ".ends switch_ilpa" ".ends switch_core"} \
+        [read_file [file join $root prims switch_ilpa.spice]]]
     set channel [open [file join $folder switch_series.spice] w]
     puts $channel $core
-    puts $channel ".subckt switch_max D G S B\nRseries G inner 1\nXcore D inner S B switch_core\n.ends switch_max"
+    puts $channel ".subckt switch_ilpa D G S B\nRseries G inner 1\nXcore D inner S B switch_core\n.ends switch_ilpa"
     close $channel
 
     set plain [schematic_figures]

@@ -379,61 +379,110 @@ foreach {case pattern} {
         -runs $sizing_runs/$case -corners tt -transient 0]
 }
 
-# The design at every corner
-if {[catch {sizing::run -runs $sizing_runs/design} sizing_result]} {
-    ok sizing_run_every_corner [list error $sizing_result]
+# Digest: any change of an input's text changes it, and an input or the
+# kit's models that can't be read stop it
+ok sizing_digest_inputs_differ {
+    set params [sizing::digest [list $sizing::params_path]]
+    assert {$params eq [sizing::digest [list $sizing::params_path]]} "digest not repeatable"
+    assert {$params ne [sizing::digest [list $sizing::limits_path]]} "two inputs, one digest"
+    assert {$params ne [sizing::digest [list $sizing::params_path $sizing::limits_path]]} "added input unseen"
+    foreach path {blocks/ilpa/ilpa.params models/inductor.lib blocks/ilpa/sizing/transient.sp
+        blocks/ilpa/transient.tcl lib/arlic/switch.tcl signoff/ilpa.limits.toml} {
+        assert {$path in [sizing::digest_inputs]} "$path is not an input"
+    }
+}
+fails sizing_digest_missing_input "sizing: digest input tests/cases/no_such.params is missing" {
+    sizing::digest {tests/cases/no_such.params}
+}
+ok sizing_digest_without_kit {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $root build tests nokit]
+    try {
+        set failed [catch {sizing::digest [list $sizing::params_path]} message]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+    assert {$failed && [string match "sizing: no model files in *nokit*" $message]} "$failed: $message"
+}
+foreach {case pattern} {
+    none "sizing: * holds no single sizing digest line"
+    twice "sizing: * holds no single sizing digest line"
+    short "sizing: * holds no single sizing digest line"
+} {
+    fails sizing_recorded_digest_$case $pattern \
+        [list sizing::recorded_digest [file join $root tests cases sizing_digest_$case.txt]]
+}
+fails sizing_recorded_digest_absent "sizing: no file *" \
+    [list sizing::recorded_digest [file join $root tests cases no_such_report.txt]]
+ok sizing_recorded_digest_good {
+    set digest [sizing::recorded_digest [file join $root tests cases sizing_digest_good.txt]]
+    assert {$digest eq [string repeat 0123456789abcdef 4]} "read $digest"
+}
+
+# The design at every corner, from the committed report of make sizing,
+# whose whole transient check is characterisation and runs outside make
+# test. The report, start.ic and tank.txt must carry the digest of the
+# inputs as they are now.
+set sizing_written [list $sizing::report_path $sizing::start_path $sizing::tank_path]
+if {[catch {sizing::digest} sizing_digest]} {
+    ok sizing_digest_current [list error $sizing_digest]
 } else {
-    ok sizing_run_every_corner {
-        puts [sizing::report $sizing_result]
-        set names [dict keys [dict get $sizing_result results]]
-        assert {[lsort $names] eq [lsort {tt ss_hot ss_cold ff_cold ff_hot}]} "corners $names"
+    foreach path $sizing_written {
+        ok sizing_digest_current_[file rootname [file tail $path]] \
+            [list sizing::check_digest $path $sizing_digest]
     }
-    ok sizing_start_matches {
-        set committed [spice::read_text [file join $::t::root blocks ilpa benches start.ic]]
-        set written [sizing::start_text $sizing_result]
-        assert {$committed eq $written} "blocks/ilpa/benches/start.ic differs from the sizing (make sizing)"
+    fails sizing_digest_stale "sizing: tests/cases/sizing_digest_good.txt is stale*" \
+        [list sizing::check_digest tests/cases/sizing_digest_good.txt $sizing_digest]
+}
+
+ok sizing_report_every_corner {
+    lassign [sizing::read_limits $sizing::limits_path] corners
+    set start [read_file [file join $root $sizing::start_path]]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        assert {[string first "* corner $name\n" $start] >= 0} "start.ic has no corner $name"
     }
-    ok sizing_tank_matches {
-        set committed [spice::read_text [file join $::t::root blocks ilpa benches tank.txt]]
-        assert {$committed eq [sizing::tank_text $sizing_result]} "blocks/ilpa/benches/tank.txt differs from the sizing (make sizing)"
-    }
-    set sizing_problems [sizing::judge $sizing_result]
-    foreach problem $sizing_problems {
+}
+
+set sizing_problems {}
+foreach line [split [read_file [file join $root $sizing::report_path]] \n] {
+    if {[regexp {^MISS (.*)$} $line -> problem]} {
+        lappend sizing_problems $problem
         puts "  $problem"
     }
-    set sizing_patterns {}
-    foreach {case pattern} {
-        startup_margin "sizing: start-up margin*"
-        code_margins "start-up margin * at code *"
-        lock_range "eq. (4) range*"
-        trim_coverage "*trim at *"
-        budget_ss_hot "transient*at ss_hot*"
-        transient_pout "transient pout_dbm*"
-        transient_de "transient de_pct*"
-        transient_pae "transient PAE*"
-        harmonics "transient total over fundamental*"
-        pa_current "transient PA current*"
-        drain_peak "transient drain peak*"
-        runs_free "*does not run free*"
-        free_codes "free run at * code *"
-        neighbour_pae "PAE at * falls *"
-    } {
-        ok sizing_design_$case [list apply {{problems pattern} {
-            set found [lsearch -all -inline -glob $problems $pattern]
-            assert {[llength $found] == 0} [join $found "; "]
-        } ::t} $sizing_problems $pattern]
-        lappend sizing_patterns $pattern
-    }
-
-    # a problem that no case above names would pass unseen
-    ok sizing_design_every_problem_named [list apply {{problems patterns} {
-        set unnamed [lmap problem $problems {
-            if {[llength [lmap pattern $patterns {
-                if {![string match $pattern $problem]} continue
-                set pattern
-            }]]} continue
-            set problem
-        }]
-        assert {![llength $unnamed]} [join $unnamed "; "]
-    } ::t} $sizing_problems $sizing_patterns]
 }
+set sizing_patterns {}
+foreach {case pattern} {
+    startup_margin "sizing: start-up margin*"
+    code_margins "start-up margin * at code *"
+    lock_range "eq. (4) range*"
+    trim_coverage "*trim at *"
+    budget_ss_hot "transient*at ss_hot*"
+    transient_pout "transient pout_dbm*"
+    transient_de "transient de_pct*"
+    transient_pae "transient PAE*"
+    harmonics "transient total over fundamental*"
+    pa_current "transient PA current*"
+    drain_peak "transient drain peak*"
+    runs_free "*does not run free*"
+    free_codes "free run at * code *"
+    neighbour_pae "PAE at * falls *"
+} {
+    ok sizing_design_$case [list apply {{problems pattern} {
+        set found [lsearch -all -inline -glob $problems $pattern]
+        assert {[llength $found] == 0} [join $found "; "]
+    } ::t} $sizing_problems $pattern]
+    lappend sizing_patterns $pattern
+}
+
+# a problem that no case above names would pass unseen
+ok sizing_design_every_problem_named [list apply {{problems patterns} {
+    set unnamed [lmap problem $problems {
+        if {[llength [lmap pattern $patterns {
+            if {![string match $pattern $problem]} continue
+            set pattern
+        }]]} continue
+        set problem
+    }]
+    assert {![llength $unnamed]} [join $unnamed "; "]
+} ::t} $sizing_problems $sizing_patterns]

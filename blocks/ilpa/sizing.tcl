@@ -32,7 +32,11 @@ namespace eval ::sizing {
 source [file join $::sizing::root scripts spice.tcl]
 lappend auto_path [file join $::sizing::root lib]
 package require arlic
-foreach part {classe params network figures waveform preamp preamp_bench transient report codes start} {
+namespace eval ::sizing {
+    variable parts {classe params network figures waveform preamp preamp_bench transient report codes
+        start digest}
+}
+foreach part $::sizing::parts {
     source [file join $::sizing::here $part.tcl]
 }
 
@@ -325,10 +329,22 @@ proc ::sizing::main {argv} {
         append text "\nMISS $problem"
     }
     puts $text
-    set folder [expr {[dict exists $options -runs] ? [dict get $options -runs] : $::sizing::runs}]
-    spice::write_text [file join [spice::path $folder] report.txt] "$text\n"
-    spice::write_text [spice::path $::sizing::start_path] [start_text $sizing]
-    spice::write_text [spice::path $::sizing::tank_path] [tank_text $sizing]
+
+    # Only the committed design's run is recorded, because make test holds
+    # these files to the digest of the committed inputs
+    if {[dict exists $options -params] || [dict exists $options -corners]} {
+        set folder [expr {[dict exists $options -runs] ? [dict get $options -runs] : $::sizing::runs}]
+        spice::write_text [file join [spice::path $folder] report.txt] "$text\n"
+        return [expr {[llength $problems] == 0}]
+    }
+    set digest [digest]
+    spice::write_text [spice::path $::sizing::report_path] [join [list \
+        "# ILPA sizing report, written by make sizing (blocks/ilpa/sizing.tcl); never edit this file" \
+        $text [digest_line # $digest]] \n]\n
+    spice::write_text [spice::path $::sizing::start_path] \
+        "[start_text $sizing][digest_line * $digest]\n"
+    spice::write_text [spice::path $::sizing::tank_path] \
+        "[tank_text $sizing][digest_line # $digest]\n"
     return [expr {[llength $problems] == 0}]
 }
 

@@ -1,6 +1,6 @@
-Gate admittance of switch_max at 2.4 GHz
+Gate admittance of switch_ilpa at 2.4 GHz
 
-* switch_max netlist, copied in beside the deck
+* switch_ilpa netlist, copied in beside the deck
 .include switch.spice
 .lib cornerMOShv.lib mos_tt
 .temp 27
@@ -8,7 +8,7 @@ Gate admittance of switch_max at 2.4 GHz
 .param vgate = 0.9
 
 * drain, source and bulk AC grounded
-Xswitch 0 gate 0 0 switch_max
+Xswitch 0 gate 0 0 switch_ilpa
 Vgate gate 0 dc {vgate} ac 1
 
 .control

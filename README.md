@@ -66,13 +66,16 @@ our guard-ring and shield check `rules/guard.py` on the drawn cells.
 `blocks/ilpa/sizing.tcl` with its parameters in `blocks/ilpa/ilpa.params`,
 at every corner of `signoff/ilpa.limits.toml` (doc/ilpa.rst): the hand
 figures, a bench of the preamplifier alone, then short transient runs of
-the whole stage with the preamplifier as devices. It ends with a
-MISS line for each target that the design does not meet yet, and
-`make test` runs it too. Its ngspice runs go in parallel, one a core;
-`ARLIC_WORKERS` sets how many. It also writes `blocks/ilpa/benches/start.ic`,
-the .ic values from which the fft, drain and lock benches start at each
-corner, and `blocks/ilpa/benches/tank.txt`, the tank and injection at each
-corner's code that the lock bench puts into eq. (4).
+the whole stage with the preamplifier as devices. Its report,
+`blocks/ilpa/sizing_report.txt`, ends with a MISS line for each target
+that the design does not meet yet. Its ngspice runs go in parallel, one a
+core; `ARLIC_WORKERS` sets how many. It also writes
+`blocks/ilpa/benches/start.ic`, the .ic values from which the fft, drain
+and lock benches start at each corner, and `blocks/ilpa/benches/tank.txt`,
+the tank and injection at each corner's code that the lock bench puts into
+eq. (4). These three files are committed with a digest of every file that
+the sizing reads, and `make test` fails when the digest is stale, so a
+change to the sizing's inputs needs `make sizing` before it is committed.
 `make schematic-ilpa` writes the stage's schematic `blocks/ilpa/ilpa.spice`
 from the sizing. `make mismatch` runs the mirror and pair benches of
 `signoff/prims.toml` as a Monte Carlo of 100 fixed-seed samples with the
