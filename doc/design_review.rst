@@ -80,7 +80,11 @@ Findings of the first review
        not built, so the budget is not closed. With the lock bench and
        gate_cap_doubled the whole run took 867 s, every single run 85 to
        340 s, and the search steps at 32 points a period to keep CI within
-       its 30 minutes (the sizing document, section Run times).
+       its 30 minutes (the sizing document, section Run times). A clean-clone
+       CI run held to two cores, after the sizing's transient check left
+       ``make test``, took 42 min 8 s and 72.7 core-minutes, and the CI time
+       document holds its times by part and the budget of the parts still to
+       come, which do not fit at today's rates.
    * - R3
      - A single switch instance with ng=130 applies the model's gate
        resistance once, about 36 ohm in series with 2 pF. The schematic then

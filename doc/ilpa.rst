@@ -764,7 +764,9 @@ by 4 dB rather than 6. The design is unchanged by the faults.
 Run times
 ~~~~~~~~~
 
-Each bench run is one ngspice thread. The times are wall times of the
+The CI time document gives the present times of every part, held to two
+cores, and the budget of the parts still to come. Each bench run is one
+ngspice thread. The times are wall times of the
 timed ``signoff run signoff/ilpa.toml`` with the lock bench on the 8-core
 machine, with eight runs at once. At 125 C and at tt the search makes all
 16 runs, 576 periods at 32 points a period, and the locked state adds 48

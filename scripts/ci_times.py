@@ -37,8 +37,7 @@ def lines(run):
     name, seconds = report(run)
     out = [f"== time of signoff {name}, by check (report.json)"]
     for check, value in seconds.items():
-        if value > 0:
-            out.append(f"  {check:<24} {value:7.0f} s")
+        out.append(f"  {check:<24} {value:7.0f} s")
 
     spec = os.path.join(run, "spec")
     if os.path.isdir(spec):
