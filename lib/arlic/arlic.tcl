@@ -69,6 +69,29 @@ proc arlic::check_params {primitive table params} {
     }
 }
 
+# The least gate length of each device type, n or p, below the table's
+# own range, which holds for both
+proc arlic::check_length {primitive table params min_length} {
+    set type [dict get $params type]
+    set low [dict get $min_length $type]
+    set high [lindex [dict get $table length] 2]
+    set length [dict get $params length]
+    if {$length < $low} {
+        error "$primitive: length = $length is out of range (range $low to $high for type $type)"
+    }
+}
+
+# Junction area (um2) and perimeter (um) of one finger's side on a region of
+# a row of fingers, as the netlists count it: an outer region belongs whole
+# to its finger and adds its edge along the width, and an inner one is split
+# evenly between its two fingers
+proc arlic::finger_side {region fingers sd width} {
+    set outer [expr {$region == 0 || $region == $fingers}]
+    set share [expr {$outer ? 1.0 : 0.5}]
+    return [list [expr {$sd * $width * $share}] \
+        [expr {(2.0 * $sd + ($outer ? $width : 0.0)) * $share}]]
+}
+
 # A length in um to integer nm; it must sit on the manufacturing grid.
 proc arlic::nm {primitive key value} {
     variable grid_nm

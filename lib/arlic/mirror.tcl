@@ -23,13 +23,7 @@ proc arlic::mirror::check {params} {
     variable table
     variable min_length
     arlic::check_params mirror $table $params
-
-    set type [dict get $params type]
-    set low [dict get $min_length $type]
-    set length [dict get $params length]
-    if {$length < $low} {
-        error "mirror: length = $length is out of range (range $low to [lindex [dict get $table length] 2] for type $type)"
-    }
+    arlic::check_length mirror $table $params $min_length
 
     # A row that reads the same both ways has at most one device with an
     # odd count of units, which then takes the middle

@@ -24,13 +24,7 @@ proc arlic::pair::check {params} {
     variable table
     variable min_length
     arlic::check_params pair $table $params
-
-    set type [dict get $params type]
-    set low [dict get $min_length $type]
-    set length [dict get $params length]
-    if {$length < $low} {
-        error "pair: length = $length is out of range (range $low to [lindex [dict get $table length] 2] for type $type)"
-    }
+    arlic::check_length pair $table $params $min_length
     set fingers [scan [dict get $params fingers] %d]
     if {$fingers % 8 != 0} {
         error "pair: fingers = $fingers is not a multiple of 8 (range 8 to 24, in steps of 8)"

@@ -270,11 +270,8 @@ proc arlic::row::netlist {name spec} {
     for {set finger 0} {$finger < $fingers} {incr finger} {
         set sides {}
         foreach region [list $finger [expr {$finger + 1}]] {
-            set outer [expr {$region == 0 || $region == $fingers}]
-            set share [expr {$outer ? 1.0 : 0.5}]
-            set area [expr {$sd * $w * $share}]
-            set perimeter [expr {(2.0 * $sd + ($outer ? $w : 0.0)) * $share}]
-            lappend sides [list $area $perimeter [lindex $roles $region]]
+            lappend sides [concat [arlic::finger_side $region $fingers $sd $w] \
+                [list [lindex $roles $region]]]
         }
         set drain_side [expr {[lindex $sides 0 2] eq "S" ? 1 : 0}]
         set drain [lindex $sides $drain_side]

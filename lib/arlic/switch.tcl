@@ -59,14 +59,7 @@ proc arlic::switch::check {params} {
     variable table
     variable min_length
     arlic::check_params switch $table $params
-
-    set type [dict get $params type]
-    set low [dict get $min_length $type]
-    set high [lindex [dict get $table length] 2]
-    set length [dict get $params length]
-    if {$length < $low} {
-        error "switch: length = $length is out of range (range $low to $high for type $type)"
-    }
+    arlic::check_length switch $table $params $min_length
 
     set fingers [scan [dict get $params fingers] %d]
     set width [dict get $params finger_width]
@@ -236,11 +229,7 @@ proc arlic::switch::netlist {name params} {
     for {set finger 0} {$finger < $fingers} {incr finger} {
         set sides {}
         foreach region [list $finger [expr {$finger + 1}]] {
-            set outer [expr {$region == 0 || $region == $fingers}]
-            set share [expr {$outer ? 1.0 : 0.5}]
-            set area [expr {$sd * $width * $share}]
-            set perimeter [expr {(2.0 * $sd + ($outer ? $width : 0.0)) * $share}]
-            lappend sides [list $area $perimeter]
+            lappend sides [arlic::finger_side $region $fingers $sd $width]
         }
         if {$finger % 2 == 0} {
             lassign $sides source drain
