@@ -4,7 +4,8 @@ set ci_times_script [file join $root scripts ci_times.py]
 set ci_times_copy [file join $root build tests ci_times]
 
 # A copy of the good case with the files' times set by hand, since git
-# keeps no times: the fft run at tt spans 136 s and the fault 322 s
+# keeps no times: the fft run at tt spans 136 s and the fault 322 s. Its
+# files end in .txt, because .gitignore keeps every .log out.
 proc ci_times_good_copy {} {
     variable root
     variable ci_times_copy
@@ -13,9 +14,9 @@ proc ci_times_good_copy {} {
     file copy [file join $root tests cases ci_times_good] $ci_times_copy
     set start 1800000000
     file mtime $ci_times_copy/spec/fft/tt/header.spice $start
-    file mtime $ci_times_copy/spec/fft/tt/command.log [expr {$start + 136}]
-    file mtime $ci_times_copy/faults/switch_halved/patch.log $start
-    file mtime $ci_times_copy/faults/switch_halved/run.log [expr {$start + 322}]
+    file mtime $ci_times_copy/spec/fft/tt/command.txt [expr {$start + 136}]
+    file mtime $ci_times_copy/faults/switch_halved/patch.txt $start
+    file mtime $ci_times_copy/faults/switch_halved/run.txt [expr {$start + 322}]
     return $ci_times_copy
 }
 
