@@ -43,7 +43,19 @@ system time from ``time``.
    * - processor time, user and system
      - 72.7 core-minutes
 
-Each ilpa bench run, from its first file to its last, in the same run:
+The clean-clone run of commit a22db7e, held to two cores in the same way,
+printed the processor time of each part. It took 39 min 0 s and 66.8
+core-minutes: ``make test`` 138 s and 2.4 core-minutes (751 passed, 0
+failed, 9 listed misses), ``signoff run signoff/prims.toml`` 213 s and 5.4
+core-minutes, and ``signoff run signoff/ilpa.toml`` 1986 s and 59.0
+core-minutes, with its spec check at 1186 s and its faults at 799 s.
+Between the two runs only the tests of ``scripts/ci_times.py``, the CPU
+count of ``.ci/run`` and a refactor of the library with the same netlists
+were added, so the difference of three minutes is the machine's own
+spread.
+
+Each ilpa bench run, from its first file to its last, in the run of
+9ab1715:
 
 .. list-table::
    :header-rows: 1
@@ -234,10 +246,11 @@ at 64 points a period, took 10.9 s against 4.5 s for its schematic, so we
 take the extracted block as twice as slow as its schematic until its own
 netlist can be timed.
 
-The run above used 72.7 of the 90 core-minutes. Its parts' processor times
-are bounds, twice their wall times, except the ilpa bench runs, which are
-single-threaded and whose spans add up to their processor time. The table
-gives what each part needs at these rates once it is built, and the share of the 90 that
+The run of a22db7e used 66.8 of the 90 core-minutes, and the one of
+9ab1715 72.7. In the column of today's figures, those of the first run are
+taken where its parts printed them, and the ilpa spec is the sum of its
+single-threaded bench runs' spans in the second. The table gives what each
+part needs at these rates once it is built, and the share of the 90 that
 each can have. The needs add up to far more than 90, so every later part
 must bring its own savings, and the ilpa benches too once they run on the
 extracted block. The levers are those of the plan: a smaller switch, fewer
@@ -251,11 +264,11 @@ instances and shorter windows, never fewer corners or faults.
      - need once built (core-min)
      - share (core-min)
    * - ``make test``
-     - at most 5
+     - 2.4
      - 3 to 5
      - 4
    * - prims sign-off
-     - at most 7.7
+     - 5.4
      - 8
      - 8
    * - ilpa spec, fft, drain, lock and freerun
@@ -263,8 +276,8 @@ instances and shorter windows, never fewer corners or faults.
      - 87 on the extracted block
      - 32
    * - ilpa faults, their bench runs
-     - at most 25.5
-     - 51 on the extracted block
+     - about 16, 59.0 for the whole ilpa run less its spec
+     - 32 on the extracted block
      - 18
    * - enable, 5 corners of a 0.24 us search at 32 points and 1.3 us at 64
      - none
