@@ -69,9 +69,14 @@ proc arlic::check_params {primitive table params} {
     }
 }
 
-# The least gate length of each device type, n or p, below the table's
-# own range, which holds for both
-proc arlic::check_length {primitive table params min_length} {
+# The least gate length of each thick-oxide device type, n or p, below the
+# table's own range, which holds for both
+namespace eval arlic {
+    variable min_length {n 0.45 p 0.40}
+}
+
+proc arlic::check_length {primitive table params} {
+    variable min_length
     set type [dict get $params type]
     set low [dict get $min_length $type]
     set high [lindex [dict get $table length] 2]

@@ -9,7 +9,6 @@ namespace eval arlic::mirror {
         length        {real 0.40 2.0}
         density_ua_um {real 0.1 20.0}
     }
-    variable min_length {n 0.45 p 0.40}
     variable dummies 2
     variable min_track_um 1.0
     variable min_track_nm 1000
@@ -21,9 +20,8 @@ proc arlic::mirror::defaults {} {
 
 proc arlic::mirror::check {params} {
     variable table
-    variable min_length
     arlic::check_params mirror $table $params
-    arlic::check_length mirror $table $params $min_length
+    arlic::check_length mirror $table $params
 
     # A row that reads the same both ways has at most one device with an
     # odd count of units, which then takes the middle

@@ -8,7 +8,6 @@ namespace eval arlic::pair {
         length       {real 0.40 2.0}
         dummies      {int 1 4}
     }
-    variable min_length {n 0.45 p 0.40}
 
     # Metal3 tracks and the source strap (nm); the strap is drawn on each
     # of Metal2 to Metal5
@@ -22,9 +21,8 @@ proc arlic::pair::defaults {} {
 
 proc arlic::pair::check {params} {
     variable table
-    variable min_length
     arlic::check_params pair $table $params
-    arlic::check_length pair $table $params $min_length
+    arlic::check_length pair $table $params
     set fingers [scan [dict get $params fingers] %d]
     if {$fingers % 8 != 0} {
         error "pair: fingers = $fingers is not a multiple of 8 (range 8 to 24, in steps of 8)"

@@ -8,7 +8,6 @@ namespace eval arlic::switch {
         length           {real 0.40 1.0}
         strap_current_ma {real 0.1 14.0}
     }
-    variable min_length {n 0.45 p 0.40}
 
     # Fixed geometry (nm). A source or drain is Cnt.f + Cnt.a + Cnt.f wide,
     # and its column carries Metal1 and Metal2, wide enough to hold a Via1.
@@ -57,9 +56,8 @@ proc arlic::switch::strap_widths {current_ma} {
 
 proc arlic::switch::check {params} {
     variable table
-    variable min_length
     arlic::check_params switch $table $params
-    arlic::check_length switch $table $params $min_length
+    arlic::check_length switch $table $params
 
     set fingers [scan [dict get $params fingers] %d]
     set width [dict get $params finger_width]
