@@ -132,11 +132,13 @@ Every corner, fault and row is kept. The cuts are these.
 The sizing's transient check left ``make test``. ``make sizing`` now writes
 its report into ``blocks/ilpa/sizing_report.txt`` beside ``start.ic`` and
 ``tank.txt``, all three with a digest of every file that it reads, and
-``make test`` fails when the digest is stale (doc/ilpa.rst). The sizing's
-unit tests stay on short decks. In a run of ``make test`` on six cores
-before the cut, ``tests/sizing.test.tcl`` took 541 s and the whole run 15 min
-and 42 core-minutes. ``make sizing`` by itself takes 6 min 7 s and 33
-core-minutes on eight cores. After the cut ``make test`` took 2 min 3 s on
+``make test`` fails when the digest is stale (Injection-locked Class-E
+stage: sizing, in its opening). The sizing's unit tests stay on short
+decks. In a run of ``make test`` on six cores before the cut,
+``tests/sizing.test.tcl`` took 541 s and the whole run 15 min and 42
+core-minutes. ``make sizing`` by itself took 6 min 7 s and 33
+core-minutes on eight cores then, and 6 min 56 s and 35.3 core-minutes
+with the gate tank study's AC runs added. After the cut ``make test`` took 2 min 3 s on
 eight cores with the extractions already built, and 149 s in the two-core
 run. No figure moved: the committed start and tank values are the same, with
 the digest line added.
@@ -144,7 +146,7 @@ the digest line added.
 switch_max is extracted with its wiring capacitance only, and the gate
 admittance test of review finding R3 runs on switch_ilpa, the stage's own
 switch, which is extracted with its wiring resistance and which the sizing's
-unit tests extract anyway (doc/primitives.rst). The test file took 203 s
+unit tests extract anyway (Layout primitives, section Switch). The test file took 203 s
 before and 22 s after. Its figures moved from switch_max's 7.34 pF and
 5.70 mS extracted against 7.23 pF and 3.94 mS for the schematic to
 switch_ilpa's 2.044 pF and 0.796 mS against 2.093 pF and 0.808 mS, within

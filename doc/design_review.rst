@@ -14,13 +14,14 @@ guard rings, the MIM capacitor array, the rppd resistor, the spiral inductor
 with its model, and the stage's sizing with its preamplifier as devices,
 its preamplifier bench and its transient check (the sizing document), the
 stage's schematic, and its freerun, fft, drain and lock benches with the
-trim search, the switch faults and the gate capacitor fault exist. Every other part named below is still to
-be built. The
+trim search, the switch faults and the gate capacitor fault (the bench
+document) exist. Every other part named below is still to be built. The
 sizing figures quoted below come from ``make sizing`` on the committed
-parameters. The MIM array covers the plan's VDDPA decoupling of at least
-20 pF, which case 5 and C2 below rely on: its largest size gives 78.9 pF
-extracted at cap_bcs (see the primitives document), but the bank itself is
-drawn only with the block.
+parameters, and the bench figures from the signoff run of the
+TopMetal1-shunted L_t, which took 16 min 24 s on eight cores. The MIM array
+covers the plan's VDDPA decoupling of at least 20 pF, which case 5 and C2
+below rely on: its largest size gives 78.9 pF extracted at cap_bcs (see the
+primitives document), but the bank itself is drawn only with the block.
 
 Findings of the first review
 ----------------------------
@@ -50,15 +51,15 @@ Findings of the first review
        other.
      - Open. G4's rule replaces the current-starved inverter. The
        preamplifier is built as devices and the sizing's transient check
-       runs it at every corner: it injects 5.84 to 9.27 mA over the
-       corners for 9.52 to 13.51 mW of VDDH, and PAE is 19.2 % at ss_hot
+       runs it at every corner: it injects 5.96 to 9.40 mA over the
+       corners for 9.52 to 13.54 mW of VDDH, and PAE is 21.4 % at ss_hot
        (G1). The hand figures' eq. (4) still takes the 5.5 mA of
-       ``injection_ma`` and gives 297 to 339 MHz. The fft bench on the
-       schematic, one netlist, gives pae_pct 19.05 % at ss_hot and 32.35 %
-       at ff_cold, and i_preamp_ma 3.20 and 3.91 mA, 1.22 times apart. PAE
-       at ss_hot fails. The lock bench gives 560 MHz of range at ff_cold,
+       ``injection_ma`` and gives 294.0 to 348.5 MHz. The fft bench on the
+       schematic, one netlist, gives pae_pct 21.23 % at ss_hot and 33.79 %
+       at ff_cold, and i_preamp_ma 3.20 and 3.92 mA, 1.22 times apart. PAE
+       at ss_hot fails. The lock bench gives 480 MHz of range at ff_cold,
        and at ss_hot, where the stage does not run free, no range but a
-       follow band of 2250 to 2620 MHz, so lock_range_mhz at ss_hot fails
+       follow band of 2270 to 2620 MHz, so lock_range_mhz at ss_hot fails
        too.
    * - R2
      - The CI budget assumed one run per fault at one corner. signoff runs
@@ -75,12 +76,12 @@ Findings of the first review
      - Open. The fft, drain and freerun benches and the two switch faults
        run in CI on the schematic. In a timed ``signoff run
        signoff/ilpa.toml`` on 8 cores every single run took 91 to 228 s and
-       the whole run 752 s, and CI's times are in the sizing document
+       the whole run 752 s, and CI's times are in the bench document
        (section Run times). The lock and enable benches and their fault are
        not built, so the budget is not closed. With the lock bench and
        gate_cap_doubled the whole run took 867 s, every single run 85 to
        340 s, and the search steps at 32 points a period to keep CI within
-       its 30 minutes (the sizing document, section Run times). A clean-clone
+       its 30 minutes (the bench document, section Run times). A clean-clone
        CI run held to two cores, after the sizing's transient check left
        ``make test``, took 42 min 8 s and 72.7 core-minutes, and the CI time
        document holds its times by part and the budget of the parts still to
@@ -120,17 +121,18 @@ Findings of the first review
      - G1 AC bench on the schematic and the extracted netlist at tt and
        ss_hot, with the sizing code failing below a factor of 2. The freerun
        bench at ss_hot must grow from a 1 mV kick.
-     - Failed in the sizing. At code 0, -G1 from the AC run over the tank
-       loss is 0.67 at tt, 0.20 at ss_hot, 1.23 at ss_cold, 1.67 at ff_cold
-       and 0.24 at ff_hot, and at ss_hot it is 0.19 at code 1, the code the
-       hand model takes. None of the recorded attempts reached 2 (the sizing
-       document, sections Attempts and Running free at 125 C); attempts 8
+     - Failed in the sizing. At code 0, the code that the hand model takes
+       at every corner, -G1 from the AC run over the tank loss is 0.90 at
+       tt, 0.28 at ss_hot, 1.61 at ss_cold, 2.18 at ff_cold and 0.32 at
+       ff_hot. None of the recorded attempts reached 2 (the record
+       of attempts, sections Attempts and Running free at 125 C); attempts 8
        to 10, a drain-to-gate capacitor and more bias density with the
        preamplifier as devices, reached 0.26 at best, and no free run at
-       ss_hot or ff_hot grew. D3 and that section give the reason. Listed in
-       signoff/pending as the miss sizing_design_startup_margin. At 125 C
-       the stage works as an injection-driven amplifier. The extracted G1
-       run and the freerun bench are not built.
+       ss_hot or ff_hot grew. D3 and the record of attempts (section
+       Running free at 125 C) give the reason. Listed in signoff/pending as
+       the miss sizing_design_startup_margin. At 125 C the stage works as
+       an injection-driven amplifier. The freerun bench runs at tt only,
+       where no code runs free, and the extracted G1 run is not built.
    * - R5
      - Placing the gate tank at the eq. (3) frequency moves the carrier to
        about 3.5 GHz with Class-E values. G1 is zero there and the tank loss
@@ -143,10 +145,12 @@ Findings of the first review
      - The freerun bench at tt prints freq_mhz within one trim step of 2400
        and eq3_error_pct. The sizing code prints G1 at the eq. (3) frequency
        beside the AC run.
-     - Open. With L_x near zero in the parallel-circuit network, eq. (3)
-       lands at 7.8 to 10.5 GHz over the corners, and the AC run there gives
-       G1 of +33 to +58 mS, so no negative conductance is left at that
-       frequency. The freerun bench runs on the schematic in
+     - Open. With R and L_X taken as the series equivalent of the
+       parallel-circuit network beyond the drain's shunt, eq. (3) lands at
+       4225 to 4542 MHz over the corners, within 3.1 % of the AC run's zero
+       crossing of G1, and the AC run there gives G1 of +0.11 to +12.80 mS,
+       so no negative conductance is left at that frequency. The freerun
+       bench runs on the schematic in
        ``signoff run signoff/ilpa.toml``: at tt no code runs free, the trim
        search falls back to the driven rule and picks code 5, and the bench
        prints no frequency, so freerun_eq3_pct stays listed.
@@ -161,17 +165,16 @@ Findings of the first review
        meets the binding rows at ss_hot and ff_cold with 2 points to spare.
      - fft bench at ss_hot and tt, where pae_pct and de_pct must match the
        sizing budget within 3 points.
-     - Failed in the sizing, whose transient check replaces the first-order
-       budget, with the preamplifier as devices. At ss_hot it gives
-       7.54 dBm, 30.6 % DE and 19.2 % PAE, so pout_dbm keeps its 1 dB in
-       hand but de_pct is 1.4 points short of its 2 and PAE misses 25 %
-       (G1). At ff_cold it gives 11.28 dBm and 51.6 %. With the stand-in
-       source ss_hot gave 32.5 % DE. Listed in signoff/pending as
-       sizing_design_transient_de, sizing_design_transient_pae and
-       sizing_design_budget_ss_hot. The fft bench on the schematic agrees
-       within 0.8 points: 30.56 % DE and 19.05 % PAE at ss_hot, 46.86 and
-       30.77 % at tt, 51.46 and 32.35 % at ff_cold. DE holds with 0.56
-       points, PAE fails.
+     - Failed in the sizing for PAE, whose transient check replaces the
+       first-order budget, with the preamplifier as devices. At ss_hot it
+       gives 8.11 dBm, 33.5 % DE and 21.4 % PAE, so pout_dbm keeps its 1 dB
+       in hand and de_pct its 2 points, but PAE misses 25 % (G1). At
+       ff_cold it gives 11.53 dBm and 53.7 %. With the stand-in source, on
+       the unshunted L_t, ss_hot gave 32.5 % DE. Listed in signoff/pending
+       as sizing_design_transient_pae and sizing_design_budget_ss_hot. The
+       fft bench on the schematic agrees within 0.9 points: 33.39 % DE and
+       21.23 % PAE at ss_hot, 48.75 and 32.23 % at tt, 53.45 and 33.79 % at
+       ff_cold. DE holds with 3.39 points, PAE fails.
    * - R7
      - An on-fraction above one half raises the drain peak (about 3.5 V at 0.55
        with 0.9 V). The 1.3 mm switch alone has more drain capacitance than
@@ -191,9 +194,9 @@ Findings of the first review
        2.4 GHz), gives q = 1.426 and a shunt of 1176.3 fF. The extracted
        drain of switch_ilpa (90 fingers of 10 um at L = 0.45 um) holds
        589.6 fF of it and the feed's end 64.9 fF, so 521.8 fF of cap_cmim is
-       added. The transient check gives drain peaks of 1.84 to 2.74 V over
+       added. The transient check gives drain peaks of 1.86 to 2.78 V over
        the corners against 3.3 V. The drain bench on the schematic gives
-       2.68 V at ff_cold, the highest, as the worse of the chosen code and
+       2.77 V at ff_cold, the highest, as the worse of the chosen code and
        code 000. The enable bench is not built.
    * - R8
      - An off trim switch with its drain at VDDH sees VDDH plus 0.85 of the
@@ -209,7 +212,7 @@ Findings of the first review
        schematic holds every off trim drain at 1.2 V through 100 kohm of
        rppd from a divider that EN_BIAS feeds through a PMOS switch. The
        drain bench at the chosen code and at code 000 gives trim_v_peak_v
-       of 1.49 to 1.95 V over the corners and vdg_peak_v of 1.32 to 2.54 V,
+       of 1.52 to 1.97 V over the corners and vdg_peak_v of 1.55 to 2.79 V,
        both against 3.0 V. The standby bench is not built.
    * - R9
      - Doubling a small fixed gate capacitor shifts the locking range by only
@@ -471,7 +474,8 @@ other cases wait for the regulator, the control RTL and the ilpa benches.
        spiral's metal, less a share of 7 to 10 % for the underpass and leads
        of its geometry, which supports 16.6 for the feed, 15.3 for the tank,
        17.5 for the series spiral and 19.3 for the trap. Each spiral below
-       17 runs at its own figure.
+       17 runs at its own figure. L_t now carries the TopMetal1 shunt, whose
+       stated Q is 20 (the inductor note, section TopMetal1 shunt).
    * - C5
      - enable_ldo with its search and disables ran to 1.55 us, past the
        8-minute limit for a single run.
@@ -516,8 +520,8 @@ preamplifier, which the preamplifier as devices has since replaced.
      - The transient check at every corner, with the total over fundamental
        under 1.02, and the fft bench's de_error_pct at every corner.
      - Passed. The transient check with the preamplifier as devices gives
-       1.0054 to 1.0154 over the corners, and the fft bench on the
-       schematic gives de_error_pct of 0.55 to 1.62 % against 2 %.
+       1.0074 to 1.0171 over the corners, and the fft bench on the
+       schematic gives de_error_pct of 0.75 to 1.67 % against 2 %.
    * - D2
      - signoff counts a fault as caught only by a row that passes without it
        and fails with it, and it judges each row over all corners at once.
@@ -529,9 +533,10 @@ preamplifier, which the preamplifier as devices has since replaced.
      - ``signoff run`` catches gate_cap_doubled at lock_high_free_mhz.
      - Passed on the schematic. The row reads ss_cold and ff_cold only,
        because on the schematic the stage does not run free at tt either
-       (margin 0.58 at the chosen code); there it holds with 2529.1 and
-       2851.3 MHz, and with the tank doubled no code runs free at either
-       corner, so the row fails and the fault is caught.
+       (hand margin 0.75 at the chosen code); there it holds with 2514.04
+       and 2770.02 MHz. With the tank doubled, code 0 runs free at 1884.9
+       and 1849.8 MHz but does not lock there, so the bench prints no lock
+       figures, the row fails and the fault is caught.
    * - D3
      - The study's tank ran free well below 2.4 GHz at tt with nothing else
        on the gate, and the trim bank and coupling capacitor pull it lower.
@@ -547,16 +552,16 @@ preamplifier, which the preamplifier as devices has since replaced.
        and the margin at every code (``sizing_design_code_margins`` and
        ``sizing_design_trim_coverage``).
      - Failed. Over codes 0 to 7 the margin falls from the figures of R4 to
-       0.55 at tt, 1.01 at ss_cold and 1.41 at ff_cold. It goes as
-       (-G1 / omega C_tank) × Q_tank, 0.074 × 9.1 at tt with the loaded
-       tank Q, so 1.5 would need a tank Q near 20 at 27 C (the sizing
-       document, section Why the stage does not run free at tt). The hand
-       model's codes sit below 2.4 GHz and leave no step to spare above it
-       at tt, ss_cold, ff_cold and ff_hot. The free runs, with the coupling
-       capacitor in series with the preamplifier's clamped output, give
-       2500 to 2291 MHz at ss_cold and 2425 to 2236 MHz at ff_cold, 24.8 MHz
-       above 2.4 GHz there against a 29.3 MHz step. Every code runs free at
-       both cold corners, and none at tt, which the sizing names code by
+       0.70 at tt, 1.24 at ss_cold and 1.76 at ff_cold. It goes as
+       (-G1 / omega C_tank) × Q_tank, 0.0818 × 9.34 at tt code 5 in the
+       gate tank study, and L_t's own Q of 13.2 caps it at 1.08 there (the
+       sizing document, section The gate tank's loss and G1). The hand
+       model leaves less than one step to spare above 2.4 GHz at every
+       corner. The free runs, with the coupling capacitor in series with
+       the preamplifier's clamped output, give 2525 to 2307 MHz at ss_cold
+       and 2459 to 2268 MHz at ff_cold, covering 2.4 GHz with more than one
+       step to spare on both sides. Every code runs free at both cold
+       corners, and none at tt, which the sizing names code by
        code (``sizing_design_free_codes``). The three tests are listed as
        misses in signoff/pending.
    * - D4
@@ -577,7 +582,7 @@ preamplifier, which the preamplifier as devices has since replaced.
        2.4 GHz, else the code with the largest driven fundamental, which is
        code 4 at ss_hot and code 3 at ff_hot with the preamplifier as
        devices. Driven at every code there, one code of detuning costs at
-       most 0.24 points of PAE at ss_hot and 0.23 at ff_hot, within the
+       most 0.57 points of PAE at ss_hot and 0.50 at ff_hot, within the
        1 point, and the sizing reports a miss past 1 point
        (``codes_judge_past``). The sequencer is not built.
    * - D5
@@ -626,10 +631,12 @@ check shows for each.
        ss_cold and ff_cold, long enough to tell growth from decay
        (``sizing_design_runs_free``).
      - Failed. At tt the free run decays at every code (a hand margin of
-       0.67 to 0.55), so the check drives code 5 there. With the
+       0.90 to 0.70), so the check drives code 5 there. With the
        preamplifier as devices ss_cold runs free at every code and is
-       driven at code 3, at 2404 MHz, and ff_cold at code 1, at 2395 MHz.
-       Listed as a miss in signoff/pending.
+       driven at code 4, at 2394 MHz, and ff_cold at code 2, at 2404 MHz.
+       The benches' trim search, with its shorter free runs, chose code 3
+       at ss_cold and code 2 at ff_cold. Listed as a miss in
+       signoff/pending.
    * - F3
      - A single current-starved inverter driven from -6 dBm in 50 ohm gave
        about a third of the gate swing that the needed injection gives at
@@ -640,10 +647,10 @@ check shows for each.
      - The transient check with the preamplifier as devices, printing its
        DC power and the gate swing at every corner.
      - Passed for the gate swing, failed for PAE. The preamplifier as
-       devices gives a gate swing of 0.604 V at ss_hot to 0.956 V at tt,
-       and the stage 7.54 to 11.28 dBm over the corners, against the 0.670
-       to 1.009 V that the ideal stand-in gave. Its DC of 9.52 mW at ss_hot
-       keeps PAE at 19.2 % there (G1).
+       devices gives a gate swing of 0.731 V at ss_hot to 1.110 V at tt,
+       and the stage 8.11 to 11.53 dBm over the corners, against the 0.670
+       to 1.009 V that the ideal stand-in gave on the unshunted L_t. Its DC
+       of 9.52 mW at ss_hot keeps PAE at 21.4 % there (G1).
    * - F4
      - At ff_cold the L-section point drew more from VDDPA than the 30 mA
        the regulator is sized for.
@@ -651,7 +658,7 @@ check shows for each.
        check prints it.
      - The transient check at every corner.
      - Passed in the transient check with the preamplifier as devices,
-       with 20.60 mA at ss_hot to 28.92 mA at ff_cold.
+       with 21.48 mA at ss_hot to 29.41 mA at ff_cold.
    * - G1
      - The preamplifier budget came from the L-section, which failed the
        harmonics at three corners. On the pi section, then the one network
@@ -664,14 +671,16 @@ check shows for each.
        and ff_hot, and the fft bench's pae_pct at ss_hot after extraction.
      - Failed. With the preamplifier as devices the transient check
        prints its DC beside the budget that the rest of the stage leaves:
-       9.52 mW against 3.00 mW for 25 % and 1.39 mW for 27 % PAE at ss_hot,
-       and 10.06 mW against 4.88 and 3.03 mW at ff_hot, so PAE is 19.2 % and
-       20.7 % there. Meeting 25 % at ss_hot would take about 1.9 mA per mW,
-       three times this preamplifier's 0.59. Six recorded runs of the
-       preamplifier's sizing moved PAE at ss_hot between 17.9 and 19.2 %
-       (the sizing document, section PAE at 125 C). Listed in
-       signoff/pending as sizing_design_transient_pae; the fft bench is not
-       built.
+       9.52 mW against 5.40 mW for 25 % and 3.55 mW for 27 % PAE at ss_hot,
+       and 10.07 mW against 7.40 and 5.31 mW at ff_hot, so PAE is 21.4 % and
+       22.8 % there. Meeting 25 % at ss_hot would take 0.97 mA per mW, 1.7
+       times this preamplifier's 0.56 (the sizing document, section The
+       gate tank's loss and G1). Before L_t carried the TopMetal1 shunt, six
+       recorded runs of the preamplifier's sizing moved PAE at ss_hot
+       between 17.9 and 19.2 % (the record of attempts, section PAE at
+       125 C). Listed in signoff/pending as sizing_design_transient_pae.
+       The fft bench gives pae_pct of 21.23 % at ss_hot and 22.66 % at
+       ff_hot on the schematic.
    * - G2
      - An sg13_hv inverter has a gain near 1.5 at 2.4 GHz at ss_hot, so a
        small first inverter cannot lift the driver's gate to the swing it
@@ -686,8 +695,8 @@ check shows for each.
      - Passed for the bench. The preamplifier has an input L-match into a
        gain inverter whose output a spiral tunes, and a driver inverter
        behind a 0.45 pF coupling capacitor. Alone, into the gate tank's
-       loss at each corner, it injects 4.71 to 5.57 mA for 8.37 to
-       11.63 mW of VDDH, 0.59 mA per mW at ss_hot, within the spread of the
+       loss at each corner, it injects 4.01 to 5.10 mA for 7.85 to
+       11.37 mW of VDDH, 0.56 mA per mW at ss_hot, within the spread of the
        plan's study (the sizing document, section The preamplifier).
    * - G3
      - A preamplifier that returns its current into VDDPA has too little
@@ -715,13 +724,13 @@ check shows for each.
        and the crossing at ff, -40 C and 3.6 V.
      - Passed in the transient check, open for the crossing run. At
        ff_cold with VDDH at 3.6 V the preamplifier as devices injects
-       9.27 mA, 1.59 times its 5.84 mA at ss_hot, and the stage gives a
-       total over fundamental of 1.0143 (ss_cold's 1.0154 is the highest),
-       28.92 mA of PA current and a drain peak of 2.69 V with 2.51 V from
+       9.40 mA, 1.58 times its 5.96 mA at ss_hot, and the stage gives a
+       total over fundamental of 1.0159 (ss_cold's 1.0171 is the highest),
+       29.41 mA of PA current and a drain peak of 2.78 V with 2.77 V from
        drain to gate, each within its limit (1.02, 30 mA, 3.3 V, the model
        card's 3.0 V), so no amplitude control or falling bias was added.
-       The fft and drain benches on the schematic give 1.48 %, 28.59 mA,
-       2.68 V and 2.54 V there. The crossing run is not built.
+       The fft and drain benches on the schematic give 1.65 %, 29.07 mA,
+       2.77 V and 2.79 V there. The crossing run is not built.
    * - G5
      - With 3 to 4 mA of injection, I_inj/I_osc is about 1 to 5 where the
        stage runs free. Adler's form of eq. (4) then has no real value, and
@@ -736,9 +745,87 @@ check shows for each.
      - Passed. ``edges_adler_ratio_5`` finds edges 183 MHz below and
        231 MHz above 2.4 GHz within 10 MHz from a 160 MHz bracket that it
        widens twice. The lock bench checks both ends of each bracket and
-       prints I_inj/I_osc of 2.37 and 2.72 beside eq. (4) at ss_cold and
+       prints I_inj/I_osc of 2.76 and 2.92 beside eq. (4) at ss_cold and
        ff_cold. At tt the stage does not run free, so the bench prints the
-       follow band there (2250 to 2610 MHz).
+       follow band there (2260 to 2600 MHz).
+
+Findings of the gate drive, layout and CI review
+------------------------------------------------
+
+The design as built ran free only at the cold corners and gave 19 % PAE at
+ss_hot. A review of the plan's next steps (a gate tank study, a driver
+inverter that conducts near its peaks, a bias that rises with temperature,
+the layout and a CI budget held to two cores) worked the cases below from the
+measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 25 15
+
+   * - Id
+     - What fails
+     - Rule the design takes on
+     - Row or test
+     - Status
+   * - H1
+     - A driver biased near threshold swings its gates about 0.9 V at
+       ff_cold while its tuned output nears 3.5 V, so a device can see 3.8
+       to 3.9 V between drain and gate.
+     - Every preamplifier device's peak Vgd, Vgs and Vds stays within 3.6 V
+       at every corner, with a lower rail or a cascode as the remedy.
+     - The preamplifier bench and the transient check print every
+       preamplifier device's peaks at every corner.
+     - Open. The driver of the finding is not built, and no check reads the
+       preamplifier's devices yet.
+   * - H2
+     - An aim of 1.2 mA per mW does not reach 25 % at ss_hot, where the
+       stage needed 5.6 mA of injection and 25 % left 2.8 mW.
+     - The aim is set from the budget: the sizing prints the injection
+       needed, the budgets for 25 % and 27 % and the mA per mW that fit them.
+     - The sizing's printout at ss_hot and ff_hot, and fft pae_pct.
+     - Printed, PAE open. ``make sizing`` on the committed parameters, with
+       L_t now shunted by TopMetal1, needs 5.24 mA in phase at ss_hot and
+       5.29 mA at ff_hot, within budgets of 5.40 and 7.40 mW for 25 % and
+       3.55 and 5.31 mW for 27 %, so 0.97 and 1.47 mA per mW at ss_hot. The
+       preamplifier gives 0.56, and PAE is 21.4 % at ss_hot and 22.8 % at
+       ff_hot in the transient check.
+   * - H3
+     - A bias that rises to 45 uA/um at 125 C draws 40.5 mA of quiescent
+       current in a 900 um switch, undriven in the start state and through
+       a free calibration.
+     - The PA's quiescent and operating currents stay within 30 mA at all
+       five corners, and the reference's slope is set by that.
+     - The transient check prints both currents at every corner.
+     - Open. The bias is still the rppd-fed mirror (15.4 to 22.0 mA of
+       quiescent current over the corners in the sizing's devices deck), and
+       the rising bias is not built.
+   * - H4
+     - 45 minutes on two cores does not fit the plan's table of 35 us of
+       simulation at 0.34 s per ns, about 198 core-minutes.
+     - The whole run is budgeted at 90 core-minutes, with shared locked
+       runs, 32 points a period only where a comparison at 64 shows no
+       change, short enable runs, and extraction measured first.
+     - .ci/run prints each part's time and processor time, and the run held
+       to two cores is recorded.
+     - Passed for the parts built so far (the CI time document gives the
+       two-core run).
+   * - H5
+     - Loss work alone cannot make tt run free, and the hand formula gives
+       0.71 where the run gives 0.58, so about a fifth of the loss or of
+       -G1 is not named.
+     - The margin at tt also comes from -G1 / omega C_tank; the loss budget
+       closes within 5 %; lock_high_free_mhz reads tt once the stage runs
+       free there.
+     - The gate tank study's loss budget and both factors of the margin at
+       tt; the freerun bench at tt.
+     - Budget passed, margin failed. The budget closes within 0.1 % at
+       every case (sizing document, section The gate tank's loss and G1).
+       The unnamed part was the switch's input conductance (10.7 % at tt),
+       which the hand figure kept inside G1, and the bias network and idle
+       coupling branch (about 2 % each). At tt code 5, free, -G1 / omega
+       C_tank is 0.0818 and Q_tank 9.34, a margin of 0.76; L_t's own Q of
+       13.2 caps it at 1.08, and 1.2 needs 1.57 times today's -G1 / omega
+       C_tank. The stage still does not run free at tt.
 
 Keeping this table
 ------------------
@@ -747,7 +834,8 @@ This table is kept with the design, and a row's status changes to passed or
 failed only when its part is built and its test runs. The sizing with its
 transient check, the inductor model and the preamplifier as devices have
 moved R4, R6, R7, case 2, D1, D3, F1 to F4 and G1 to G4 as far as the sizing
-reaches. The fft and drain benches and the switch faults moved R1, R6, R8,
+reaches, and the gate tank study moved H2 and H5. The fft and drain
+benches and the switch faults moved R1, R6, R8,
 D1, F1, G3 and G4 on the schematic, and the lock bench and its fault moved
 R9, D2 and G5; the layout will move them again. The enable and standby
 benches move cases 4 and 6, R5 waits for a stage that runs free at tt, the

@@ -24,7 +24,7 @@ Model
      - set by the deck
    * - ``inductor2``
      - LA, LB, SUB
-     - w, s, d, nr_r, turns, cs
+     - w, s, d, nr_r, turns, cs, tm1_shunt
      - rmetal, temperature
 
 The cells' netlists name the spiral ``inductor2``, as the kit's LVS deck
@@ -33,7 +33,10 @@ The deck measures w, s and d on the layout and counts the pieces of
 TopMetal2 as turns. Our spiral is drawn in one piece, so the deck reads
 nr_r = 1 and takes d as the outer diameter across flats less two widths.
 The netlists therefore give nr_r = 1 and that d, and carry our turn count in
-``turns``, which the deck does not compare. From w, s, d and turns the
+``turns``, which the deck does not compare. A spiral drawn with the
+TopMetal1 shunt carries ``tm1_shunt=1``, which the deck does not compare
+either, and with the default of 0 the library evaluates the unshunted
+spiral's expressions as before. From w, s, d and turns the
 subcircuit finds the inner and outer diameters, L by the modified Wheeler
 formula and the two resistances as below. Between LA and LB it places R_dc
 in series with L_p, which has R_p across it, and one capacitor of cs from
@@ -60,9 +63,28 @@ in between is interpolated, at 11 + 3.5 rmetal mohm/sq at 27 C. signoff
 writes rmetal before the model's include and again at the end of the deck,
 and ngspice takes the last one. A deck that includes the model but has no
 inductor needs no rmetal, which matters because signoff includes the model
-in every prims run and the prims corners set none. The temperature is the
-deck's own (``.temp``), which the model reads through ngspice's ``temper``
-in op, AC and transient runs alike.
+in every prims run and the prims corners set none.
+
+The temperature is the deck's own (``.temp``), but the model does not read
+it through ``temper``. ngspice turns every element whose value depends on
+``temper`` into a B-source and evaluates its whole expression at every time
+step, which made the stage's transient runs about a third slower. Instead
+the library works out R_dc, L_p and R_p (section DC and RF split) at -40, 27
+and 125 C, the corner temperatures of the specification, and gives each
+element its value at 27 C with the tc1 and tc2 of the quadratic through the
+three points. ngspice applies these about its nominal temperature, which is
+27 C because the kit's ``.spiceinit`` leaves tnom unset. Every element is
+therefore exact at the three corners and a quadratic between them. The
+unshunted spiral's R_dc is linear in temperature and so exact throughout.
+At 60 C the shunted gate tank at typical sheet resistance has R at 2.4 GHz
+0.22 % above the exact figure, the reactance 0.002 % below and R_dc
+0.00014 % above (test ``inductor_model_warm_tank``). inductor_shunt_min is
+the exception, because its R_x reaches X / 2 between the corners and the
+quadratic can't follow that bend, so its R_dc at 60 C is up to 3.3 % off
+(ngspice, both forms of the library at rmetal -1, 0 and 1). The
+sizing's driven run at tt (``driven5``, three runs at a time) took 42 and
+45 s with ``temper`` and 34 and 32 s with the quadratic. The test
+``inductor_model_no_b_source`` holds the expanded listing free of B-sources.
 
 Inductance
 ----------
@@ -349,21 +371,8 @@ default cell (3 turns of 8 um at 2 um round 150 um, 2.9 nH) gets 12.2 at the
 best corner, and inductor_min 1.37, whose narrow underpass and lead add
 31 % to its turns.
 
-A spiral of TopMetal2 with TopMetal1 shunted beneath it, the two joined by
-TopVia2 along the turns, would support more. For a spiral of 3 turns
-of 15 um round 110 um (1.93 nH), close to the stage's feed, if the two
-layers share the current as their sheet resistances
-at 2.4 GHz, the turns have 8.29 mohm/sq in place of 14.08. The TopMetal1
-must stop where the underpass passes beneath the turns, three runs of 15 um
-with its 1.64 um spacing on each side, 3.5 % of the wire. That takes the
-turns from 1.484 to 0.894 ohm and the metal Q from 19.6 to 32.6. The
-underpass and lead stay at 0.120 ohm, so their share rises to 13.4 % and
-the allowance to 1.234, and the shunted spiral would support 26.4, above
-the limit of 20. Its capacitance to the shield would roughly double, since
-Magic gives TopMetal1 over Metal1 7.304 aF/um2 against 3.716 for TopMetal2,
-which takes each end's area term from 44 to 87 fF. These figures are a hand
-estimate from ``rf_sheet_ohm``, ``ac_ohm`` and ``leads_ohm``. The generator
-does not draw a shunted spiral, so the stated Q stays at 17.
+A spiral with the TopMetal1 shunt has a stated Q of its own, 20 (section
+TopMetal1 shunt below).
 
 The stated Q holds for shield = 1 only. Without the shield, each end's
 capacitance reaches the tap ring through the substrate (about 50 ohm cm,
@@ -541,6 +550,179 @@ fF, and we have not found why. The figures are from Magic's ``extract all``
 with the ``ngspice()`` style, on the cells as drawn when the model was
 written.
 
+TopMetal1 shunt
+---------------
+
+With ``tm1_shunt 1`` the generator draws TopMetal1 under the TopMetal2
+turns and joins the two with TopVia2, so that the turns have the two metals
+in parallel. A dict may leave the key out, and 0, the default, draws and
+writes exactly what a dict without it does.
+
+The TopMetal1 follows every piece of the turns. It must keep TM1.b
+(1.64 um, SG13G2 Layout Rules, section 5.22) from the underpass, so it
+breaks across the bottom runs of turns 1 to turns - 1, which the underpass
+crosses, for the underpass's width and 1.64 um on either side. At the inner
+end it joins the underpass, which is the same node. The last bottom run
+ends one spacing left of the underpass, and the outer lead stays on
+TopMetal2 alone. Where a break falls within 2.32 um of the outer corner of
+the diagonal beside it, a square end across the run would leave a wedge of
+TopMetal1 narrower than TM1.a (1.64 um), so the TopMetal1 ends across the
+diagonal at right angles instead. The shunt's diagonal width is rounded
+down to 10 nm so that this end lies on the grid. TopVia2 arrays (section
+5.24) run along each orthogonal run and, as squares placed corner to
+corner, along the inner edge of each diagonal that is wide enough for a
+square of 1.9 um, which takes a width of 2.69 um. Magic centres the cuts in
+each array, and two arrays that touched along an edge could bring cuts
+1.0 um apart, under TV2.b (1.06 um), so the arrays are kept 0.1 um apart.
+The density rules TM1.c and TM1.d hold for the whole chip and are not
+checked on the cells.
+
+The kit's LVS deck measures w, s and d on TopMetal2 alone, so it can't tell
+a shunted spiral from an unshunted one. The instance carries
+``tm1_shunt=1`` and the GDS label ``tm1_shunt=1``, and the test
+``inductor_drawn_shunt_*`` checks the built cells instead. A tm1_shunt of 2,
+yes or nothing must fail with a message that names the key. TopMetal1 lies
+under 99.5 % of inductor_shunt_max's TopMetal2 in 6 pieces with 7348
+TopVia2 cuts, and under 88.7 % of inductor_shunt_min's in 2 pieces with 25
+cuts, where the lead and the ends at the break take a larger share. In
+inductor_max and inductor_min there is no TopMetal1 off the underpass.
+
+TopMetal1 has 15, 18 and 21 mohm/sq at the low end, typical and high end,
+3700 ppm/K (SG13G2 Process Specification, section 2.13) and a thickness of
+2.0 um (section 2.16). The deck's rmetal sets the place in both ranges.
+Each layer carries its current in its own skin depth, as in the turns and
+the underpass above, and the two sheets at 2.4 GHz are taken in parallel.
+The table gives the sheet resistances in mohm/sq, as computed by
+``sheet_ohm``, ``tm1_sheet_ohm``, ``ac_sheet_ohm`` and
+``tm1_ac_sheet_ohm``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - T (C)
+     - rmetal
+     - TopMetal2, DC
+     - TopMetal2, 2.4 GHz
+     - TopMetal1, DC
+     - TopMetal1, 2.4 GHz
+     - TopMetal1 skin depth (um)
+     - the two at 2.4 GHz
+   * - -40
+     - -1
+     - 5.59
+     - 14.08
+     - 11.28
+     - 20.13
+     - 1.54
+     - 8.29
+   * - 27
+     - 0
+     - 11.00
+     - 22.11
+     - 18.00
+     - 28.79
+     - 1.95
+     - 12.51
+   * - 125
+     - 1
+     - 19.90
+     - 34.11
+     - 28.62
+     - 41.82
+     - 2.46
+     - 18.79
+
+The breaks leave (turns - 1) (w + 3.28 um) of the centre line on TopMetal2
+alone, and the model takes the rest as shunted.
+
+::
+
+    gap    = (turns - 1) (w + 2 x 1.64 um)
+    R_ac   = (R_pair (wire - gap) + R_TM2 gap) / w
+    R_pair = R_TM2 R_TM1 / (R_TM2 + R_TM1)
+
+with each sheet at 2.4 GHz, and R_dc the same with the DC sheets. The
+underpass and lead are as before. Of the allowance, the 5 % for crowding
+stays a share of the turns' metal, but the shield and substrate lose as
+much under a shunted spiral as under TopMetal2 alone, so their 5 % is taken
+of the unshunted turns. For the gate tank that is 8.3 % of the shunted
+turns.
+
+The stated Q of a shunted spiral is 20 (``arlic_inductor_q_shunt``), the
+limit. The unshunted 17 rests on the 7.8 nH feed, and the shunt raises the
+feed's metal Q at -40 C and rmetal -1 from 19.87 to 33.46, 1.684 times,
+which would scale 17 to 28.6. The shunted feed's own supported Q, with its
+allowance of 1.193, is 28.0. Both are well above 20. The shield's loss
+grows with the square of the end capacitance, which the shunt raises about
+1.7 times, and with three times the shield and substrate term the shunted
+feed still supports 24.6 and the gate tank 20.6. These figures are from
+test ``inductor_model_shunt_stated_q``.
+
+The gate tank, 3 turns of 15 um at 2 um round 87 um with the shield, at
+tt (27 C, typical sheet resistance) and at the best corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate tank
+     - L (nH)
+     - R_dc at tt (ohm)
+     - R at 2.4 GHz, tt (ohm)
+     - Q, tt
+     - Q, -40 C, rmetal -1
+     - cs, each end (fF)
+   * - without the shunt
+     - 1.5185
+     - 0.9915
+     - 2.3805
+     - 9.62
+     - 15.10
+     - 52.24
+   * - with the shunt
+     - 1.5185
+     - 0.6256
+     - 1.7313
+     - 13.23
+     - 20.00
+     - 90.87
+
+The shunted figures are from the ngspice runs of tests
+``inductor_model_shunt_tank_tt`` and ``inductor_model_shunt_tank_best``,
+and the unshunted ones from the procs, which that test prints, and from
+``inductor_model_ilpa_spirals``. The shunted tank supports 23.3 at the best
+corner and is held to 20 there. At tt its Q is 13.23, where the
+skin-depth law scales the pair's RF sheet by 1.51 against 1.57 for
+TopMetal2 alone. With the end capacitance at LA, ngspice gives 12.81.
+
+TopMetal1 lies nearer the shield, so each end's capacitance grows.
+``end_capacitance_f`` takes the area and the free edges of a shunted spiral
+at Magic's nominal TopMetal1 figures for the covered share of the centre
+line and at TopMetal2's for the breaks.
+
+::
+
+    defaultoverlap     allm6 metal6 pwell well  5.649      area, shield = 0
+    defaultsideoverlap allm6 metal6 pwell well  37.383     fringe, shield = 0
+    defaultoverlap     allm6 metal6 allm1 metal1 7.304     area, shield = 1
+    defaultsideoverlap allm6 metal6 allm1 metal1 39.678    fringe, shield = 1
+
+The process specification gives no TopMetal1 capacitance to Metal1 or to
+the substrate, but its stack agrees with these. CATOPMET1 (42.5 aF/um2
+across the 0.85 um to Metal5) and CATOPMET2 (13 aF/um2 across the 2.8 um to
+TopMetal1) both give a relative permittivity of 4.1 (section 2.17). Across
+the 4.97 um from TopMetal1 down to Metal1 (section 2.16) that is
+7.3 aF/um2, and across the 6.43 um to the substrate under the field oxide
+5.6 aF/um2. The gate tank's cs rises from 52.24 to 90.87 fF
+(``inductor_model_shunt_end_capacitance``), and inductor_shunt_max's from
+124.0 to 218.5 fF, which with its 18.8 nH resonates near 2.48 GHz by hand.
+Its Q with the end capacitance at LA is 0.48 at ss_hot
+(``inductor_model_impedance_inductor_shunt_max``), so the shunt suits the
+small spirals of the stage and not the largest cells of the range.
+
+In a run of ``signoff run signoff/prims.toml`` inductor_shunt_min and
+inductor_shunt_max passed drc, lvs and pex. Their extracted netlists hold
+7.72 fF and 437 fF of wiring capacitance, the two end capacitances.
+
 Tests
 -----
 
@@ -565,8 +747,9 @@ spiral and a spiral without its spacing must fail, as must a Q just past
 its supported figure, a stated Q of 20.01 and a garbled Q. It runs ngspice
 (one thread, a folder of its own under ``build/tests/inductor_model``) on the
 feed through an ``inductor2`` instance at -40, 27 and 125 C with rmetal -1, 0
-and 1, which covers the five ilpa corners, and on inductor_min and
-inductor_max through their own netlists at ss_hot. The decks set rmetal and
+and 1, which covers the five ilpa corners, and on inductor_min,
+inductor_max, inductor_shunt_min and inductor_shunt_max through their own
+netlists at ss_hot and at -40 C and rmetal -1. The decks set rmetal and
 the temperature as signoff does. Each run gives the DC resistance with 1 mA
 through the model and the impedance at 2.4 GHz with SUB grounded and LB
 grounded through a 0 V source, which senses the series branch alone. The
@@ -581,11 +764,20 @@ feed's R at 125 C and rmetal 1 is held to a hand figure of 16.758 ohm within
 0.1 %, which catches a factor of 2, a swapped sign of the temperature term
 (9.53 ohm) and a swapped sense of rmetal (10.37 ohm). No run may give a Q
 above the stated one, and the feed must give it within 2 % at -40 C and
-rmetal -1. The procs are held to the same bound from -40 to 125 C and
-rmetal -1 to 1 for the feed, the default cell, inductor_min and
-inductor_max. At ss_hot the feed's DC resistance is held to the sheet
-resistance times its 420.4 squares, and its RF R to the stated Q's figure
-scaled by the skin-depth law, both within 1 %.
+rmetal -1. The procs are held to the same bound from -40 to 125 C and rmetal
+-1 to 1 for the feed, the default cell, inductor_min and inductor_max, and
+for each of them with the shunt to the shunted stated Q. At ss_hot the
+feed's DC resistance is held to the sheet resistance times its 420.4
+squares, and its RF R to the stated Q's figure scaled by the skin-depth law,
+both within 1 %.
+
+For the shunt, the gate tank's DC resistance and its R at 2.4 GHz at tt
+are held to hand figures of 0.62556 and 1.73128 ohm within 0.1 %, which
+catches a factor of 2 and a shunt that is ignored (0.99146 and
+2.38062 ohm), both from the procs and from ngspice, and its end
+capacitance to 90.870 fF. The model's break must be the generator's 1.64 um,
+and the shunted stated Q no higher than 20, than 17 scaled by the feed's
+metal Q with and without the shunt, or than the shunted feed's supported Q.
 
 A deck without rmetal must fail with rmetal named in its log, a deck with
 the model and no inductor must run without it, and a deck with rmetal -1
@@ -634,6 +826,16 @@ Not modelled yet
 - The capacitance between turns and between the underpass and the turns it
   crosses, which joins LA to LB, and the self-resonance that it sets.
 - Substrate loss without the shield, as estimated above.
+- The TopVia2 arrays of the shunt (0.5 to 2.2 ohm a cut, section 2.14),
+  which are many cuts in parallel on every orthogonal run.
+- The proximity of the shunt's two layers, 2.8 um apart, which pushes the
+  current towards their facing sides and makes the parallel sheets
+  somewhat optimistic.
+- The TopMetal1 beyond the last TopVia2 array at each break. A spiral under
+  2.69 um wide has no arrays on its diagonals, so about one diagonal on
+  each side of every crossing carries no current in its TopMetal1, which
+  the model counts as shunted. On inductor_shunt_min that is about a tenth
+  of the centre line by hand.
 - The TopVia2 array at the inner end. A 15 um spiral has 7 by 7 vias of at
   least 0.5 ohm each (section 2.14), about 0.010 ohm or 0.7 % of the turns
   of the stage's feed, small beside the allowance's 10 %. inductor_min has

@@ -625,7 +625,10 @@ marker 5 um out, and with ``shield 1`` a patterned ground shield of Metal1
 strips lies under the spiral. Each strip runs at right angles to the side
 of the spiral above it, 1 um wide with 0.5 um slots, and the strips of the
 four sectors are joined only at their outer ends, where they meet the ring,
-so the shield holds no loop for eddy currents.
+so the shield holds no loop for eddy currents. With ``tm1_shunt 1``
+TopMetal1 lies under the turns, joined to them by TopVia2 arrays, and breaks
+1.64 um (TM1.b) either side of the underpass where it crosses the turns
+(Spiral inductor model, section TopMetal1 shunt).
 
 .. list-table::
    :header-rows: 1
@@ -648,6 +651,9 @@ so the shield holds no loop for eddy currents.
    * - shield
      - 0 or 1
      - patterned Metal1 ground shield under the spiral
+   * - tm1_shunt
+     - 0 or 1, 0 when left out
+     - TopMetal1 under the turns, joined to them by TopVia2
 
 Turn k (k = 0 innermost) has its orthogonal sides at the apothem
 inner_diameter / 2 + k (width + spacing) and its diagonal sides on the lines
@@ -668,12 +674,14 @@ to the GDS with ``scripts/gds_extra.py`` (SG13G2 Layout Rules, section 6.12):
 IND:pin boxes where the leads cross the marker's lower edge, the IND:text
 labels LA and LB on them, and on TEXT the device text ``inductor2`` and a
 parameter label such as ``turns=6 width=8.00 spacing=2.00 diameter=250.00
-shield=1``, which the guard check reads.
+shield=1``, which the guard check reads. A shunted spiral's label ends in
+``tm1_shunt=1``.
 
 The schematic is one ``inductor2`` instance of our model, with the w, s and
 d that the kit's LVS deck measures on the drawn spiral, nr_r = 1, our turn
-count and each end's capacitance (doc/inductor.rst). signoff's lvs runs the
-kit's KLayout deck on these cells, which extracts the spiral as a
+count, each end's capacitance (Spiral inductor model, section End
+capacitance) and, for a shunted spiral, ``tm1_shunt=1``. signoff's lvs runs
+the kit's KLayout deck on these cells, which extracts the spiral as a
 three-terminal inductor2 with VSS as its substrate. Magic can't extract an
 inductor, so each cell names its own extracted netlist, written by
 ``scripts/write_schematic.tcl`` as prims/NAME.ext.spice: the same instance
@@ -684,26 +692,39 @@ signoff weighs against Magic's capacitance of the cell.
    :header-rows: 1
 
    * - cell
-     - turns, width, spacing, inner_diameter, shield
+     - turns, width, spacing, inner_diameter, shield, tm1_shunt
      - area (um2)
      - L, Wheeler / current sheet (nH)
-     - model Q at 2.4 GHz
+     - model Q at 2.4 GHz, -40 C, rmetal -1
      - cs, each end (fF)
    * - inductor_min
-     - 2, 2.0, 2.0, 18.11, 0
+     - 2, 2.0, 2.0, 18.11, 0, 0
      - 4096.1
      - 0.1448 / 0.1447
-     - 1.72
+     - 1.37
      - 3.01
    * - inductor_max
-     - 6, 8.0, 2.0, 250.0, 1
+     - 6, 8.0, 2.0, 250.0, 1, 0
      - 169664
      - 18.79 / 18.67
      - 17.0
      - 124.0
+   * - inductor_shunt_min
+     - 2, 2.0, 2.0, 18.11, 0, 1
+     - 4096.1
+     - 0.1448 / 0.1447
+     - 1.95
+     - 3.86
+   * - inductor_shunt_max
+     - 6, 8.0, 2.0, 250.0, 1, 1
+     - 169664
+     - 18.79 / 18.67
+     - 20.0
+     - 218.5
 
 The areas are signoff's figures, L and cs come from ``lib/arlic/inductance.tcl``
-and Q from the model's ngspice run in tests/inductor_model.test.tcl. The
+and Q from the model's ngspice runs of the test
+``inductor_model_impedance_*``, each through the cell's own netlist. The
 range reaches from 0.14 nH to 18.8 nH, which covers the 1 nH to 15 nH that
 the transmitter's feed, L0, L_x and L_t need.
 

@@ -159,3 +159,97 @@ ok inductor_gds_extra_missing {
         [file join $root build tests gds_extra no_such.gds] [file join $root build tests gds_extra good.extra]] got output
     assert {$got != 0} "exit 0 on a missing GDS: $output"
 }
+
+# TopMetal1 shunt: a dict may leave tm1_shunt out, and 0 draws and writes
+# what a dict without it does
+set inductor_tank {turns 3 width 15.0 spacing 2.0 inner_diameter 87.0 shield 1}
+foreach value {0 1} {
+    ok inductor_tm1_shunt_$value [list arlic::check inductor [dict replace $inductor_tank tm1_shunt $value]]
+}
+ok inductor_tm1_shunt_left_out { arlic::check inductor $inductor_tank }
+foreach {case value} {past 2 word yes empty {}} {
+    fails inductor_garbled_tm1_shunt_$case \
+        "inductor: tm1_shunt = '$value' is not allowed (range one of 0, 1)" \
+        [list arlic::check inductor [dict replace $inductor_tank tm1_shunt $value]]
+}
+fails inductor_unknown_key_lists_tm1_shunt "inductor: unknown key 'shunt' (keys: *, tm1_shunt)" {
+    arlic::check inductor [dict replace $inductor_tank shunt 1]
+}
+
+# the procs that take a dict unchecked name the key too
+fails inductor_shunted_garbled "inductor: tm1_shunt = 'yes' is not 0 or 1" {
+    arlic::inductor::ac_ohm [dict replace $inductor_tank tm1_shunt yes] 2.4e9
+}
+
+ok inductor_shunt_texts {
+    set shunted [dict replace $inductor_tank tm1_shunt 1]
+    set line [arlic::inductor::instance $shunted 90f]
+    set expected "XL1 LA LB VSS inductor2 w=15u s=2u d=155u nr_r=1 turns=3 cs=90f tm1_shunt=1"
+    assert {$line eq $expected} "instance: $line"
+    set unshunted [arlic::inductor::instance [dict replace $inductor_tank tm1_shunt 0] 90f]
+    assert {$unshunted eq [arlic::inductor::instance $inductor_tank 90f]} "tm1_shunt 0 changes the instance: $unshunted"
+    assert {![string match *tm1_shunt* $unshunted]} "instance: $unshunted"
+    set label [arlic::inductor::parameter_text $shunted]
+    assert {$label eq "turns=3 width=15.00 spacing=2.00 diameter=87.00 shield=1 tm1_shunt=1"} "label: $label"
+    assert {[arlic::inductor::parameter_text [dict replace $inductor_tank tm1_shunt 0]] eq \
+        [arlic::inductor::parameter_text $inductor_tank]} "tm1_shunt 0 changes the label"
+}
+
+# Every TopMetal1 corner on the 5 nm grid, every TopVia2 array inside the
+# TopMetal2 turns and large enough for one cut, and one pair of ends at
+# each run that the underpass crosses, at the ends of the table
+foreach {case params} [list tank $inductor_tank small $inductor_small \
+        narrow $inductor_narrow large $inductor_large \
+        odd {turns 4 width 2.01 spacing 2.35 inner_diameter 30.0 shield 0}] {
+    ok inductor_shunt_geometry_$case [list apply {{params} {
+        set plan [arlic::inductor::plan $params]
+        set ends [arlic::inductor::shunt_ends $plan]
+        assert {[llength $ends] == [dict get $params turns] - 1} "[llength $ends] crossings"
+        foreach polygon [arlic::inductor::shunt_pieces $plan] {
+            foreach point $polygon {
+                foreach value $point {
+                    assert {$value == int($value) && int($value) % 5 == 0} "corner $point off the grid"
+                }
+            }
+        }
+        set vias [arlic::inductor::shunt_vias $plan]
+        assert {[llength $vias] > 0} "no TopVia2"
+        foreach box $vias {
+            lassign $box x0 y0 x1 y1
+            assert {$x1 - $x0 >= 1900 && $y1 - $y0 >= 1900} "array $box holds no cut"
+        }
+    } ::t} $params]
+}
+
+# The drawn cells: TopMetal1 under the turns of the shunted spiral, in one
+# piece a turn, and in the unshunted one nothing but the underpass. The
+# lead and the breaks leave 11 % of the smallest shunted cell's TopMetal2
+# bare.
+set inductor_shunt_probe {import sys, klayout.db as db
+l = db.Layout(); l.read(sys.argv[1]); c = l.top_cell()
+def region(a, b): return db.Region(c.begin_shapes_rec(l.layer(a, b))).merged()
+tm1, tm2, cuts = region(126, 0), region(134, 0), region(133, 0)
+x0, x1 = (float(v) * 1000 for v in sys.argv[2:4])
+underpass = tm1 & db.Region(db.Box(int(x0), c.bbox().bottom, int(x1), c.bbox().top))
+print(f"{(tm1 & tm2).area() / tm2.area():.4f} {(tm1 - underpass).area() / 1e6:.1f} {tm1.count()} {cuts.count()}")}
+foreach {cell shunted} {inductor_max 0 inductor_shunt_max 1 inductor_min 0 inductor_shunt_min 1} {
+    ok inductor_drawn_shunt_$cell [list apply {{root probe cell shunted} {
+        lassign [arlic::read_params_file [file join $root prims $cell.params]] primitive params
+        assert {[arlic::inductor::shunted $params] == $shunted} "prims/$cell.params: tm1_shunt is not $shunted"
+        set plan [arlic::inductor::plan $params]
+        set start [expr {[dict get $plan start] / 1000.0}]
+        set gds [file join $root build gds $cell.gds]
+        lassign [run [python_exe] -c $probe $gds $start [expr {$start + [dict get $params width]}]] code output
+        assert {$code == 0} "probe of $gds: $output"
+        lassign $output cover outside pieces cuts
+        puts [format "  %s: TopMetal1 under %.1f %% of the TopMetal2, %s um2 of it off the underpass, %d pieces, %d TopVia2 cuts" \
+            $cell [expr {100 * $cover}] $outside $pieces $cuts]
+        if {$shunted} {
+            assert {$cover > 0.8} "TopMetal1 under [expr {100 * $cover}] % of the TopMetal2"
+            assert {$pieces == [dict get $params turns]} "$pieces pieces of TopMetal1, not one a turn"
+        } else {
+            assert {$outside == 0} "$outside um2 of TopMetal1 off the underpass"
+            assert {$pieces == 1} "$pieces pieces of TopMetal1"
+        }
+    } ::t} $root $inductor_shunt_probe $cell $shunted]
+}

@@ -247,14 +247,18 @@ foreach {case text pattern} $inductor_model_params_cases {
     fails inductor_model_params_$case $pattern [list inductor_model_spirals $path]
 }
 
-# The library must leave rmetal to the deck
+# The library must leave rmetal to the deck, and temperature to the
+# elements' own tc1 and tc2
 ok inductor_model_subckt_lines {
     set text [spice::read_text [file join $root models inductor.lib]]
-    assert {[regexp -line {^\.subckt inductor2 LA LB SUB w=2u s=2u d=20u nr_r=1 turns=2 cs=10f$} $text]} \
-        "no .subckt line for inductor2 with w, s, d, nr_r, turns and cs"
+    assert {[regexp -line {^\.subckt inductor2 LA LB SUB w=2u s=2u d=20u nr_r=1 turns=2 cs=10f tm1_shunt=0$} $text]} \
+        "no .subckt line for inductor2 with w, s, d, nr_r, turns, cs and tm1_shunt"
     assert {![regexp -nocase {\sm\s*=} $text]} "multiplier in the model"
     assert {![regexp -nocase -line {^\s*\.param\s+rmetal\M} $text]} "the library sets rmetal"
-    assert {[regexp -line {temper} $text]} "no temper in the model"
+    assert {![regexp -nocase -line {^[^*].*\mtemper\M} $text]} "temper in the model"
+    foreach element {R1 L2 R2} {
+        assert {[regexp -line "^$element .* tc1=.* tc2=" $text]} "no tc1 and tc2 on $element"
+    }
 }
 
 # A SPICE number with its scale suffix
@@ -266,10 +270,10 @@ proc inductor_model_number {text} {
     return [expr {$value * [dict get $scales [string tolower $suffix]]}]
 }
 
-# The cells' netlists must pass turns and cs, because the model's defaults
-# would otherwise stand in without a word from ngspice, and no l, which the
-# kit's LVS deck would compare with the drawn spiral's.
-foreach cell {inductor_min inductor_max} {
+# The cells' netlists must pass turns, cs and the shunt, because the
+# model's defaults would otherwise stand in without a word from ngspice, and
+# no l, which the kit's LVS deck would compare with the drawn spiral's.
+foreach cell {inductor_min inductor_max inductor_shunt_min inductor_shunt_max} {
     ok inductor_model_instance_$cell [list apply {{root cell} {
         lassign [arlic::read_params_file [file join $root prims $cell.params]] primitive params
         set text [arlic::netlist inductor $cell $params]
@@ -283,6 +287,8 @@ foreach cell {inductor_min inductor_max} {
         set expected [arlic::inductor::end_capacitance_f $params]
         set value [inductor_model_number $value]
         assert {abs($value / $expected - 1) < 0.001} "cs=$value in '$line', not $expected"
+        set shunt [expr {[regexp { tm1_shunt=(\S+)} $line -> value] ? $value : 0}]
+        assert {$shunt == [arlic::inductor::shunted $params]} "tm1_shunt=$shunt in '$line'"
     } ::t} $root $cell]
 }
 
@@ -510,6 +516,10 @@ ok inductor_model_q_bound {
     lassign [arlic::read_params_file [file join $root prims inductor_min.params]] primitive params
     lappend geometries min $params
     foreach {name params} $geometries {
+        lappend geometries ${name}_shunted [dict replace $params tm1_shunt 1]
+    }
+    foreach {name params} $geometries {
+        set stated [arlic::inductor::stated_q $params]
         for {set temperature -40} {$temperature <= 125} {incr temperature 5} {
             foreach rmetal {-1 -0.5 0 0.5 1} {
                 set q [arlic::inductor::model_q $params $rmetal $temperature]
@@ -564,17 +574,19 @@ ok inductor_model_include_only {
 }
 
 # the signed-off cells as signoff simulates them, through their own
-# netlists, at ss_hot. inductor_min's narrow turns set its R by their metal,
-# and part of that R is in series at DC.
-foreach cell {inductor_min inductor_max} {
+# netlists, at ss_hot and at the best corner. inductor_min's narrow turns
+# set its R by their metal, and part of that R is in series at DC.
+foreach cell {inductor_min inductor_max inductor_shunt_min inductor_shunt_max} {
     ok inductor_model_impedance_$cell [list apply {{root runs cell} {
         set folder [file join $root $runs cells]
         file mkdir $folder
         lassign [arlic::read_params_file [file join $root prims $cell.params]] primitive params
         spice::write_text $folder/$cell.spice [arlic::netlist inductor $cell $params]
-        set figures [inductor_model_measure $runs/$cell models/inductor.lib \
-            "Xcell la lb 0 $cell" {125 1} $runs/cells/$cell.spice]
-        inductor_model_judge $cell $figures $params 1 125.0
+        foreach {corner temperature rmetal} {hot 125 1 best -40 -1} {
+            set figures [inductor_model_measure $runs/${cell}_$corner models/inductor.lib \
+                "Xcell la lb 0 $cell" [list $temperature $rmetal] $runs/cells/$cell.spice]
+            inductor_model_judge $cell $figures $params $rmetal $temperature
+        }
     } ::t} $root $inductor_model_runs $cell]
 }
 
@@ -594,4 +606,217 @@ log_cases inductor_model $inductor_model_names {
 fails inductor_model_ngspice_exit "ngspice failed in *" {
     inductor_model_measure $inductor_model_runs/broken tests/cases/inductor_model_broken.lib \
         "X1 la lb 0 arlic_inductor l=7.801e-09 r=6.92 cs=7.173e-14" ""
+}
+
+# TopMetal1 shunt
+
+# the model's break at the underpass must be the generator's
+ok inductor_model_shunt_break {
+    set model [expr {[arlic::inductor::model_param arlic_tm1_space] * 1e9}]
+    set drawn $arlic::inductor::tm1_space_nm
+    assert {abs($model - $drawn) < 1e-6} "the model breaks the shunt for $model nm, the generator draws $drawn nm"
+}
+
+# The shunted spiral's stated Q is no higher than 20, than the unshunted
+# stated Q times the feed's metal Q with the shunt over that without, or
+# than the shunted feed's supported Q. The gate tank's figures are printed
+# with the shield and substrate term at three times its share as well.
+set inductor_model_tank {turns 3 width 15.0 spacing 2.0 inner_diameter 87.0 shield 1}
+ok inductor_model_shunt_stated_q {
+    set stated [arlic::inductor::model_param arlic_inductor_q_shunt]
+    foreach {name params} [list feed $inductor_model_feed tank $inductor_model_tank] {
+        set shunted [dict replace $params tm1_shunt 1]
+        set bare [arlic::inductor::metal_q $params 2.4e9 -1 -40.0]
+        set metal [arlic::inductor::metal_q $shunted 2.4e9 -1 -40.0]
+        set allowance [arlic::inductor::allowance $shunted]
+        set substrate [expr {2 * [arlic::inductor::model_param arlic_inductor_substrate] \
+            * [arlic::inductor::ac_ohm $params 2.4e9 -1 -40.0] / [arlic::inductor::ac_ohm $shunted 2.4e9 -1 -40.0]}]
+        set scaled [expr {[inductor_model_stated_q $root] * $metal / $bare}]
+        puts [format "  %s at -40 C, rmetal -1: metal Q %.3f without the shunt, %.3f with it (x %.4f), stated Q scaled %.2f, allowance %.4f, supported Q %.3f, %.3f with three times the substrate term" \
+            $name $bare $metal [expr {$metal / $bare}] $scaled $allowance [expr {$metal / $allowance}] \
+            [expr {$metal / ($allowance + $substrate)}]]
+        if {$name eq "feed"} {
+            assert {$stated <= 20.0} "stated Q $stated is above 20"
+            assert {$stated <= $scaled} "stated Q $stated is above the scaled $scaled"
+            assert {$stated <= $metal / $allowance} "stated Q $stated is above the shunted feed's supported Q"
+        }
+    }
+}
+
+# Hand figures, the gate tank with the shunt at 27 C and typical sheet resistance. Wire 16 tan(22.5) x (3 x 102 / 2 + 17 x 3)
+# = 1351.993 um, of which 2 x (15 + 2 x 1.64) = 36.560 um bare at the underpass and 1315.433 um shunted, 2.4373 and 87.6956 squares.
+# At DC the pair has 11 x 18 / 29 = 6.8276 mohm/sq, so R = 87.6956 x 6.8276 + 2.4373 x 11 mohm = 0.62556 ohm (0.99146 ohm without
+# the shunt). At 2.4 GHz, -40 C and rmetal -1 TopMetal2 has 14.083 and TopMetal1 20.129 mohm/sq (delta 1.3305 and 1.5432 um), the
+# pair 8.2858, the turns 0.76095 ohm. At 27 C and typical they have 22.114 and 28.786 mohm/sq (delta 1.8663 and 1.9492 um), the pair
+# 12.506, the turns 1.15065 ohm. L 1.51852 nH, X 22.8988 ohm, metal Q 30.09, allowance 1 + 0.11976 / 0.76095 + 0.05 x 1.26934 /
+# 0.76095 + 0.05 = 1.2908, supported Q 23.31 above 20, so R = 22.8988 / 20 x 1.15065 / 0.76095 = 1.73128 ohm (2.38062 ohm without).
+set inductor_model_tank_dc_ohm 0.62556
+set inductor_model_tank_rf_ohm 1.73128
+
+ok inductor_model_shunt_hand {
+    set shunted [dict replace $inductor_model_tank tm1_shunt 1]
+    inductor_model_compare R [arlic::inductor::dc_ohm $shunted] $inductor_model_tank_dc_ohm
+    inductor_model_compare R [arlic::inductor::model_dc_ohm $shunted] $inductor_model_tank_dc_ohm
+    inductor_model_compare R [arlic::inductor::model_series_ohm $shunted] $inductor_model_tank_rf_ohm
+}
+
+# the comparison catches a factor of 2 and a shunt that is ignored
+foreach {case value hand pattern} [list \
+    double_rf [expr {2 * $inductor_model_tank_rf_ohm}] $inductor_model_tank_rf_ohm "R = * is +100.00 % from*" \
+    ignored_rf [arlic::inductor::model_series_ohm $inductor_model_tank] $inductor_model_tank_rf_ohm "R = 2.380* is +37.5* % from*" \
+    ignored_dc [arlic::inductor::dc_ohm $inductor_model_tank] $inductor_model_tank_dc_ohm "R = 0.9914* is +58.4* % from*"] {
+    fails inductor_model_catches_shunt_$case $pattern [list inductor_model_compare R $value $hand]
+}
+
+# Hand figure: 1351.993 x 15 um2 x (0.97296 x 7.304 + 0.02704 x 3.716) + 8 tan(22.5) x (87 + 185) um x (0.97296 x 39.678 + 0.02704
+# x 32.318), (146.157 + 35.584) / 2 = 90.870 fF, against (75.360 + 29.129) / 2 = 52.245 fF without the shunt
+ok inductor_model_shunt_end_capacitance {
+    set value [expr {[arlic::inductor::end_capacitance_f [dict replace $inductor_model_tank tm1_shunt 1]] * 1e15}]
+    puts [format "  gate tank end capacitance %.2f fF each with the shunt, %.2f fF without" \
+        $value [expr {[arlic::inductor::end_capacitance_f $inductor_model_tank] * 1e15}]]
+    inductor_model_compare C $value 90.870
+}
+
+# The shunted gate tank through an inductor2 instance, at tt against the
+# hand figures and at the best corner against the stated Q
+set inductor_model_tank_instance [lindex [split [arlic::netlist inductor tank \
+    [dict replace $inductor_model_tank tm1_shunt 1]] \n] 1]
+set inductor_model_tank_instance [string map {"XL1 LA LB VSS" "X1 la lb 0"} $inductor_model_tank_instance]
+foreach {corner temperature rmetal} {tt 27 0 best -40 -1} {
+    ok inductor_model_shunt_tank_$corner [list apply {{runs instance params corner temperature rmetal dc rf} {
+        set shunted [dict replace $params tm1_shunt 1]
+        set figures [inductor_model_measure $runs/tank_shunt_$corner models/inductor.lib $instance \
+            [list $temperature $rmetal]]
+        inductor_model_judge "shunted tank" $figures $shunted $rmetal $temperature
+        if {$corner eq "tt"} {
+            inductor_model_compare R [dict get $figures r_ohm] $rf
+            inductor_model_compare R [dict get $figures r_dc_ohm] $dc
+            puts [format "  unshunted tank at 27 C, typical: R %.4f ohm, Q %.3f, DC %.4f ohm by the procs" \
+                [arlic::inductor::model_series_ohm $params] [arlic::inductor::model_q $params] \
+                [arlic::inductor::model_dc_ohm $params]]
+        } else {
+            set stated [arlic::inductor::model_param arlic_inductor_q_shunt]
+            assert {abs([dict get $figures q] / $stated - 1) < 0.02} "Q [dict get $figures q], not the stated $stated"
+        }
+    } ::t} $inductor_model_runs $inductor_model_tank_instance $inductor_model_tank $corner $temperature $rmetal \
+        $inductor_model_tank_dc_ohm $inductor_model_tank_rf_ohm]
+}
+
+# Temperature through tc1 and tc2
+
+# An element whose value depends on temper becomes a B-source that ngspice
+# works out at every time step, so the expanded model must hold plain R and
+# L only, with tc1 and tc2 taken about 27 C
+proc inductor_model_constant {log} {
+    if {![file isfile $log]} {
+        error "no log $log"
+    }
+    set text [spice::read_text $log]
+    if {[regexp -line {^\s*[0-9]+ : (b\.\S+)} $text -> element]} {
+        error "B-source $element in the expanded listing of $log"
+    }
+    foreach instance {x1 x2} {
+        foreach element {r1 l2 r2} {
+            set name [string index $element 0].$instance.$element
+            if {![regexp -line "^\\s*\[0-9\]+ : [string map {. \\.} $name] " $text]} {
+                error "no $name in the expanded listing of $log"
+            }
+        }
+    }
+    if {![regexp {TNOM = 27\.000000\M} $text]} {
+        error "nominal temperature is not 27 C in $log"
+    }
+}
+
+set inductor_model_listing_log [file join $root $inductor_model_runs listing run.log]
+ok inductor_model_no_b_source {
+    set shunted [string map {"X1 la lb 0" "X1 la 0 0"} $inductor_model_tank_instance]
+    set bare [lindex [split [arlic::netlist inductor tank $inductor_model_tank] \n] 1]
+    set bare [string map {"XL1 LA LB VSS" "X2 lb 0 0"} $bare]
+    set deck [format {Expanded listing of the ARLIC inductor model
+
+.param rmetal = 0
+.include inductor.lib
+.temp 60
+%s
+%s
+Idrive 0 la dc 1m
+Idrive_bare 0 lb dc 1m
+
+.control
+listing expand
+op
+.endc
+
+.end
+} $shunted $bare]
+    spice::prepare $inductor_model_runs/listing listing.sp $deck {inductor.lib models/inductor.lib}
+    spice::simulate $inductor_model_runs/listing listing.sp {}
+    inductor_model_constant $inductor_model_listing_log
+}
+
+# the check catches the old model's B-source, a log without the listing and
+# a nominal temperature of 28 C
+foreach {case pattern} {
+    b_source "B-source b.x1.br1 in *"
+    no_listing "no r.x1.r1 in *"
+    tnom "nominal temperature is not 27 C in *"
+} {
+    fails inductor_model_constant_$case $pattern [list apply {{log runs case} {
+        set text [spice::read_text $log]
+        switch $case {
+            b_source {
+                set text [regsub -line {^(\s*[0-9]+ : )r\.x1\.r1 .*$} $text "\\1b.x1.br1 la x1.b i= v(la,x1.b) / 0.6256"]
+            }
+            no_listing {
+                set text [regsub -all -line {^\s*[0-9]+ : .*$} $text ""]
+            }
+            tnom {
+                set text [string map {"TNOM = 27.000000" "TNOM = 28.000000"} $text]
+            }
+        }
+        set path [file join $runs listing_$case.log]
+        spice::write_text $path $text
+        inductor_model_constant $path
+    } ::t} $inductor_model_listing_log [file join $root $inductor_model_runs] $case]
+}
+
+# Hand figures, the shunted gate tank at 60 C and typical sheet resistance by the formulas with temper: RSTM2 = 11 x (1 + 3800e-6 x 33)
+# = 12.3794 and RSTM1 = 18 x (1 + 3700e-6 x 33) = 20.1978 mohm/sq, at DC the pair 7.6752 mohm/sq, so R = 87.6956 x 7.6752 + 2.4373 x
+# 12.3794 mohm = 0.703254 ohm. At 2.4 GHz they have 24.041 and 31.535 mohm/sq (delta 1.9798 and 2.0648 um), the pair 13.641, the turns
+# 1.25489 ohm, so R = 1.73128 x 1.25489 / 1.15065 = 1.88812 ohm, with L 1.51852 nH. The quadratic through -40, 27 and 125 C gives R
+# +0.22 %, X -0.002 % and DC R +0.00014 % from these, so the limits are 0.3 %, 0.01 % and 0.001 %. Twice tc1 on R1 or R2 moves R
+# by +4.3 or +5.8 %, and on L2 moves X by +0.03 %.
+set inductor_model_warm_ohm 1.88812
+set inductor_model_warm_dc_ohm 0.703254
+set inductor_model_warm_nh 1.51852
+
+proc inductor_model_warm {folder model instance} {
+    set figures [inductor_model_measure $folder $model $instance {60 0}]
+    inductor_model_compare R [dict get $figures r_ohm] $::t::inductor_model_warm_ohm 0.003
+    inductor_model_compare L [dict get $figures l_nh] $::t::inductor_model_warm_nh 1e-4
+    inductor_model_compare "DC R" [dict get $figures r_dc_ohm] $::t::inductor_model_warm_dc_ohm 1e-5
+    return $figures
+}
+
+ok inductor_model_warm_tank {
+    set figures [inductor_model_warm $inductor_model_runs/warm models/inductor.lib $inductor_model_tank_instance]
+    puts [format "  shunted tank at 60 C, typical: R %.5f ohm, L %.5f nH, DC %.6f ohm" \
+        [dict get $figures r_ohm] [dict get $figures l_nh] [dict get $figures r_dc_ohm]]
+}
+
+# the comparison catches twice the tc1 of any one element
+foreach {element pattern} {
+    R1 "R = 1.970* is +4.34 % from*"
+    R2 "R = 1.997* is +5.80 % from*"
+    L2 "L = 1.519 is +0.03 % from*"
+} {
+    fails inductor_model_catches_tc1_$element $pattern [list apply {{root runs instance element} {
+        set text [spice::read_text [file join $root models inductor.lib]]
+        set count [regsub -line "^($element .* tc1=.)arlic_tc1" $text {\12 * arlic_tc1} text]
+        assert {$count == 1} "no tc1 on $element"
+        set model [file join $runs tc1_$element.lib]
+        spice::write_text [file join $root $model] $text
+        inductor_model_warm $runs/tc1_$element $model $instance
+    } ::t} $root $inductor_model_runs $inductor_model_tank_instance $element]
 }

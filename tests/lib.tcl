@@ -48,6 +48,15 @@ proc ::t::report {name ok detail} {
     }
 }
 
+# Within 0.1 % of a hand figure, which catches a factor of 2 or a flipped sign
+proc ::t::hand_compare {what value hand} {
+    set error [expr {$value / $hand - 1}]
+    if {!(abs($error) <= 0.001)} {
+        error [format "%s = %.6g is %+.2f %% from the hand figure %.6g" \
+            $what $value [expr {100 * $error}] $hand]
+    }
+}
+
 proc ::t::assert {condition message} {
     if {![uplevel 1 [list expr $condition]]} {
         error "assertion failed: $message"

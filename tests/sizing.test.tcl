@@ -4,15 +4,6 @@
 source [file join $root blocks ilpa sizing.tcl]
 set sizing_runs build/tests/sizing
 
-# Within 0.1 % of a hand figure, which catches a factor of 2 or a flipped sign
-proc sizing_compare {what value hand} {
-    set error [expr {$value / $hand - 1}]
-    if {!(abs($error) <= 0.001)} {
-        error [format "%s = %.6g is %+.2f %% from the hand figure %.6g" \
-            $what $value [expr {100 * $error}] $hand]
-    }
-}
-
 set sizing_omega [expr {2 * acos(-1) * 2.4e9}]
 
 # One point: Cgd 0.5 pF, drain C 0.8 pF with a 5 nH feed folded in,
@@ -22,12 +13,12 @@ set sizing_omega [expr {2 * acos(-1) * 2.4e9}]
 # bottom = (1 - omega C1 X)^2 + (omega C1 R)^2 = 1.07724, G1 = -6.9497 mS
 set sizing_c1 [expr {0.8e-12 - 1.0 / ($sizing_omega * $sizing_omega * 5e-9)}]
 ok sizing_eq2_derived_hand {
-    sizing_compare G1 [expr {1e3 * [sizing::eq2_derived $sizing_omega 0.5e-12 $sizing_c1 2e-9 50.0 0.04]}] -6.9497
+    hand_compare G1 [expr {1e3 * [sizing::eq2_derived $sizing_omega 0.5e-12 $sizing_c1 2e-9 50.0 0.04]}] -6.9497
 }
 
 # Hand figure, eq. (2) as printed with the same values: -0.44520
 ok sizing_eq2_printed_hand {
-    sizing_compare "eq. (2)" [sizing::eq2_printed $sizing_omega 0.5e-12 $sizing_c1 2e-9 50.0 0.04] -0.44520
+    hand_compare "eq. (2)" [sizing::eq2_printed $sizing_omega 0.5e-12 $sizing_c1 2e-9 50.0 0.04] -0.44520
 }
 
 # the comparison catches a factor of 2 and a swapped sign of X
@@ -35,7 +26,7 @@ foreach {case value pattern} {
     double -13.8994 "G1 = -13.8994 is +100.00 % from*"
     sign 9.9376 "G1 = 9.9376 is -242.99 % from*"
 } {
-    fails sizing_eq2_catches_$case $pattern [list sizing_compare G1 $value -6.9497]
+    fails sizing_eq2_catches_$case $pattern [list hand_compare G1 $value -6.9497]
 }
 
 # Second simulation: the same equivalent circuit in ngspice, gate admittance
@@ -65,29 +56,13 @@ echo "g1_ms = $&g1_ms"
     set figures [spice::simulate $sizing_runs/equivalent equivalent.sp g1_ms]
     puts [format "  equivalent circuit G1 %.4f mS, eq. (2) derived %.4f mS" \
         [dict get $figures g1_ms] -6.9497]
-    sizing_compare G1 [dict get $figures g1_ms] -6.9497
-}
-
-# Hand figure: K = 1 / sqrt(0.5p x 50 / 0.04 + 2n) = 19518 s^-1/2 H^-1/2,
-# omega = K / sqrt(0.7 pF), f = 3.71284 GHz
-ok sizing_eq3_hand {
-    sizing_compare f [expr {[sizing::eq3_hz 0.5e-12 0.7e-12 2e-9 50.0 0.04] / 1e9}] 3.71284
-}
-
-fails sizing_eq3_needs_gm "sizing: eq. (3) needs a positive gm*" {
-    sizing::eq3_hz 0.5e-12 0.7e-12 2e-9 50.0 0.0
-}
-
-# 0.5p x 50 / 0.04 = 0.625 nH, so an excess of -0.63 nH leaves no root
-ok sizing_eq3_capacitive_excess {
-    assert {[sizing::eq3_hz 0.5e-12 0.7e-12 -0.63e-9 50.0 0.04] eq "none"} "eq. (3) gave a value"
-    assert {[sizing::eq3_hz 0.5e-12 0.7e-12 -0.62e-9 50.0 0.04] ne "none"} "eq. (3) gave none"
+    hand_compare G1 [dict get $figures g1_ms] -6.9497
 }
 
 # Hand figure: 1.6 mA / (2 pi 2.6 pF 1.0 V) = 97.9415 MHz, whatever the tank's Q
 ok sizing_eq4_hand {
     foreach q {5.0 20.0} {
-        sizing_compare range [expr {[sizing::eq4_hz 2.4e9 1.6e-3 2.6e-12 1.0 $q] / 1e6}] 97.9415
+        hand_compare range [expr {[sizing::eq4_hz 2.4e9 1.6e-3 2.6e-12 1.0 $q] / 1e6}] 97.9415
     }
 }
 
@@ -96,7 +71,7 @@ ok sizing_eq4_hand {
 # a = 0.1 + j15.080, b = 0.055 - j3.3157: a b = 50.006 + j0.4978,
 # a + b = 0.155 + j11.764, so X = (0.4978 x 0.155 - 50.006 x 11.764) / 138.41 = -4.2495 ohm
 ok sizing_return_hand {
-    sizing_compare X [sizing::return_reactance $sizing_omega 20e-12] -4.2495
+    hand_compare X [sizing::return_reactance $sizing_omega 20e-12] -4.2495
 }
 
 # Hand figures, the L-section into 50 ohm for a 37 ohm drain load:
@@ -107,11 +82,11 @@ ok sizing_return_hand {
 # 1 / (omega (33.1752 - 23.9317)) = 7.1742 pF.
 ok sizing_filter_hand {
     set filter [sizing::filter $sizing_omega 50.0 37.0 2.0 2.2e-9 3e-9 100e-15]
-    sizing_compare B [expr {[dict get $filter susceptance_s] * 1e3}] 11.8550
-    sizing_compare section [dict get $filter section_ohm] 21.9317
-    sizing_compare trap [expr {[dict get $filter trap_f] * 1e15}] 366.47
-    sizing_compare shunt [expr {[dict get $filter load_shunt_f] * 1e15}] 197.53
-    sizing_compare C0 [expr {[dict get $filter block_f] * 1e12}] 7.1742
+    hand_compare B [expr {[dict get $filter susceptance_s] * 1e3}] 11.8550
+    hand_compare section [dict get $filter section_ohm] 21.9317
+    hand_compare trap [expr {[dict get $filter trap_f] * 1e15}] 366.47
+    hand_compare shunt [expr {[dict get $filter load_shunt_f] * 1e15}] 197.53
+    hand_compare C0 [expr {[dict get $filter block_f] * 1e12}] 7.1742
 }
 
 # The L-section's input resistance and reactance from its own parts, by
@@ -123,7 +98,7 @@ ok sizing_filter_input {
     set x [expr {$sizing_omega * 2.2e-9 - 1.0 / ($sizing_omega * [dict get $filter block_f])}]
     set real [expr {50.0 / (1 + $b * $b)}]
     set imaginary [expr {$x - 50.0 * $b / (1 + $b * $b)}]
-    sizing_compare R $real 37.0
+    hand_compare R $real 37.0
     assert {abs($imaginary) < 1e-9} "input reactance $imaginary ohm"
 }
 
@@ -141,21 +116,21 @@ fails sizing_filter_drain_over_load "sizing: the filter's drain_ohm 50.0 is not 
 # loss omega^2 ((100 fF)^2 x 100.055 ohm + (400 fF)^2 x 25.055 ohm) = 1.13910 mS
 ok sizing_trim_hand {
     lassign [sizing::trim_at 5 100e-15 0.1 100.0 $sizing_omega] capacitance loss
-    sizing_compare C [expr {$capacitance * 1e15}] 520.0
-    sizing_compare G [expr {$loss * 1e3}] 1.13910
+    hand_compare C [expr {$capacitance * 1e15}] 520.0
+    hand_compare G [expr {$loss * 1e3}] 1.13910
 }
 
 # Hand figure: 1 / (omega^2 2 nH) = 2.19881 pF in series with 30 pF wants 2.37272 pF
 ok sizing_tank_hand {
-    sizing_compare C [expr {[sizing::tank_needed $sizing_omega 2e-9 30e-12] * 1e12}] 2.37272
+    hand_compare C [expr {[sizing::tank_needed $sizing_omega 2e-9 30e-12] * 1e12}] 2.37272
 }
 
 # Hand figure: (1.3548 - 3 x 0.1516) pF / 600 = 1.5 fF/um2, (0.1516 - 0.15) pF / 40 = 0.04 fF/um
 ok sizing_mim_hand {
     lassign [sizing::mim_terms {mim_10_pf 0.1516 mim_30_pf 1.3548}] area edge
-    sizing_compare area [expr {$area * 1e15}] 1.5
-    sizing_compare edge [expr {$edge * 1e15}] 0.04
-    sizing_compare side [sizing::mim_side_um [list $area $edge] [sizing::mim_f [list $area $edge] 12.0] test] 12.0
+    hand_compare area [expr {$area * 1e15}] 1.5
+    hand_compare edge [expr {$edge * 1e15}] 0.04
+    hand_compare side [sizing::mim_side_um [list $area $edge] [sizing::mim_f [list $area $edge] 12.0] test] 12.0
 }
 
 fails sizing_mim_under_minimum "sizing: tiny capacitor of * under MIM.a*" {
@@ -166,8 +141,8 @@ fails sizing_mim_under_minimum "sizing: tiny capacitor of * under MIM.a*" {
 # 6.2 fF x 0.5896 / 0.4592 = 7.9606 fF
 ok sizing_drain_hand {
     set drain {extracted_pf 0.5896 schematic_pf 0.4592 trim_finger_off_pf 0.0062}
-    sizing_compare C [expr {[sizing::drain_f $drain] * 1e12}] 0.5896
-    sizing_compare trim [expr {[sizing::trim_finger_off_f $drain] * 1e15}] 7.9606
+    hand_compare C [expr {[sizing::drain_f $drain] * 1e12}] 0.5896
+    hand_compare trim [expr {[sizing::trim_finger_off_f $drain] * 1e15}] 7.9606
 }
 
 # Stops: a negative added shunt (R7), a margin just under 2 (R4)
@@ -192,8 +167,8 @@ ok sizing_nearest_code {
     assert {[sizing::nearest_code $sizing_codes_up 2.4e9] == 2} "up: [sizing::nearest_code $sizing_codes_up 2.4e9]"
 }
 ok sizing_largest_step {
-    sizing_compare step [expr {[sizing::largest_step $sizing_codes_down] / 1e6}] 60.0
-    sizing_compare step [expr {[sizing::largest_step $sizing_codes_up] / 1e6}] 60.0
+    hand_compare step [expr {[sizing::largest_step $sizing_codes_down] / 1e6}] 60.0
+    hand_compare step [expr {[sizing::largest_step $sizing_codes_up] / 1e6}] 60.0
 }
 
 # judge takes the least locking range, whichever corner comes first
@@ -285,9 +260,9 @@ foreach {case hertz above below} {
 } {
     ok sizing_free_coverage_$case [list apply {{hertz above below} {
         lassign [sizing::free_coverage [sizing_frees $hertz]] up down step
-        sizing_compare above $up $above
-        sizing_compare below $down $below
-        sizing_compare step $step 30e6
+        hand_compare above $up $above
+        hand_compare below $down $below
+        hand_compare step $step 30e6
     } ::t} $hertz $above $below]
 }
 ok sizing_judge_free_coverage {
@@ -344,7 +319,7 @@ fails sizing_log_timestep "ngspice run in * stopped: Timestep too small" {
 ok sizing_log_good {
     set figures [spice::parse_figures [file join $root tests cases sizing_log_good.txt] \
         [dict get $sizing::figures devices]]
-    sizing_compare gm [dict get $figures gm_ms] 35.6883
+    hand_compare gm [dict get $figures gm_ms] 35.6883
 }
 
 # Parameter and limit files that must be refused
@@ -467,6 +442,7 @@ foreach {case pattern} {
     runs_free "*does not run free*"
     free_codes "free run at * code *"
     neighbour_pae "PAE at * falls *"
+    loss_budget "gate tank loss budget*"
 } {
     ok sizing_design_$case [list apply {{problems pattern} {
         set found [lsearch -all -inline -glob $problems $pattern]

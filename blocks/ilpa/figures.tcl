@@ -19,18 +19,8 @@ proc ::sizing::eq2_derived {omega cgd c1 lx r gm} {
     return [expr {$top / ($real * $real + $imaginary * $imaginary)}]
 }
 
-# Eq. (3): omega_o = K / sqrt(Cgd + Cs), K = 1 / sqrt(Cgd R / gm + L_x),
-# none where a capacitive excess makes the sum under the root negative
-proc ::sizing::eq3_hz {cgd c1 lx r gm} {
-    if {!($gm > 0)} {
-        error "sizing: eq. (3) needs a positive gm, not $gm"
-    }
-    set sum [expr {$cgd * $r / $gm + $lx}]
-    if {!($sum > 0)} {
-        return none
-    }
-    set k [expr {1.0 / sqrt($sum)}]
-    return [expr {$k / sqrt($c1) / (2.0 * [pi])}]
+proc ::sizing::mhz {frequency} {
+    return [expr {$frequency eq "none" ? "none" : $frequency / 1e6}]
 }
 
 # Eq. (4), section III, full locking range (Hz). With the injected current
@@ -85,26 +75,12 @@ proc ::sizing::margin_check {corner margin} {
     return $margin
 }
 
-# Drain node at a corner: C1 with the feed folded in and the shunt without
-# it (F), the excess inductance (H) and R (ohm) of eq. (2)
-proc ::sizing::drain_node {params design values} {
-    set omega [dict get $design omega]
+# C1 of eq. (2) at a corner (F): the switch's drain, the feed's drain end and
+# the added shunt
+proc ::sizing::drain_shunt_f {design values} {
     set terms [mim_terms [dict get $values passives]]
-    set sides [dict get $design sides]
-    set feed_ohm [expr {$omega * [dict get $values passives feed_nh] * 1e-9 \
-        + [return_reactance $omega [mim_f $terms [dict get $sides decoupling]]]}]
-    set shunt [expr {[drain_f [dict get $values drain]] + [dict get $design feed_end_f] \
-        + [mim_f $terms [dict get $sides shunt]]}]
-    set excess_h [expr {[dict get $design excess_ohm] / $omega}]
-    return [list [expr {$shunt - 1.0 / ($omega * $feed_ohm)}] $shunt $excess_h [dict get $params drain_ohm]]
-}
-
-proc ::sizing::corner_eq3_hz {params design values} {
-    set devices [dict get $values devices]
-    need $devices {gm_ms cgd_pf} "devices at [dict get $values corner name]"
-    lassign [drain_node $params $design $values] - shunt excess r
-    set cgd [expr {[dict get $devices cgd_pf] * 1e-12}]
-    return [eq3_hz $cgd $shunt $excess $r [expr {[dict get $devices gm_ms] * 1e-3}]]
+    return [expr {[drain_f [dict get $values drain]] + [dict get $design feed_end_f] \
+        + [mim_f $terms [dict get $design sides shunt]]}]
 }
 
 # Tank capacitance, frequency and loss at each code, with this corner's MIM values
@@ -153,15 +129,9 @@ proc ::sizing::corner_figures {params design tank name values} {
     set devices [dict get $values devices]
     set stage [dict get $values stage]
     need $devices {gm_ms cgd_pf gate_ms bias_v threshold_v quiescent_ma} "devices at $name"
-    need $stage {g1_ms input_pf g1_eq3_ms} "stage at $name"
+    need $stage {g1_ms input_pf} "stage at $name"
     set swing [dict get $params gate_swing_v]
-
-    # eq. (2) and (3) with this corner's device values
-    set gm [expr {[dict get $devices gm_ms] * 1e-3}]
-    set cgd [expr {[dict get $devices cgd_pf] * 1e-12}]
-    lassign [drain_node $params $design $values] c1 - excess r
-    set eq2_printed [eq2_printed $omega $cgd $c1 $excess $r $gm]
-    set eq2_derived [expr {[eq2_derived $omega $cgd $c1 $excess $r $gm] * 1e3}]
+    set eq3 [dict get $values eq3]
 
     # gate tank and the margin at every code
     lassign [codes_at $params $tank $values $omega] codes tank_g
@@ -184,8 +154,10 @@ proc ::sizing::corner_figures {params design tank name values} {
     set argument [expr {([dict get $devices threshold_v] - [dict get $devices bias_v]) / $swing}]
     set on_fraction [expr {acos(max(-1.0, min(1.0, $argument))) / [pi]}]
     return [dict create name $name margin [dict get $entry margin] loss_ms [expr {$loss * 1e3}] \
-        tank_ms [expr {$tank_g * 1e3}] g1_ms [dict get $stage g1_ms] g1_eq3_ms [expr {[dict get $values eq3_hz] eq "none" ? "none" : [dict get $stage g1_eq3_ms]}] \
-        eq2_printed $eq2_printed eq2_ms $eq2_derived eq3_mhz [expr {[dict get $values eq3_hz] eq "none" ? "none" : [dict get $values eq3_hz] / 1e6}] \
+        tank_ms [expr {$tank_g * 1e3}] g1_ms [dict get $stage g1_ms] g1_eq3_ms [dict get $eq3 g1_eq3_ms] \
+        eq2_printed [dict get $eq3 eq2_printed] eq2_ms [dict get $eq3 eq2_ms] \
+        eq3_mhz [mhz [dict get $eq3 eq3_hz]] derived_mhz [mhz [dict get $eq3 derived_hz]] \
+        g1_zero_mhz [mhz [dict get $eq3 g1_zero_hz]] \
         lock_mhz [expr {$lock / 1e6}] tank_q $tank_q \
         code $chosen step_mhz [expr {$step / 1e6}] high_mhz [expr {$high / 1e6}] \
         low_mhz [expr {$low / 1e6}] codes $codes on_fraction $on_fraction \

@@ -62,13 +62,12 @@ proc ::sizing::report_network {sizing} {
 
 proc ::sizing::report_hand {sizing} {
     set lines {}
-    lappend lines [format "%-8s %6s %6s %7s %7s %9s %7s %6s %7s %7s %5s %4s %6s %6s %6s %6s" corner \
-        bias_v iq_ma g1_ms eq2_ms eq2_print loss_ms margin eq3_mhz g1_eq3 tankq code step high low lock]
+    lappend lines [format "%-8s %6s %6s %7s %7s %6s %5s %4s %6s %6s %6s %6s" corner \
+        bias_v iq_ma g1_ms loss_ms margin tankq code step high low lock]
     dict for {name result} [dict get $sizing results] {
-        lappend lines [format "%-8s %6.3f %6.2f %7.2f %7.2f %9.3g %7.2f %6.2f %7s %7s %5.1f %4d %6.1f %6.1f %6.1f %6.1f" \
+        lappend lines [format "%-8s %6.3f %6.2f %7.2f %7.2f %6.2f %5.1f %4d %6.1f %6.1f %6.1f %6.1f" \
             $name [dict get $result bias_v] [dict get $result quiescent_ma] [dict get $result g1_ms] \
-            [dict get $result eq2_ms] [dict get $result eq2_printed] [dict get $result loss_ms] \
-            [dict get $result margin] [fmt %.0f [dict get $result eq3_mhz]] [fmt %.2f [dict get $result g1_eq3_ms]] \
+            [dict get $result loss_ms] [dict get $result margin] \
             [dict get $result tank_q] [dict get $result code] [dict get $result step_mhz] \
             [dict get $result high_mhz] [dict get $result low_mhz] [dict get $result lock_mhz]]
     }
@@ -134,12 +133,15 @@ proc ::sizing::report_transient {sizing} {
 }
 
 proc ::sizing::report {sizing} {
-    set lines [concat [report_network $sizing] {{}} [report_hand $sizing]]
+    set lines [concat [report_network $sizing] {{}} [report_hand $sizing] {{}} [report_eq3 $sizing]]
     if {[dict exists $sizing bench]} {
         set lines [concat $lines {{}} [report_bench $sizing]]
     }
     if {[dict exists $sizing transient]} {
         set lines [concat $lines {{}} [report_transient $sizing] {{}} [report_codes $sizing]]
+    }
+    if {[dict exists $sizing budget]} {
+        set lines [concat $lines {{}} [report_study $sizing]]
     }
     return [join $lines \n]
 }
@@ -271,7 +273,8 @@ proc ::sizing::free_coverage {frees {frequency 2.4e9}} {
 proc ::sizing::judge {sizing} {
     set problems [judge_hand $sizing]
     if {[dict exists $sizing transient]} {
-        set problems [concat $problems [judge_transient $sizing] [judge_codes $sizing]]
+        set problems [concat $problems [judge_transient $sizing] [judge_codes $sizing] \
+            [budget_problems [dict get $sizing budget]]]
     }
     return $problems
 }

@@ -23,7 +23,7 @@ namespace eval ::sizing {
         drain {extracted_pf schematic_pf trim_finger_off_pf}
         passives {feed_dc_ohm series_dc_ohm tank_dc_ohm trap_dc_ohm mim_10_pf mim_30_pf
             feed_nh feed_ohm series_nh series_ohm tank_nh tank_ohm trap_nh trap_ohm}
-        stage {g1_ms input_pf g1_eq3_ms}
+        stage {g1_ms input_pf points}
         transient {quiescent_ma quiescent_vddh_ma}
         preamp {quiescent_ma standby_na}
     }
@@ -33,8 +33,8 @@ source [file join $::sizing::root scripts spice.tcl]
 lappend auto_path [file join $::sizing::root lib]
 package require arlic
 namespace eval ::sizing {
-    variable parts {classe params network figures waveform preamp preamp_bench transient report codes
-        start digest}
+    variable parts {classe params network figures waveform preamp preamp_bench transient report codes cell gate_budget eq3 feedback
+        study_report start digest}
 }
 foreach part $::sizing::parts {
     source [file join $::sizing::here $part.tcl]
@@ -226,13 +226,9 @@ proc ::sizing::passives_job {folder params corner} {
     return [deck_job $folder passives $values {}]
 }
 
-proc ::sizing::stage_job {folder params corner design bias eq3_hz} {
-    if {$eq3_hz eq "none"} {
-        set eq3_hz [dict get $params frequency_hz]
-    }
-    set values [concat [common_values $params $corner] [list \
-        @NETWORK@ [network_text $params $design $bias] \
-        @EQ3_FREQUENCY@ [format %.6g $eq3_hz]]]
+proc ::sizing::stage_job {folder params corner design bias} {
+    set values [concat [common_values $params $corner] [sweep_values] [list \
+        @NETWORK@ [network_text $params $design $bias]]]
     return [deck_job $folder stage $values [dict create devices.spice [device_netlists $params]]]
 }
 
@@ -287,16 +283,21 @@ proc ::sizing::run {args} {
         dict set values $name passives $passives
     }
 
-    # load network at tt, then eq. (3) and the stage's G1 at every corner
+    # load network at tt, then the stage's G1 and the network beyond C1 over
+    # frequency at every corner, for eq. (2) and (3)
     set design [design $params [dict get $values tt]]
     set jobs {}
     foreach name $names {
-        set eq3 [corner_eq3_hz $params $design [dict get $values $name]]
-        dict set values $name eq3_hz $eq3
-        lappend jobs [stage_job $folder/$name/stage $params [dict get $values $name corner] $design $bias $eq3]
+        set corner [dict get $values $name corner]
+        lappend jobs [stage_job $folder/$name/stage $params $corner $design $bias] \
+            [beyond_job $folder/$name/beyond $params $corner $design $bias]
     }
-    foreach name $names stage [spice::simulate_many $jobs] {
+    foreach name $names {stage beyond} [spice::simulate_many $jobs] {
         dict set values $name stage $stage
+        set points [expr {int([dict get $stage points])}]
+        set g1 [read_sweep $folder/$name/stage g1.txt g1_real $points]
+        set network [read_sweep $folder/$name/beyond beyond.txt {z_real z_imag} $points]
+        dict set values $name eq3 [corner_eq3 $params $design [dict get $values $name] $network $g1]
     }
 
     set tank [gate_tank $params $design [dict get $values tt]]
@@ -309,6 +310,8 @@ proc ::sizing::run {args} {
     if {[dict get $options -transient]} {
         dict set sizing bench [preamp_bench $folder $sizing]
         dict set sizing transient [transient_check $folder $sizing]
+        dict set sizing budget [gate_budget $folder $sizing]
+        dict set sizing feedback [feedback_study $folder $sizing]
     }
     return $sizing
 }

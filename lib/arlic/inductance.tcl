@@ -8,9 +8,10 @@ namespace eval arlic::inductor {
     variable rstm2_tc 3800e-6
     variable tm2_thickness_um 3.0
 
-    # TopMetal1 of the underpass, from the same sections: sheet resistance
-    # (ohm/sq) at rmetal -1, its temperature coefficient and thickness
-    variable rstm1_low_ohm 0.015
+    # TopMetal1 of the underpass and the shunt, from the same sections:
+    # sheet resistance (ohm/sq) at rmetal -1, 0 and 1, its temperature
+    # coefficient and thickness
+    variable rstm1_ohm {-1 0.015 0 0.018 1 0.021}
     variable rstm1_tc 3700e-6
     variable tm1_thickness_um 2.0
 
@@ -18,6 +19,10 @@ namespace eval arlic::inductor {
     # Metal1 (shield 1): area (aF/um2) and fringe (aF/um)
     variable tm2_area_af {0 3.233 1 3.716}
     variable tm2_fringe_af {0 31.175 1 32.318}
+
+    # the same for TopMetal1, which lies under the turns of a shunted spiral
+    variable tm1_area_af {0 5.649 1 7.304}
+    variable tm1_fringe_af {0 37.383 1 39.678}
 
     # the model library, which holds the stated Q and the allowance's terms
     variable model_path [file normalize [file join [file dirname [info script]] .. .. models inductor.lib]]
@@ -82,29 +87,67 @@ proc arlic::inductor::wire_length_um {params} {
     return $length
 }
 
-# TopMetal2 sheet resistance (ohm/sq) at a place in the range and a
-# temperature (C). rmetal between -1 and 1 is interpolated, as the model does.
-proc arlic::inductor::sheet_ohm {{rmetal 0} {temperature 27.0}} {
-    variable rstm2_ohm
-    variable rstm2_tc
+# Sheet resistance (ohm/sq) of a layer, given at rmetal -1, 0 and 1 with
+# its temperature coefficient, at a place in the range and a temperature
+# (C). rmetal between -1 and 1 is interpolated, as the model does.
+proc arlic::inductor::layer_sheet_ohm {figures coefficient rmetal temperature} {
     if {![string is double -strict $rmetal] || $rmetal < -1 || $rmetal > 1} {
         error "inductor: rmetal = '$rmetal' is not a number from -1 to 1"
     }
-    set low [dict get $rstm2_ohm -1]
-    set typical [dict get $rstm2_ohm 0]
-    set high [dict get $rstm2_ohm 1]
+    set low [dict get $figures -1]
+    set typical [dict get $figures 0]
+    set high [dict get $figures 1]
     if {$rmetal < 0} {
         set sheet [expr {$typical + ($typical - $low) * $rmetal}]
     } else {
         set sheet [expr {$typical + ($high - $typical) * $rmetal}]
     }
-    return [expr {$sheet * (1.0 + $rstm2_tc * ($temperature - 27.0))}]
+    return [expr {$sheet * (1.0 + $coefficient * ($temperature - 27.0))}]
 }
 
-# The spiral's own DC resistance (ohm)
+# TopMetal2 sheet resistance (ohm/sq)
+proc arlic::inductor::sheet_ohm {{rmetal 0} {temperature 27.0}} {
+    variable rstm2_ohm
+    variable rstm2_tc
+    return [layer_sheet_ohm $rstm2_ohm $rstm2_tc $rmetal $temperature]
+}
+
+# TopMetal1 sheet resistance (ohm/sq)
+proc arlic::inductor::tm1_sheet_ohm {{rmetal 0} {temperature 27.0}} {
+    variable rstm1_ohm
+    variable rstm1_tc
+    return [layer_sheet_ohm $rstm1_ohm $rstm1_tc $rmetal $temperature]
+}
+
+proc arlic::inductor::parallel {first second} {
+    return [expr {1.0 / (1.0 / $first + 1.0 / $second)}]
+}
+
+# Length of the turns' centre line (um) that has TopMetal1 beneath it. The
+# shunt breaks for the underpass's width and TM1.b either side at each of
+# the turns - 1 runs that the underpass crosses.
+proc arlic::inductor::covered_um {params} {
+    variable tm1_space_nm
+    if {![shunted $params]} {
+        return 0.0
+    }
+    set turns [scan [dict get $params turns] %d]
+    set width [expr {double([dict get $params width])}]
+    set gap [expr {($turns - 1) * ($width + 2.0 * $tm1_space_nm / 1000.0)}]
+    return [expr {[wire_length_um $params] - $gap}]
+}
+
+# The spiral's own DC resistance (ohm), TopMetal2 alone or, where it is
+# shunted, in parallel with TopMetal1
 proc arlic::inductor::dc_ohm {params {rmetal 0} {temperature 27.0}} {
     set width [expr {double([dict get $params width])}]
-    return [expr {[sheet_ohm $rmetal $temperature] * [wire_length_um $params] / $width}]
+    if {![shunted $params]} {
+        return [expr {[sheet_ohm $rmetal $temperature] * [wire_length_um $params] / $width}]
+    }
+    set tm2 [sheet_ohm $rmetal $temperature]
+    set pair [parallel $tm2 [tm1_sheet_ohm $rmetal $temperature]]
+    set covered [covered_um $params]
+    return [expr {($tm2 * ([wire_length_um $params] - $covered) + $pair * $covered) / $width}]
 }
 
 # Skin depth (um) in metal of a sheet resistance (ohm/sq) and thickness (um)
@@ -133,10 +176,23 @@ proc arlic::inductor::ac_sheet_ohm {frequency {rmetal 0} {temperature 27.0}} {
     return [rf_sheet_ohm [sheet_ohm $rmetal $temperature] $tm2_thickness_um $frequency]
 }
 
-# Series resistance of the turns at a frequency (ohm)
+# TopMetal1 sheet resistance at a frequency (ohm/sq)
+proc arlic::inductor::tm1_ac_sheet_ohm {frequency {rmetal 0} {temperature 27.0}} {
+    variable tm1_thickness_um
+    return [rf_sheet_ohm [tm1_sheet_ohm $rmetal $temperature] $tm1_thickness_um $frequency]
+}
+
+# Series resistance of the turns at a frequency (ohm). Where they are
+# shunted, each metal carries current in its own skin depth.
 proc arlic::inductor::ac_ohm {params frequency {rmetal 0} {temperature 27.0}} {
     set width [expr {double([dict get $params width])}]
-    return [expr {[ac_sheet_ohm $frequency $rmetal $temperature] * [wire_length_um $params] / $width}]
+    if {![shunted $params]} {
+        return [expr {[ac_sheet_ohm $frequency $rmetal $temperature] * [wire_length_um $params] / $width}]
+    }
+    set tm2 [ac_sheet_ohm $frequency $rmetal $temperature]
+    set pair [parallel $tm2 [tm1_ac_sheet_ohm $frequency $rmetal $temperature]]
+    set covered [covered_um $params]
+    return [expr {($tm2 * ([wire_length_um $params] - $covered) + $pair * $covered) / $width}]
 }
 
 # Q of the turns' metal alone, with L from the modified Wheeler formula
@@ -168,11 +224,11 @@ proc arlic::inductor::underpass_um {params} {
 # RF resistance (ohm) at 2.4 GHz, -40 C and rmetal -1 of the TopMetal1
 # underpass and of the TopMetal2 lead from the centre of the outer turn
 proc arlic::inductor::leads_ohm {params} {
-    variable rstm1_low_ohm
+    variable rstm1_ohm
     variable rstm1_tc
     variable tm1_thickness_um
     set width [expr {double([dict get $params width])}]
-    set sheet [expr {$rstm1_low_ohm * (1.0 + $rstm1_tc * (-40.0 - 27.0))}]
+    set sheet [expr {[dict get $rstm1_ohm -1] * (1.0 + $rstm1_tc * (-40.0 - 27.0))}]
     set underpass [expr {[rf_sheet_ohm $sheet $tm1_thickness_um 2.4e9] * [underpass_um $params] / $width}]
     set lead [expr {[ac_sheet_ohm 2.4e9 -1 -40.0] * ($width / 2.0 + [lead_um]) / $width}]
     return [expr {$underpass + $lead}]
@@ -180,10 +236,17 @@ proc arlic::inductor::leads_ohm {params} {
 
 # Loss above the turns' own metal at -40 C and rmetal -1, as a factor on
 # it: the underpass and lead, and the library's terms for the shield and
-# substrate and for crowding
+# substrate and for crowding. The shield and substrate take the same loss
+# under a shunted spiral as under TopMetal2 alone, so their term is a share
+# of the unshunted turns.
 proc arlic::inductor::allowance {params} {
-    set share [expr {[leads_ohm $params] / [ac_ohm $params 2.4e9 -1 -40.0]}]
-    return [expr {1.0 + $share + [model_param arlic_inductor_substrate] + [model_param arlic_inductor_crowding]}]
+    set metal [ac_ohm $params 2.4e9 -1 -40.0]
+    set share [expr {[leads_ohm $params] / $metal}]
+    set substrate [model_param arlic_inductor_substrate]
+    if {[shunted $params]} {
+        set substrate [expr {$substrate * [ac_ohm [dict replace $params tm1_shunt 0] 2.4e9 -1 -40.0] / $metal}]
+    }
+    return [expr {1.0 + $share + $substrate + [model_param arlic_inductor_crowding]}]
 }
 
 # The Q that the spiral's metal supports, its metal Q at -40 C and rmetal -1
@@ -194,20 +257,31 @@ proc arlic::inductor::supported_q {params} {
 
 # Capacitance of each end (F): half of the turns' area term and of the
 # fringe of the two edges that face no other turn. Edges between turns
-# count as shielded by their neighbour.
+# count as shielded by their neighbour. Under a shunted spiral TopMetal1
+# faces the layer below, and TopMetal2 only at the breaks, so each takes
+# its share of the area and of the free edges.
 proc arlic::inductor::end_capacitance_f {params} {
     variable tm2_area_af
     variable tm2_fringe_af
+    variable tm1_area_af
+    variable tm1_fringe_af
     set shield [dict get $params shield]
     if {![dict exists $tm2_area_af $shield]} {
         error "inductor: shield = '$shield' is not 0 or 1"
     }
     set width [expr {double([dict get $params width])}]
-    set area [expr {[wire_length_um $params] * $width}]
+    set wire [wire_length_um $params]
+    set area [expr {$wire * $width}]
     lassign [diameters_um $params] inner outer
     set edges [expr {8.0 * tan(acos(-1) / 8.0) * ($inner + $outer)}]
-    set total [expr {$area * [dict get $tm2_area_af $shield] + $edges * [dict get $tm2_fringe_af $shield]}]
-    return [expr {$total / 2.0 * 1e-18}]
+    if {![shunted $params]} {
+        set total [expr {$area * [dict get $tm2_area_af $shield] + $edges * [dict get $tm2_fringe_af $shield]}]
+        return [expr {$total / 2.0 * 1e-18}]
+    }
+    set share [expr {[covered_um $params] / $wire}]
+    set area_af [expr {$share * [dict get $tm1_area_af $shield] + (1.0 - $share) * [dict get $tm2_area_af $shield]}]
+    set fringe_af [expr {$share * [dict get $tm1_fringe_af $shield] + (1.0 - $share) * [dict get $tm2_fringe_af $shield]}]
+    return [expr {($area * $area_af + $edges * $fringe_af) / 2.0 * 1e-18}]
 }
 
 # A number that models/inductor.lib sets with .param, such as the stated Q
@@ -232,12 +306,20 @@ proc arlic::inductor::reactance_ohm {params} {
     return [expr {2.0 * acos(-1) * 2.4e9 * [inductance_h $params]}]
 }
 
+# The stated Q, the shunted spiral's own where it has the shunt
+proc arlic::inductor::stated_q {params} {
+    if {[shunted $params]} {
+        return [model_param arlic_inductor_q_shunt]
+    }
+    return [model_param arlic_inductor_q]
+}
+
 # The model's series R at 2.4 GHz (ohm). At -40 C and rmetal -1 it is the
 # stated Q's, or the turns' own metal times the allowance, whichever is
 # larger. Other corners scale that figure as the metal's RF resistance.
 proc arlic::inductor::model_series_ohm {params {rmetal 0} {temperature 27.0}} {
     set frequency 2.4e9
-    set stated [expr {[reactance_ohm $params] / [model_param arlic_inductor_q]}]
+    set stated [expr {[reactance_ohm $params] / [stated_q $params]}]
     set metal [ac_ohm $params $frequency -1 -40.0]
     set best [expr {max($stated, [allowance $params] * $metal)}]
     return [expr {$best * [ac_ohm $params $frequency $rmetal $temperature] / $metal}]

@@ -7,7 +7,11 @@ namespace eval arlic::inductor {
         spacing        {real 2.0 10.0}
         inner_diameter {real 16.5 250.0}
         shield         {enum {0 1}}
+        tm1_shunt      {enum {0 1}}
     }
+
+    # keys that a dict may leave out, with the value they then take
+    variable optional {tm1_shunt 0}
 
     # Fixed geometry (nm): marker margin around the spiral, ring clearance
     # and width, how far the leads run past the ring, and the shield's
@@ -102,9 +106,24 @@ proc arlic::inductor::layout_plan {turns width spacing apothem} {
 
 proc arlic::inductor::check {params} {
     variable table
-    arlic::check_params inductor $table $params
+    variable optional
+    if {[catch {dict size $params}]} {
+        error "inductor: parameters are not a Tcl dict"
+    }
+    arlic::check_params inductor $table [dict merge $optional $params]
     plan $params
     return $params
+}
+
+# 1 when the dict asks for the TopMetal1 shunt, 0 when it does not or
+# leaves tm1_shunt out
+proc arlic::inductor::shunted {params} {
+    variable optional
+    set value [dict get [dict merge $optional $params] tm1_shunt]
+    if {$value ni {0 1}} {
+        error "inductor: tm1_shunt = '$value' is not 0 or 1"
+    }
+    return $value
 }
 
 # Lines n_x x + n_y y = c of each side of the spiral's path, inner edge
@@ -232,6 +251,9 @@ proc arlic::inductor::draw {name params} {
 
     # spiral, underpass from the inner end, outer lead
     paint_spiral $plan
+    if {[shunted $params]} {
+        draw_shunt $plan
+    }
     arlic::paint_box metal6 $start $port_y [expr {$start + $width}] -$e0
     arlic::paint_box via6 $start [expr {-($e0 + $width)}] [expr {$start + $width}] -$e0
     arlic::paint_box metal7 [expr {$lead_right - $width}] $port_y $lead_right -$outer_e
@@ -268,9 +290,13 @@ proc arlic::inductor::paint_spiral {plan} {
 }
 
 proc arlic::inductor::parameter_text {params} {
-    return [format "turns=%d width=%.2f spacing=%.2f diameter=%.2f shield=%d" \
+    set text [format "turns=%d width=%.2f spacing=%.2f diameter=%.2f shield=%d" \
         [scan [dict get $params turns] %d] [dict get $params width] \
         [dict get $params spacing] [dict get $params inner_diameter] [dict get $params shield]]
+    if {[shunted $params]} {
+        append text " tm1_shunt=1"
+    }
+    return $text
 }
 
 # The kit's LVS deck reads a spiral drawn in one piece as one turn, and its
@@ -279,10 +305,14 @@ proc arlic::inductor::parameter_text {params} {
 proc arlic::inductor::instance {params end_capacitance} {
     set width [dict get $params width]
     lassign [diameters_um $params] inner outer
-    return [format "XL1 LA LB VSS inductor2 w=%s s=%s d=%s nr_r=1 turns=%d cs=%s" \
+    set line [format "XL1 LA LB VSS inductor2 w=%s s=%s d=%s nr_r=1 turns=%d cs=%s" \
         [arlic::spice_um $width] [arlic::spice_um [dict get $params spacing]] \
         [arlic::spice_um [expr {$outer - 2.0 * $width}]] [scan [dict get $params turns] %d] \
         $end_capacitance]
+    if {[shunted $params]} {
+        append line " tm1_shunt=1"
+    }
+    return $line
 }
 
 proc arlic::inductor::capacitance_text {params} {

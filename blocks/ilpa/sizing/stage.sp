@@ -18,10 +18,12 @@ let input_pf = imag(gate_current) / omega * 1e12
 echo "g1_ms = $&g1_ms"
 echo "input_pf = $&input_pf"
 
-ac lin 1 @EQ3_FREQUENCY@ @EQ3_FREQUENCY@
-let gate_current = -i(Vgate)
-let g1_eq3_ms = real(gate_current) * 1e3
-echo "g1_eq3_ms = $&g1_eq3_ms"
+* the same over frequency, for its zero crossing
+ac lin @POINTS@ @START@ @STOP@
+let g1_real = real(-i(Vgate))
+wrdata g1.txt g1_real
+let points = length(frequency)
+echo "points = $&points"
 .endc
 
 .end

@@ -1,0 +1,392 @@
+Injection-locked Class-E stage: benches
+=======================================
+
+The benches measure the stage as the specification asks, on the block's
+schematic, and each runs under signoff from ``signoff/ilpa.toml``. Every
+bench that needs a code takes it from the trim search, and the sizing whose
+figures they are compared with is described in Injection-locked Class-E
+stage: sizing (the sizing document).
+
+The trim search and the freerun bench
+-------------------------------------
+
+Every bench that needs a code takes it from the trim search in
+``benches/lib/``, which applies the host's two calibrations. With EN_BIAS
+high, EN_INJ low and no RF, it kicks the gate (1 mA for 0.2 ns) and runs
+each code free for 40 periods at 32 points a period. A code runs free when
+the gate's envelope grows by 1.1 times from periods 4 to 11 to the last 16,
+or ends above 0.2 V, and its frequency comes from the rising crossings of
+RFOUT's mean over the last 16 periods. The code running free nearest
+2.4 GHz is chosen. Where no code runs free, each code is driven for 32
+periods with EN_INJ high and -6 dBm available at RFIN, and the code with
+the largest fundamental at RFOUT over the last 16 periods is chosen. The
+windows are shorter than the sizing's transient check (128 and 96 periods),
+and the search steps at half the benches' 64 points a period, so that a
+bench with the search stays under 8 minutes at 125 C, where all 16 runs
+are made, and CI within its 30 minutes. The coarser step cuts the
+measured fundamental by up to 0.5 % (the test ``trim_driven_fundamental``).
+The rule is the sizing's, but the frequencies are not. In the signoff run
+of the TopMetal1-shunted L_t, which took 16 min 24 s on eight cores, the
+search's shorter free runs put each code 19 to 23 MHz below the sizing's
+free run at ss_cold and 1 to 10 MHz below it at ff_cold. The fft, drain and
+lock benches therefore chose
+code 3 at ss_cold (2404.0 MHz in the search), where the sizing's transient
+check chose code 4 (2394 MHz), and the sizing's code at the other four
+corners. The search prints ``trim_code`` and
+``trim_free`` (1 for the free rule, 0 for the driven one), and leaves the
+trim inputs at the chosen code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - step
+   * - ``trim_settings.ctl``
+     - the windows, thresholds, kick and RF level
+   * - ``trim_search.ctl``
+     - the free runs at every code, the driven runs where none runs free,
+       and the chosen code set on the trim inputs
+   * - ``trim_free.ctl``, ``trim_driven.ctl``
+     - the figures of one free or driven run
+   * - ``trim_set.ctl``
+     - the trim inputs at one code
+   * - ``trim_choose.ctl``
+     - the choice from the eight codes' figures, refusing an incomplete set
+
+A bench includes ``trim_search.ctl`` inside its control section, from
+``$ROOT``, because ngspice's ``source`` would replace the circuit. The deck
+must name its sources ``Vvddh``, ``Vtrim0`` to ``Vtrim2``, ``Ven_bias``,
+``Ven_inj``, ``Vrf`` (the EMF behind the 50 ohm of ``Rrf``) and ``Ikick``
+(into ``xdut.gate``). The tests ``trim_*`` check the choice on made-up
+vectors (the nearer code in both orders, a code that does not oscillate,
+the fall-back to the driven rule, the larger output in both orders, and
+incomplete sets), the crossing frequency of a made-up growing sine against
+ngspice's FFT peak of the same waveform (2.30996 against 2.30653 GHz, two
+bins of 9.4 MHz), flat and short waveforms, which must fail, and the whole
+search on a stand-in oscillator whose codes are known by hand.
+
+``blocks/ilpa/benches/freerun.sp`` runs the search, then the chosen code
+free for 240 periods, and prints ``freq_mhz`` and ``eq3_error_pct``
+against eq. (3) at tt from the sizing. It prints neither where the stage
+does not run free, so that the row fails. The row reads tt only.
+
+The bench runs at tt in ``signoff run signoff/ilpa.toml``. In the signoff
+run of the TopMetal1-shunted L_t no code ran free there (growth of 0.37 to
+0.51 in the search, against 1.1), so the search fell back to the driven rule
+and chose code 5, whose 240 free periods ended with a growth of 0.0015, and
+the bench printed no frequency. ``signoff sim signoff/ilpa.toml freerun
+--corner NAME --schematic`` runs it at another corner, where its
+eq3_error_pct is taken against eq. (3) at tt, which the row does not read.
+At the corners other than tt the table gives the code and frequency that
+the trim search of the fft, drain and lock benches found in the same
+signoff run.
+
+.. csv-table::
+   :header: corner, code, chosen by, free-running frequency in the search (MHz), eq. (3) (MHz), start-up margin at the code (sizing), schematic runs free, sizing's transient check runs free
+
+   tt,      5, driven, does not run free, 4385, 0.75, no,  no
+   ss_hot,  4, driven, does not run free, 4225, 0.23, no,  no
+   ss_cold, 3, free,   2404.0,            4524, 1.43, yes, "yes, 2427 MHz at code 3"
+   ff_cold, 2, free,   2400.0,            4542, 2.04, yes, "yes, 2404 MHz at code 2"
+   ff_hot,  3, driven, does not run free, 4241, 0.29, no,  no
+
+At ss_cold and ff_cold the free-running frequency is about 47 % below the
+corner's eq. (3), against the row's 10 %, and at tt there is none, so
+freerun_eq3_pct stays listed (review finding R5). An earlier run of the
+bench at tt, with the search's windows of 128 and 96 periods, took 8 min
+2 s, past the 8 minutes that the plan allows one run.
+
+The fft and drain benches
+-------------------------
+
+The fft and drain benches measure the stage as the specification asks, on
+the block's schematic at every corner. Each runs the trim search, then the
+locked steady state at the chosen code, 2.4 GHz and -6 dBm available from
+50 ohm, for 16 periods of settling and 32 measured periods at 64 points a
+period (``benches/lib/locked.ctl``). The locked run starts from the .ic
+values that ``make sizing`` writes into ``blocks/ilpa/benches/start.ic``:
+VDDPA and VDDH below their sources by the bond wire's DC drop, and the gate
+and L_t's bias node at the gate's mean in the sizing's transient check at
+the chosen code. The bias node settles through the 2 kohm rppd and the
+30 pF bias capacitor with a time constant of about 120 ns, so a start from
+the operating point would drift by 0.1 dB and 1.5 % of the PA current over
+the first 200 periods. A deck alone cannot tell ss_hot from ff_hot, whose
+parameters are the same, so both benches run as signoff commands
+(``blocks/ilpa/benches/run.tcl fft`` or ``drain``), which write the deck
+``fft.sp`` or ``drain.sp`` into the run folder with the corner's .ic line,
+run ngspice on one thread and measure the waveform that it writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - ``pout_dbm``
+     - fundamental at RFOUT into the 50 ohm load, from the bin of a coherent
+       transform over the 32 periods (whole periods, no window function)
+   * - ``de_pct``
+     - Pout over VDDPA times the feed spiral's own DC current (review
+       finding G3); the bench stops when that current and VDDPA's differ
+       by more than 1 %, because VDDPA feeds nothing else in this block
+   * - ``pae_pct``
+     - Pout less the 0.251 mW available at the input, over the DC power of
+       every source of the bench: VDDPA, VDDH, EN_BIAS, EN_INJ and TRIM0 to
+       TRIM2
+   * - ``h2_dbc``
+     - second harmonic at RFOUT against the fundamental
+   * - ``i_preamp_ma``
+     - VDDH's DC current in the locked state less VDDH's current in an
+       operating point with EN_INJ low at the same code, which is what
+       EN_INJ turns on
+   * - ``de_error_pct``
+     - DE from the time average of v*i at the load against DE from the
+       fundamental, relative, in %
+   * - ``vd_peak_v``, ``vdg_peak_v``
+     - largest drain voltage and drain-to-gate voltage of the switch, the
+       worse of the chosen code and code 000
+   * - ``zvs_pct``
+     - drain voltage at turn-on over the drain's peak, at the chosen code,
+       the worst period. Turn-on is the gate's rising crossing of its own
+       mean, which is L_t's bias node, the level at which the switch carries
+       its quiescent current
+   * - ``trim_v_peak_v``
+     - largest drain-to-source or drain-to-gate voltage of the three trim
+       switches (drain on the trim capacitor's plate, gate on TRIMn), the
+       worse of the chosen code and code 000 (review finding R8)
+
+The peaks are maxima of signed differences, drain less source or gate. An
+on trim switch has its gate at VDDH and its drain near VSS, which is a
+gate-to-drain stress that the rows do not read.
+
+Both benches print no figure of the locked state unless RFOUT follows the
+input. The 32 periods are cut into quarters, and the phase of each
+quarter's fundamental against the source must move by less than 3 degrees
+in all from quarter to quarter, with every quarter's fundamental within
+1 dB of the whole window's. A stage 1 MHz off the carrier moves 3.6
+degrees over the three steps. At ss_hot and ff_hot, where the stage is driven, this is
+the check that the bench makes. Code 000 in the drain bench is a stress
+case, and its waveform is not held to the input.
+
+The tests ``bench_fft_*`` and ``bench_drain_*`` run the measurement on
+made-up waveform files. They hold Pout, DE, PAE, the harmonic, the
+preamplifier current and the agreement to hand figures, Pout of a pure sine
+to the mean of v squared over R within 1e-6, and both FFT figures of a
+waveform with three harmonics to numpy's FFT of the same file
+(``tests/cases/bench_fft_numpy.py``) within 1e-6 dB. A stage 10 MHz off the
+carrier, phase drifts of 2.9 and 3.1 degrees, a last quarter 0.95 and
+1.04 dB above the rest, and a feed 0.99 and 1.04 % off VDDPA each land on
+their side of the limit. The drain figures are held to a hand waveform with
+a known peak and turn-on instant, and to the same waveform with the gate
+turned over, which moves turn-on to the drain's peak. The trim peak and
+the worse of two codes are checked in both orders, and missing, garbled
+and short waveform files, a start file without the corner and a run
+outside signoff all fail.
+
+Figures on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of the two tables comes from the signoff run of the
+TopMetal1-shunted L_t on the committed schematic (ngspice-45, 8 cores). The
+benches chose the sizing's code by the sizing's rule at every corner but
+ss_cold, where the search chose code 3 and the sizing's transient check
+code 4 (see The trim search and the freerun bench).
+
+.. csv-table:: fft bench
+   :header: corner, "code, rule", Pout (dBm), DE (%), PAE (%), H2 (dBc), preamplifier (mA), DE agreement (%), feed (mA), drift (deg)
+
+   tt,      "5, driven", 10.66, 48.75, 32.23, -22.2, 3.39, 1.35, 26.52, 0.28
+   ss_hot,  "4, driven", 8.06,  33.39, 21.23, -24.6, 3.20, 0.75, 21.29, 0.05
+   ss_cold, "3, free",   10.54, 48.87, 32.55, -23.8, 3.54, 1.67, 25.76, 1.52
+   ff_cold, "2, free",   11.46, 53.45, 33.79, -23.2, 3.92, 1.65, 29.07, 1.50
+   ff_hot,  "3, driven", 8.60,  35.35, 22.66, -23.9, 3.39, 0.83, 22.80, 0.11
+
+.. csv-table:: drain bench (peaks are the worse of the chosen code and code 000)
+   :header: corner, drain peak (V), drain to gate (V), zvs at the chosen code (%), trim switch peak (V), drain peak at code 000 (V)
+
+   tt,      2.42, 2.54, 37.3, 1.76, 2.20
+   ss_hot,  1.86, 1.55, 49.6, 1.52, 1.71
+   ss_cold, 2.53, 2.28, 37.4, 1.59, 2.26
+   ff_cold, 2.77, 2.79, 31.2, 1.97, 2.62
+   ff_hot,  1.95, 1.83, 47.2, 1.59, 1.85
+
+Pout holds at every corner with more than the 1 dB in hand (8.06 dBm at
+ss_hot against 5). DE holds at every corner, and at ss_hot, the least, by
+3.39 points, which covers the 3 points that the row's margin asks and the 2
+of review finding R6. PAE misses 25 % at ss_hot and ff_hot, with 21.23 and
+22.66 % (the sizing document, section The gate tank's loss and G1, and the
+record of attempts, section PAE at 125 C). The drain peaks at 2.77 V at
+ff_cold against 3.3 V, and the agreement of the two DE figures is within
+1.67 % against 2 %, the worst at ss_cold, where the harmonics are highest.
+Of the stretch rows, the drain-to-gate and trim switch peaks hold 3.0 V
+with 0.21 V and 1.03 V to spare, and H2 (-22.2 to -24.6 dBc against -30)
+and zvs (31 to 50 % against 10) miss, because the switch conducts for more
+than half the period at this bias (ARLIC architecture, section Power
+stage). At ss_cold and ff_cold, where the stage runs free and the injection
+pulls it in, the phase still moves by 1.5 degrees over the window, the slow
+settling of the bias node from the sizing's start, which the schematic's
+EN_BIAS switch moves by a few mV.
+
+The bench agrees with the sizing's transient check, which has no EN_BIAS
+switches and ideal levels on the trim gates, within 0.9 points of PAE and
+0.3 points of DE at the four corners where both chose the same code (33.39
+against 33.5 % DE and 21.23 against 21.4 % PAE at ss_hot, 53.45 against
+53.7 % and 33.79 against 34.6 % at ff_cold), so the sizing needed no
+mending for review findings R1, R6 and G4. At ss_cold the bench gives
+48.87 % DE and 32.55 % PAE at code 3, against the check's 51.1 and 35.1 %
+at code 4. With one netlist, ss_hot gives 21.23 % and ff_cold 33.79 % of
+PAE against the 25 % of R1, ff_cold draws 29.07 mA through the feed against
+the regulator's 30 mA and agrees within 1.65 %, and the preamplifier draws
+3.20 mA at ss_hot and 3.92 mA at ff_cold, 1.22 times apart against R1's 1.3.
+
+Switch faults
+~~~~~~~~~~~~~
+
+``tests/cases/switch_halved.patch`` halves the switch from 90 to 45 fingers
+in ``blocks/ilpa/ilpa.params`` and in the drawn switch, whose strap current
+and committed schematic it changes to match, because the sizing and the
+switch's build refuse them otherwise. signoff plants it in a copy, where
+``make schematic-ilpa`` writes the block's schematic again from the sizing,
+and runs the fft bench at every corner. The faults ``switch_halved_pout``
+and ``switch_halved_de`` were caught in the signoff run of the
+TopMetal1-shunted L_t, at ss_hot, with 4.51 dBm against 5 and 23.92 %
+against 30. The sizing retunes the drain network and the gate tank around
+the smaller switch, so the output at ss_hot falls by 3.6 dB rather than 6.
+The design is unchanged by the faults.
+
+Run times
+~~~~~~~~~
+
+The CI time document gives the present times of every part, held to two
+cores, and the budget of the parts still to come. Each bench run is one
+ngspice thread. The times are wall times of the
+timed ``signoff run signoff/ilpa.toml`` with the lock bench on the 8-core
+machine, with eight runs at once. At 125 C and at tt the search makes all
+16 runs, 576 periods at 32 points a period, and the locked state adds 48
+periods at 64.
+
+.. csv-table::
+   :header: check or run, wall time
+
+   "fft, one corner", 85 s (ff_cold) to 143 s (tt)
+   "drain, one corner", 110 s (ff_cold) to 160 s (tt)
+   "lock, one corner", 239 s (ss_cold) to 340 s (ff_hot)
+   freerun at tt, 232 s
+   "spec, 16 runs", 512 s
+   "faults, 3 rebuilds, 10 fft runs and 2 lock runs", 354 s
+   whole ``signoff run signoff/ilpa.toml``, 867 s
+
+The signoff run of the TopMetal1-shunted L_t, on the same machine, spent
+601 s in its spec check and 381 s in its faults, with 79.3 minutes of user
+CPU in all.
+
+``.ci/run`` on a clean clone with an empty HOME took 27 min 40 s on the
+same machine with the lock bench and its fault, against the 30 minutes
+planned: the prims configuration's lvs 15 s, drc 64 s, pex 168 s and
+faults 72 s, the ilpa configuration's spec 416 s and faults 306 s, and
+``make test``, with its full sizing, most of the remaining 9 to 10
+minutes. Each check's time is the one that signoff printed in that run.
+In that run ``lock_standin_free`` failed while the runner reported no
+failure, because a test's own variable named ``failed`` reset the count;
+the counts now live in a namespace of their own (``tests/harness.test.tcl``),
+and the case is listed in signoff/pending.
+
+The lock bench
+--------------
+
+The lock bench measures the locking range at the code that the trim search
+chooses, and so at the code that the fft bench judges. It runs as a signoff
+command (``blocks/ilpa/benches/run.tcl lock``) because each step is a run of
+its own: ``lock.sp`` makes the search, then ``lock_step.sp`` drives the
+chosen code at one injection frequency, -6 dBm available, from the corner's
+.ic start, for 16 periods of settling and 16 measured periods at 64 points a
+period of that frequency. A step counts as locked when the phase of RFOUT
+against the source moves by less than 3 degrees from quarter to quarter of
+the measured periods, every quarter's fundamental stays within 1 dB of the
+whole window's, and the fundamental is within 1 dB of the one at 2.4 GHz.
+With 16 measured periods a stage 1.7 MHz off the input moves the 3 degrees.
+
+The bench first drives 2.4 GHz, whose fundamental is the reference and which
+must itself follow. Where the chosen code runs free, the stage must then
+lock at the code's own free-running frequency from the search, and only
+then is each edge searched outward from there. A stage that does not
+oscillate but amplifies would follow the input everywhere, so where the
+code does not run free the bench prints no lock figures (review finding
+R9) and searches outward from 2.4 GHz for ``follow_low_mhz`` and
+``follow_high_mhz``, the band over which the output follows the input in
+phase within 1 dB of its power at 2.4 GHz. No row reads that band.
+
+Each edge search (``edges.tcl``) checks both ends of its bracket first, the
+inner end locked and the outer end 160 MHz further out not locked. An outer
+end that still locks moves the bracket out and doubles it, at most twice,
+and a bracket that locks at its widest leaves the edge unmeasured, never
+bisected. The bisection then takes as many steps as bring the bracket under
+10 MHz (four from 160 MHz), and the edge is the last frequency that locked,
+so the measured range is never wider than the true one by the bench's
+criterion (review finding G5). The bench prints ``low_mhz``,
+``high_mhz``, ``range_mhz``, ``code`` and, beside them, eq. (4) of the
+injection-locked Class-E paper (section III) in the sizing's form, with
+the injected current and the tank's capacitance and Q that the sizing finds
+at the chosen code (``blocks/ilpa/benches/tank.txt``, written by ``make
+sizing``) and the gate swing of the locked step at the free-running
+frequency. ``injection_ratio`` is I_inj over I_osc, I_osc being the current
+that this swing drives through the tank's loss.
+
+The tests ``lock_*`` and ``edges_*`` hold the step's phase drift to a hand
+figure for an output 1 MHz off the input (1.8 degrees) and at no offset,
+the power criterion at 0.9, 1.1 and 2 dB below the reference, a 2 MHz beat,
+the edge search on made-up responses with unequal edges in both orders and
+on Adler's phase drift at an injection ratio of 5 (edges 183 MHz below and
+231 MHz above 2.4 GHz, both found within 10 MHz), a bracket whose outer end
+locks, which is widened and then refused, eq. (4) and the ratio against a
+hand figure, and missing and garbled waveforms. They run the whole bench on
+the trim search's stand-in oscillator: running free at code 3 it locks
+over 20 MHz, against 22.9 MHz by Adler's form for its 0.317 mA into a 500
+ohm tank with a Q of 33 and 0.5 V of swing, and with 10 ohm in series with
+its inductor, which stops the oscillation, it prints the follow band and no
+lock figures. The stand-in grows and pulls in slowly, so its steps settle
+for 240 periods in the test.
+
+.. csv-table:: lock bench on the schematic (the signoff run of the TopMetal1-shunted L_t)
+   :header: corner, code, runs free, lock or follow band (MHz), range (MHz), eq. (4) (MHz), I_inj / I_osc, steps
+
+   tt,      5, no,  follows 2260 to 2600,     none, ,    ,     13
+   ss_hot,  4, no,  follows 2270 to 2620,     none, ,    ,     13
+   ss_cold, 3, yes, locks 2324.04 to 2514.04, 190,  393, 2.76, 12
+   ff_cold, 2, yes, locks 2290.02 to 2770.02, 480,  361, 2.92, 14
+   ff_hot,  3, no,  follows 2250 to 2610,     none, ,    ,     13
+
+Where the stage runs free the range holds the rows with room: 190 and
+480 MHz against 100, and 2.4 GHz lies 76 MHz inside the lower edge and
+114 MHz inside the upper one at ss_cold. The injection ratio is 2.8 to
+2.9, so the stage is injection-dominated there, as the plan expected, and
+Adler's form of eq. (4) has no real value. The sizing's linear form gives
+393 and 361 MHz, about twice the measured range at ss_cold and three
+quarters of it at ff_cold, where the range reaches up to 2770 MHz, because
+at that corner the switch is driven hardest and the output holds within
+1 dB over a wide band. The hand figures' eq. (4), at the 5.5 mA that the
+parameters assume, gives 330 MHz at ss_cold and 294 MHz at ff_cold.
+
+At tt and at 125 C the chosen code does not run free, so the bench prints
+the band over which the output follows the input, within 2250 to 2620 MHz
+at every one of those corners, and the lock rows have no figure there.
+They stay listed in signoff/pending with attempts 8 to 10 (the record of
+attempts, section Running free at 125 C) and the gate tank study of the
+sizing document (section The gate tank's loss and G1).
+
+Gate capacitor fault
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/cases/gate_cap_doubled.patch`` makes the schematic's generator add
+a cap_cmim from the gate to VSS equal to the tank's whole capacitance at tt
+at the hand model's code (3.44 pF, code 0), and signoff writes the schematic again with
+``make schematic-ilpa`` in its copy. The locked lock rows stay unmet at tt
+and 125 C, so the fault aims at a binding row of the project's own in
+``signoff/ilpa.toml``, lock_high_free_mhz, which reads lock.high_mhz at
+ss_cold and ff_cold, the corners where the stage runs free on the
+schematic (review finding D2). The plan named tt as well, but the stage
+does not run free there, so the row could not pass without the fault. In
+the signoff run of the TopMetal1-shunted L_t the fault was caught. With the
+tank doubled the search chose code 0, which ran free at 1884.9 MHz at
+ss_cold and 1849.8 MHz at ff_cold, the stage did not lock at that
+frequency, and the bench printed no lock figures, so the row had no
+figure.

@@ -20,7 +20,7 @@ stops the build with a message that names the key and its range.
 | cmim_array | rows, columns, unit_size, spacing | yes |
 | rppd | segments, width, length | yes |
 | guard_ntap | inner_width, inner_height, ring_width | yes |
-| inductor | turns, width, spacing, inner_diameter, shield | yes |
+| inductor | turns, width, spacing, inner_diameter, shield, tm1_shunt (0 when left out) | yes |
 | pair | type, fingers, finger_width, length, dummies | yes |
 | mirror | type, ratio, unit_fingers, finger_width, length, density_ua_um | yes |
 
@@ -29,7 +29,7 @@ their schematics, written from the dict by `scripts/write_schematic.tcl`
 apart from the layout, are in `prims/*.spice`. The inductor cells also
 carry their extracted netlists there (`prims/*.ext.spice`), because Magic
 can't extract a spiral; the model they use is `models/inductor.lib`
-(doc/inductor.rst).
+(Spiral inductor model).
 Besides a smallest and a largest cell of each primitive, `switch_ilpa` is
 the transmitter stage's own power switch, 90 fingers of 10 um at
 L = 0.45 um, whose extraction gives the stage's sizing its drain
@@ -64,9 +64,12 @@ is missing. `make layout` draws only the layouts, and `make guard` runs
 our guard-ring and shield check `rules/guard.py` on the drawn cells.
 `make sizing` runs the sizing of the transmitter stage,
 `blocks/ilpa/sizing.tcl` with its parameters in `blocks/ilpa/ilpa.params`,
-at every corner of `signoff/ilpa.limits.toml` (doc/ilpa.rst): the hand
-figures, a bench of the preamplifier alone, then short transient runs of
-the whole stage with the preamplifier as devices. Its report,
+at every corner of `signoff/ilpa.limits.toml` (Injection-locked Class-E
+stage: sizing, sections Hand figures at every corner, The preamplifier,
+The transient check and The gate tank's loss and G1): the hand figures, a
+bench of the preamplifier alone, short transient runs of the whole stage
+with the preamplifier as devices, and AC runs of the block that take the
+gate tank's loss apart element by element. Its report,
 `blocks/ilpa/sizing_report.txt`, ends with a MISS line for each target
 that the design does not meet yet. Its ngspice runs go in parallel, one a
 core; `ARLIC_WORKERS` sets how many. It also writes
@@ -79,7 +82,8 @@ change to the sizing's inputs needs `make sizing` before it is committed.
 `make schematic-ilpa` writes the stage's schematic `blocks/ilpa/ilpa.spice`
 from the sizing. `make mismatch` runs the mirror and pair benches of
 `signoff/prims.toml` as a Monte Carlo of 100 fixed-seed samples with the
-kit's mismatch models, outside CI (doc/primitives.rst gives the sigmas).
+kit's mismatch models, outside CI (Layout primitives, section Figures,
+gives the sigmas).
 
 What is not met yet is listed, with its reason, in `signoff/pending`, which
 CI prints. The specification tables in `signoff/*.limits.toml` are locked
