@@ -11,7 +11,8 @@ tran 6.5104166666667e-12 2e-8 6.6666666666667e-9 6.5104166666667e-12
 
 * columns in the order of blocks/ilpa/benches/locked.tcl
 set locked_plot = $curplot
-let feed = i(l.xdut.xfeed.ll2)
+* the feed spiral's current in the sign of a supply's, as VDDPA's column
+let feed = -i(l.xdut.xfeed.l2)
 linearize v(rfout) v(xdut.drain) v(xdut.gate) feed v(pa_supply) i(vvdd) v(h_supply) i(vvddh) v(en_bias) i(ven_bias) v(en_inj) i(ven_inj) v(trim0) i(vtrim0) v(trim1) i(vtrim1) v(trim2) i(vtrim2) v(xdut.plate0) v(xdut.plate1) v(xdut.plate2)
 wrdata $locked_wave v(rfout) v(xdut.drain) v(xdut.gate) feed v(pa_supply) i(vvdd) v(h_supply) i(vvddh) v(en_bias) i(ven_bias) v(en_inj) i(ven_inj) v(trim0) i(vtrim0) v(trim1) i(vtrim1) v(trim2) i(vtrim2) v(xdut.plate0) v(xdut.plate1) v(xdut.plate2)
 set locked_lin_plot = $curplot
