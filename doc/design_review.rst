@@ -693,11 +693,12 @@ check shows for each.
        gate tank's impedance, printing the injected fundamental current and
        the VDDH power.
      - Passed for the bench. The preamplifier has an input L-match into a
-       gain inverter whose output a spiral tunes, and a driver inverter
-       behind a 0.45 pF coupling capacitor. Alone, into the gate tank's
-       loss at each corner, it injects 4.01 to 5.10 mA for 7.85 to
-       11.37 mW of VDDH, 0.56 mA per mW at ss_hot, within the spread of the
-       plan's study (the sizing document, section The preamplifier).
+       first inverter whose output a spiral tunes, and a driver inverter
+       whose output a spiral tunes behind a 0.306 pF coupling capacitor,
+       each device's gate biased apart so that it conducts near its own
+       peak. Alone, into the gate tank's loss at each corner, it injects
+       3.76 to 5.23 mA for 6.43 to 9.49 mW of VDDH, 0.77 mA per mW at
+       ss_hot (the sizing document, section The preamplifier).
    * - G3
      - A preamplifier that returns its current into VDDPA has too little
        headroom for a stack of four devices at ss_hot, and widening them
@@ -722,15 +723,18 @@ check shows for each.
      - The transient check at ff_cold with the preamplifier as devices,
        printing harmonics, PA current and the drain and drain-to-gate peaks,
        and the crossing at ff, -40 C and 3.6 V.
-     - Passed in the transient check, open for the crossing run. At
+     - Failed for the injection's spread, open for the crossing run. At
        ff_cold with VDDH at 3.6 V the preamplifier as devices injects
-       9.40 mA, 1.58 times its 5.96 mA at ss_hot, and the stage gives a
-       total over fundamental of 1.0159 (ss_cold's 1.0171 is the highest),
-       29.41 mA of PA current and a drain peak of 2.78 V with 2.77 V from
-       drain to gate, each within its limit (1.02, 30 mA, 3.3 V, the model
-       card's 3.0 V), so no amplitude control or falling bias was added.
-       The fft and drain benches on the schematic give 1.65 %, 29.07 mA,
-       2.77 V and 2.79 V there. The crossing run is not built.
+       13.67 mA, 2.03 times its 6.74 mA at ss_hot (the split-biased driver
+       has more gain at the cold corners and swings rail to rail there).
+       The stage still gives a total over fundamental of 1.0162, 28.55 mA
+       of PA current and a drain peak of 2.76 V at ff_cold, within their
+       limits, but 3.13 V from drain to gate, past the model card's 3.0 V
+       (a stretch row; the drain bench on the schematic gives 3.10 V). The
+       fft and drain benches on the schematic give 1.64 %, 28.26 mA of
+       feed current, 2.75 V and 3.10 V there. The amplitude control is the
+       regulated preamplifier rail of H1, not built yet; the crossing run is
+       not built.
    * - G5
      - With 3 to 4 mA of injection, I_inj/I_osc is about 1 to 5 where the
        stage runs free. Adler's form of eq. (4) then has no real value, and
@@ -775,20 +779,26 @@ measured figures.
        at every corner, with a lower rail or a cascode as the remedy.
      - The preamplifier bench and the transient check print every
        preamplifier device's peaks at every corner.
-     - Open. The driver of the finding is not built, and no check reads the
-       preamplifier's devices yet.
+     - Failed, printed. The driver is built, and the bench and the
+       transient check print every device's peaks (sizing document, section
+       Five corners in the transient check). With the preamplifier on VDDH
+       the driver's ``|Vgd|`` reaches 3.80 V at tt, 3.69 V at ss_cold and 4.28 V
+       at ff_cold; the hot corners hold (3.17 and 3.06 V). Three attempts
+       (record of attempts, section The gate drive redesign) did not hold
+       it; an ideal 3.0 V rail does, and needs a set point that is flat over
+       temperature.
    * - H2
      - An aim of 1.2 mA per mW does not reach 25 % at ss_hot, where the
        stage needed 5.6 mA of injection and 25 % left 2.8 mW.
      - The aim is set from the budget: the sizing prints the injection
        needed, the budgets for 25 % and 27 % and the mA per mW that fit them.
      - The sizing's printout at ss_hot and ff_hot, and fft pae_pct.
-     - Printed, PAE open. ``make sizing`` on the committed parameters, with
-       L_t now shunted by TopMetal1, needs 5.24 mA in phase at ss_hot and
-       5.29 mA at ff_hot, within budgets of 5.40 and 7.40 mW for 25 % and
-       3.55 and 5.31 mW for 27 %, so 0.97 and 1.47 mA per mW at ss_hot. The
-       preamplifier gives 0.56, and PAE is 21.4 % at ss_hot and 22.8 % at
-       ff_hot in the transient check.
+     - Printed; 25 % met in the transient check, 27 % not. ``make sizing``
+       on the committed parameters, with the split-biased preamplifier and
+       the bias that rises with temperature, needs 5.60 mA in phase at
+       ss_hot and 5.87 mA at ff_hot, within budgets of 8.13 and 10.12 mW for
+       25 % and 5.90 and 7.68 mW for 27 %. The preamplifier draws 7.17 and
+       7.68 mW, and PAE is 25.8 % at ss_hot and 27.0 % at ff_hot.
    * - H3
      - A bias that rises to 45 uA/um at 125 C draws 40.5 mA of quiescent
        current in a 900 um switch, undriven in the start state and through
@@ -796,9 +806,11 @@ measured figures.
      - The PA's quiescent and operating currents stay within 30 mA at all
        five corners, and the reference's slope is set by that.
      - The transient check prints both currents at every corner.
-     - Open. The bias is still the rppd-fed mirror (15.4 to 22.0 mA of
-       quiescent current over the corners in the sizing's devices deck), and
-       the rising bias is not built.
+     - Passed in the transient check. A constant-gm reference of plain
+       devices and rppd feeds the replica; the quiescent current is 15.7 mA
+       at ss_cold, 16.3 at ff_cold, 19.3 at tt and 23.2 to 23.4 at the hot
+       corners, and the operating current at most 28.55 mA (ff_cold). It
+       settles within 1 % 67 to 161 ns after EN_BIAS.
    * - H4
      - 45 minutes on two cores does not fit the plan's table of 35 us of
        simulation at 0.34 s per ns, about 198 core-minutes.
@@ -825,7 +837,10 @@ measured figures.
        coupling branch (about 2 % each). At tt code 5, free, -G1 / omega
        C_tank is 0.0818 and Q_tank 9.34, a margin of 0.76; L_t's own Q of
        13.2 caps it at 1.08, and 1.2 needs 1.57 times today's -G1 / omega
-       C_tank. The stage still does not run free at tt.
+       C_tank. The stage still does not run free at tt. The redesign's
+       attempts at tt (record of attempts, section The gate drive redesign)
+       reach 1.2 only at code 0 with a higher bias and a drain-to-gate
+       capacitor together, where the bank no longer reaches 2.4 GHz.
 
 Keeping this table
 ------------------
@@ -834,7 +849,8 @@ This table is kept with the design, and a row's status changes to passed or
 failed only when its part is built and its test runs. The sizing with its
 transient check, the inductor model and the preamplifier as devices have
 moved R4, R6, R7, case 2, D1, D3, F1 to F4 and G1 to G4 as far as the sizing
-reaches, and the gate tank study moved H2 and H5. The fft and drain
+reaches, the gate tank study moved H2 and H5, and the gate drive redesign
+moved G2, G4 and H1 to H3. The fft and drain
 benches and the switch faults moved R1, R6, R8,
 D1, F1, G3 and G4 on the schematic, and the lock bench and its fault moved
 R9, D2 and G5; the layout will move them again. The enable and standby

@@ -9,7 +9,8 @@ gate capacitance, the preamplifier's coupling capacitor and a three-bit trim
 bank. The preamplifier injects the RF input into that tank, so the stage locks
 to the input where it runs free and works as an injection-driven amplifier
 where it does not. L_t returns to a bias node held at RF ground by a cap_cmim,
-and a mirror of plain devices from VDDH sets the bias node.
+and a constant-gm reference of plain devices and rppd sets the bias node
+through a replica of the switch's finger.
 
 ``blocks/ilpa/sizing.tcl`` sizes the stage from ``blocks/ilpa/ilpa.params``
 and from device values that its own ngspice decks (``blocks/ilpa/sizing/``)
@@ -23,12 +24,14 @@ are committed, and each carries a sha256 digest of every file that the run
 reads: its own code and decks, the parameters, the drawn switch's dict and
 the library that draws it, ``models/inductor.lib``, the locked corner table,
 and the names and sizes of the kit's model files. The whole run is
-characterisation and stays out of ``make test``, which takes about 25
-core-minutes less that way. ``tests/sizing.test.tcl`` fails when a recorded
-digest no longer matches the inputs, judges the design's MISS lines from the
-committed report, and keeps the unit tests of the sizing on short decks.
-A run with ``--params`` or ``--corners`` writes its report under its run
-folder only and leaves the committed files alone.
+characterisation and stays out of ``make test``. ``tests/sizing.test.tcl``
+fails when a recorded digest no longer matches the inputs, judges the
+design's MISS lines from the committed report, and keeps the unit tests of
+the sizing on short decks. A run with ``--params`` or ``--corners`` writes
+its report under its run folder only and leaves the committed files alone.
+Every figure in this document comes from ``make sizing`` on the committed
+parameters (ngspice-45, the kit's corner libraries), the same run that
+``tests/sizing.test.tcl`` makes, unless it names another run.
 
 The attempts and studies that led to this design, each figure with the run
 that made it, are kept in a document of their own, Injection-locked Class-E
@@ -45,9 +48,11 @@ The code is split along its steps:
    ``network.tcl``, "the load network, the filter and the gate tank at tt"
    ``figures.tcl``, "eq. (2) to (4), the start-up margin and the trim at every corner"
    ``waveform.tcl``, "the figures of a transient run, read from its waveform"
-   ``preamp.tcl``, "the preamplifier as devices, written as its own subcircuit"
+   ``peaks.tcl``, "device peaks, and the PA's current against the regulator"
+   ``preamp.tcl``, "the preamplifier as devices, written as its own subcircuit, and the devices whose peaks are checked"
    ``preamp_bench.tcl``, "the bench of the preamplifier alone, its figures and their spread"
    ``transient.tcl``, "the transient decks, the free and driven runs and the choice of code"
+   ``reference.tcl``, "the bias reference's start-up and settling at every corner"
    ``report.tcl``, "the report, and the list of targets missed"
    ``schematic.tcl``, "the command that writes the block's schematic, and the sizing figures for the benches"
    ``cell.tcl``, "the block's netlist, for the schematic and for the gate tank study"
@@ -56,6 +61,7 @@ The code is split along its steps:
    ``gate_budget.tcl``, "the gate tank's loss, element by element, from AC runs of the block"
    ``feedback.tcl``, G1 against an added drain-to-gate capacitor beside its first-order figure
    ``study_report.tcl``, "the study's part of the report: eq. (3), the loss budget, the feedback study and the gate drive needed"
+   ``bias_reference.spice``, "the switch's bias reference drawn in SPICE, the subcircuit ilpa_bias_ref, which the decks and the schematic include as it stands"
 
 What the sizing measures
 ------------------------
@@ -63,16 +69,17 @@ What the sizing measures
 .. csv-table::
    :header: deck, circuit, figures
 
-   ``bias.sp``, "one replica finger fed with the quiescent density, tt only", "the replica's gate voltage, from which the mirror's rppd is sized"
-   ``devices.sp``, "the switch finger by finger at the bias that the rppd-fed replica sets, a threshold finger, one trim finger", "bias voltage, reference and quiescent current, threshold (100 nA x W / L), gate C and G, gm and Cgd from an AC run at 2.4 GHz, on-resistance, trim finger on-resistance"
+   ``bias.sp``, "the bias reference into one replica finger, tt only", "the replica's voltage and current, the reference's whole current from VDDH, and that current with EN_BIAS low"
+   ``devices.sp``, "the switch finger by finger at the bias that the reference and its replica set, a threshold finger, one trim finger", "bias voltage, reference and quiescent current, threshold (100 nA x W / L), gate C and G, gm and Cgd from an AC run at 2.4 GHz, on-resistance, trim finger on-resistance"
    ``drain.sp``, "the extracted switch_ilpa cell and the switch as written, gates off", "drain capacitance at VDDPA, and a trim finger's at its 1.2 V hold"
    ``passives.sp``, two cap_cmim squares and the four spirals through ``models/inductor.lib``, "MIM area and edge terms, each spiral's L and R at 2.4 GHz and its DC R"
-   ``stage.sp``, "the switch with the bias mirror, the supplies through their bond wires, the decoupling and the whole load network, L_t removed, the gate driven through an AC source on the bias", "G1 and the input capacitance at 2.4 GHz, and G1 from 2.4 to 20 GHz"
+   ``stage.sp``, "the switch with the bias reference, the supplies through their bond wires, the decoupling and the whole load network, L_t removed, the gate driven through an AC source on the bias", "G1 and the input capacitance at 2.4 GHz, and G1 from 2.4 to 20 GHz"
    ``beyond.sp``, "the load network without the drain's shunt, driven at the drain", "the series equivalent R and L_X from 2.4 to 20 GHz, for eq. (2) and (3)"
    ``gate.sp``, "the block's netlist with 1 A into the gate and a probe on each branch (see The gate tank's loss and G1)", "the gate's admittance and each branch's, at 2.4 GHz"
    ``feedback.sp``, "``stage.sp`` with a drain-to-gate cap_cmim, then the gate at AC ground and 1 A into the drain", "G1, the drain's impedance and the reverse Cgd"
-   ``preamp.sp``, "the preamplifier alone from VDDH, -6 dBm available at RFIN from 50 ohm, into a resistor for the gate tank (see The preamplifier)", "the injected fundamental, the VDDH power, the quiescent current and the standby current with EN_INJ low"
-   ``transient.sp``, the whole stage with the preamplifier (see The transient check), "the waveforms of the load, drain, gate, feed current, both supply currents, the preamplifier's VDDH current and the current it injects"
+   ``reference.sp``, "the bias reference into the replica, the 2 kohm rppd, the bias capacitor and the switch, EN_BIAS rising at 10 ns in a run of 1 us (see Bias and supplies)", "the switch's quiescent current over time"
+   ``preamp.sp``, "the preamplifier alone from VDDH, -6 dBm available at RFIN from 50 ohm, into a resistor for the gate tank (see The preamplifier)", "the injected fundamental, the VDDH power, the quiescent current, the standby current with EN_INJ low and the device peaks"
+   ``transient.sp``, the whole stage with the preamplifier (see The transient check), "the waveforms of the load, drain, gate, feed current, both supply currents, the preamplifier's VDDH current, the current it injects and the preamplifier's internal nodes"
 
 The drain capacitance is that of switch_ilpa, the stage's own switch drawn
 as a primitive cell and extracted by signoff with its wiring. Its fingers
@@ -142,14 +149,42 @@ is the drain load with no reactance.
 Bias and supplies
 -----------------
 
-The bias mirror is an rppd from VDDH into a one-finger replica of the
-switch, 2 um wide, and a 2 kohm rppd from the replica to L_t's bias node,
-which the 30 pF bias capacitor holds. The reference rppd is sized at tt
-for the quiescent density, and at the other corners the current follows
-VDDH, the rppd corner and the replica, as plain devices do. Each off trim
-switch's drain is held at 1.2 V through a 100 kohm rppd from a divider of
-two rppd across VDDH, which draws 10 uA at tt. VDDPA and VDDH each come
-through 1 nH and 0.1 ohm, with 20 pF and 5 pF of cap_cmim on the block.
+The switch's bias comes from ilpa_bias_ref, a constant-gm reference of plain
+sg13_hv devices and rppd whose current rises with temperature. Its core, a
+beta multiplier of 10 um NMOS fingers at L = 1 um over an rppd, feeds the 2
+um replica of the switch's finger through a mirror of 2 um PMOS fingers, and
+a 2 kohm rppd runs from the replica to L_t's bias node, which the 30 pF bias
+capacitor holds. A start-up circuit kicks the core at every enable, and a
+start-up boost sources extra current into the replica node until a 1/30 copy
+of the 2 kohm rppd, the bias capacitor and the switch's gate reaches the
+replica's target voltage. The boost must therefore follow the ``bias`` entry
+of the parameters. At tt the replica sits at 1.007 V with 53.2 uA, and the
+reference draws 130.5 uA from VDDH in all and 0.01 nA with EN_BIAS low.
+``bias_ua_per_um`` is the density that the reference must give the replica
+at tt, within 5 %, or the sizing stops.
+
+``reference.tcl`` runs ``reference.sp`` at every corner and takes the
+switch's quiescent current after EN_BIAS rises. Start is the first time past
+half the final current and settle the last time outside 1 % of it, both from
+the edge, and the report names any corner that settles later than the 400 ns
+that the bias and the regulator have. Every corner settles within 161 ns.
+
+.. csv-table:: Bias reference after EN_BIAS rises
+   :header: corner, quiescent current (mA), start (ns), settle (ns)
+
+   tt,      19.34, 41.5, 124.0
+   ss_hot,  23.35, 56.5, 161.0
+   ss_cold, 15.71, 49.0, 127.5
+   ff_cold, 16.30, 34.5, 67.0
+   ff_hot,  23.21, 47.5, 148.0
+
+Each off trim switch's drain is held at 1.2 V through a 100 kohm rppd from a
+divider of two rppd across VDDH, which draws 10 uA at tt. VDDPA and VDDH each
+come through 1 nH and 0.1 ohm, with 20 pF and 40 pF of cap_cmim on the block.
+VDDH needs the larger capacitor because the preamplifier draws its current in
+pulses. With 5 pF its bond wire resonated near 2.25 GHz, with 0.10 V of
+ripple at ss_hot and 0.70 V at ff_cold, where the stage then failed to lock
+to the input (the record of attempts, section The gate drive redesign).
 
 The preamplifier
 ----------------
@@ -157,49 +192,55 @@ The preamplifier
 ``preamp.tcl`` writes the preamplifier as its own subcircuit, RFIN, GATE,
 VDDH, EN_INJ and VSS, from the ``preamp`` entry of the parameters. Every
 device is an sg13_hv device of the switch primitive, one instance a finger,
-every spiral goes through ``models/inductor.lib``, every capacitor is a
-cap_cmim square and every resistor an rppd.
+every spiral goes through ``models/inductor.lib`` with the TopMetal1 shunt,
+every capacitor is a cap_cmim square and every resistor an rppd. Both
+inverters run from VDDH directly. Each device's gate is coupled through its
+own 1 pF cap_cmim from its stage's input and biased separately through 50
+kohm of rppd, so that each device conducts only near its peak.
 
 .. csv-table::
    :header: part, devices, job
 
-   input L-match, "0.3 pF cap_cmim in series from RFIN, and a spiral of 6 turns, 5 um, d_in 130 um (9.43 nH) from the gain inverter's gate to a node that 5 pF of cap_cmim holds at RF ground", "the voltage gain ahead of the first inverter, and its DC bias"
-   gain inverter, NMOS 2 and PMOS 4 fingers of 10 um at L = 0.45 um, "the first gain, its output tuned by the interstage spiral"
-   interstage spiral, "6 turns, 5 um, d_in 175 um (13.18 nH), from the gain inverter's output to the same RF-ground node", "resonates the driver's gate, and at DC holds both inverters at the gain inverter's trip point"
-   driver inverter, NMOS 4 and PMOS 8 fingers of 10 um at L = 0.45 um, "drives the gate through the coupling capacitor, and returns its current to VSS (review finding G3)"
-   coupling capacitor, "0.45 pF cap_cmim, the smallest that gave the injection (``coupling_capacitor_f``)", the only path from the preamplifier to the gate
-   rail, "PMOS mirror of 140 fingers of 10 um from VDDH, 10 pF of cap_cmim", feeds both inverters; its current is the preamplifier's whole current and so limits the injection
-   reference, "beta multiplier: a one-finger PMOS pair, an NMOS of 10 um at L = 1 um and one of 4 such fingers over a 5 kohm rppd", "the mirror's current, from plain devices and an rppd"
-   start-up, a 200 kohm rppd from EN_INJ to a node that turns on an NMOS from the PMOS gate to VSS; an NMOS on the reference's NMOS gate pulls that node low once the reference runs, starts the reference at every enable and then draws nothing
-   enable, "an inverter of EN_INJ (2 um NMOS, 4 um PMOS), a PMOS that pulls the mirror's gate to VDDH and an NMOS that pulls the reference's NMOS gate to VSS with EN_INJ low, and a clamp of one 0.3 um finger at L = 1 um from the driver's output to VSS", "EN_INJ low leaves only leakage, and holds the driver's output at VSS through a resistance far above the coupling capacitor's 147 ohm of reactance, so that in a free run the clamp adds little loss to the tank"
+   input L-match, "0.245 pF cap_cmim in series from RFIN, and a spiral of 6 turns, 5 um, d_in 110 um from the first inverter's input to VSS", "the voltage gain ahead of the first inverter"
+   first inverter, "NMOS 4 and PMOS 10 fingers of 10 um at L = 0.45 um", "the first gain, its output tuned by the interstage spiral"
+   interstage spiral, "6 turns, 5 um, d_in 126 um, from the first inverter's output to a node that 5 pF of cap_cmim holds", "resonates the driver's gates, and returns the first inverter's output level to its servo"
+   driver inverter, "NMOS 9 and PMOS 13 fingers of 10 um at L = 0.45 um", "drives the output spiral, and returns its current to VSS (review finding G3)"
+   output spiral, "5 turns, 8 um, d_in 174 um, from the driver's output to a node that 10 pF of cap_cmim holds", "tunes the driver's output, and returns its level to the driver's servo"
+   output switch, "NMOS of 32 fingers of 10 um at L = 0.45 um, gate EN_INJ", "grounds the output spiral's 10 pF only with EN_INJ high. Grounded with EN_INJ low, the output spiral and the coupling capacitor resonate in series near 2.65 GHz, and they loaded the gate tank by 21.3 mS at tt, so no free run happened (the record of attempts, section The gate drive redesign)"
+   coupling capacitor, "0.306 pF cap_cmim (``coupling_capacitor_f``)", "the only path to the gate, which steps the driver's larger swing down"
+   PMOS bias, "a diode-connected PMOS of one 2 um finger, fed to VSS through 253.6 kohm of rppd, 2 pF to VDDH", holds every PMOS gate just under threshold
+   servo, "for each inverter, a divider of 400 kohm of rppd that takes 0.498 of its spiral's return level to the NMOS gates, 1 pF", "holds the inverter's output level, which has no DC path but the spiral, near mid-rail"
+   enable, "an inverter of EN_INJ (2 um NMOS, 4 um PMOS), switches on the PMOS bias node, its feed and both servo nodes, and a clamp of one 0.3 um finger at L = 1 um from the driver's output to VSS", "EN_INJ low holds the PMOS bias node at VDDH, cuts its feed, pulls both servo nodes to VSS and leaves only leakage, and the clamp holds the driver's output at VSS through a resistance far above the coupling capacitor's reactance, so that it adds little loss in a free run"
 
 ``preamp_bench.tcl`` runs ``preamp.sp`` at every corner: VDDH at the corner's
 value, EN_INJ at VDDH, -6 dBm available at RFIN from 50 ohm, and the coupling
 capacitor into a resistor that stands for the gate tank at resonance, the
 tank's loss at the hand code. It prints the fundamental current into that
 resistor over the last 32 of 96 periods, the VDDH power, the quiescent current
-without RF, the standby current with EN_INJ low and the spread of the injected
-current over the corners. The test ``preamp_bench_hand`` runs the bench's own
-deck with a known source in place of the preamplifier, a 1 V sine through 0.45
-pF into 200 ohm and 1.65 kohm across VDDH, and compares the figures with the
-hand calculation (4.0255 mA, 0.8051 V, 6.6 mW).
+without RF, the standby current with EN_INJ low, the largest device peak and
+the spread of the injected current over the corners. The test
+``preamp_bench_hand`` puts a known source in place of the preamplifier, a 1 V
+sine about 1.5 V through 0.45 pF into 200 ohm and 1.65 kohm across VDDH, and
+compares the figures with the hand calculation (4.0255 mA, 0.8051 V, 6.6 mW).
+It also checks the peaks by hand. The fixture's driver NMOS sees 2.5 V on its
+drain with its gate at -0.2 V, 2.7 V from gate to drain, and the PMOS gate
+reaches 3.5 V with the output at 0.5 V, 3.0 V from gate to drain, the largest.
 
 .. csv-table::
-   :header: corner, load (ohm), injected (mA), load voltage (V), VDDH power (mW), quiescent (mA), standby (nA), mA per mW
+   :header: corner, load (ohm), injected (mA), load voltage (V), VDDH power (mW), quiescent (mA), standby (nA), mA per mW, largest device peak (V)
 
-   tt,      241.2, 4.89, 1.180, 10.20, 3.160, 0.2,   0.480
-   ss_hot,  166.7, 5.07, 0.845, 9.07,  2.821, 21.6,  0.559
-   ss_cold, 349.2, 4.01, 1.400, 7.86,  2.925, 0.0,   0.510
-   ff_cold, 349.2, 4.01, 1.401, 11.37, 3.442, 0.7,   0.353
-   ff_hot,  166.7, 5.10, 0.850, 9.74,  3.221, 132.8, 0.523
+   tt,      241.3, 5.23, 1.262, 8.42, 1.021, 0.1,  0.621, "3.845, driver_n Vgd"
+   ss_hot,  166.8, 4.97, 0.829, 6.50, 0.813, 3.8,  0.765, "3.283, driver_n Vgd"
+   ss_cold, 349.3, 3.76, 1.313, 6.43, 0.944, 0.0,  0.585, "3.738, driver_n Vgd"
+   ff_cold, 349.3, 4.68, 1.633, 9.49, 1.283, 0.4,  0.493, "4.303, driver_p Vgd"
+   ff_hot,  166.8, 5.20, 0.866, 6.73, 0.855, 23.7, 0.772, "3.185, driver_p Vgd"
 
-The injected current spreads by 1.272 over the corners (largest at ff_hot,
-least at ss_cold). The reference holds the quiescent current within 2.8 to
-3.4 mA. The current into the load is least at the cold corners, where the
-tank's lower loss makes the load largest (349 ohm against 167 to 241 ohm),
-and the voltage across it is highest there. At 0.56 mA per mW at
-ss_hot the preamplifier lies in the range that the plan's study measured
-for the tuned inverter forms (0.53 to 0.58 mA per mW).
+The injected current spreads by 1.392 over the corners, largest at tt and
+least at ss_cold, where the tank's lower loss makes the load largest. Since
+each device conducts only near its peak, the quiescent current is 0.81 to
+1.28 mA. At 0.765 mA per mW at ss_hot the preamplifier gives more than the
+0.56 of the class-A preamplifier that it replaces and the 0.53 to 0.58 that
+the plan's study measured for the tuned inverter forms.
 
 The block's schematic
 ---------------------
@@ -219,20 +260,16 @@ wires belong to the benches.
 
    power switch, "90 fingers of 10 um at L = 0.45 um, each its own instance"
    load network, "the feed from VDDPA, the shunt cap_cmim, C0, the series spiral to RFOUT, the load shunt and the second-harmonic trap, as sized"
-   gate tank, "L_t from the gate to the bias node, 30 pF of cap_cmim there, and the trim bank: three binary-weighted cap_cmim, each to VSS through 4 x 2^b fingers that TRIM b drives, with each off drain held at 1.2 V through 100 kohm of rppd from a divider that EN_BIAS feeds"
-   bias, "an rppd from VDDH into the 2 um replica finger and 2 kohm of rppd to the bias node, fed through a PMOS of four 10 um fingers that EN_BIAS turns on; with EN_BIAS low an NMOS holds the bias node at VSS"
+   gate tank, "L_t from the gate to the bias node, 30 pF of cap_cmim there, and the trim bank: three binary-weighted cap_cmim, each to VSS through 4 x 2^b fingers that TRIM b drives, with each off drain held at 1.2 V through 100 kohm of rppd from a divider that EN_BIAS feeds through a PMOS of four 10 um fingers"
+   bias, "the reference ilpa_bias_ref from VDDH into the 2 um replica finger, and 2 kohm of rppd to the bias node. EN_BIAS runs the reference through its inverter, and with EN_BIAS low an NMOS holds the bias node at VSS"
    preamplifier, "as sized (see The preamplifier), RFIN to the gate, with EN_INJ"
-   decoupling, 20 pF of cap_cmim on VDDPA and 5 pF on VDDH
+   decoupling, 20 pF of cap_cmim on VDDPA and 40 pF on VDDH
 
-The EN_BIAS switches are the schematic's own. The sizing decks feed the
-mirror and the divider straight from VDDH; the feed switch is wide enough
-that its drop leaves the mirror's current within 0.5 % (7 mV, 0.31 %, in an
-operating point of the schematic at tt). A driven run of the
-schematic at tt, code 5, with the bench's supplies and load, gave 11.20 mW
-of total output power against the 11.20 mW (10.44 dBm times 1.0120) of the
-sizing's transient check (ngspice on the committed schematic, outside the
-tests). ``blocks/ilpa/benches/sizing.ctl``, written with the schematic,
-holds the sizing's figures that the benches compare with, eq. (3) at tt.
+The EN_BIAS inverter and switches are the schematic's own. The sizing decks
+run the reference with its enable held on, ``reference.sp`` aside, and feed
+the hold divider straight from VDDH. ``blocks/ilpa/benches/sizing.ctl``,
+written with the schematic, holds the sizing's figures that the benches
+compare with, eq. (3) at tt.
 
 The freerun, fft, drain and lock benches, the trim search that chooses
 their code, and their figures on the schematic are described in
@@ -243,8 +280,8 @@ The transient check
 
 ``transient.sp`` holds the whole stage: the switch finger by finger, every
 spiral through ``models/inductor.lib``, the trim bank with its switches and
-hold divider, the bias mirror of plain devices, the decoupling, VDDPA and VDDH
-through their bond wires, and the preamplifier as devices (see The
+hold divider, the bias reference and its replica, the decoupling, VDDPA and
+VDDH through their bond wires, and the preamplifier as devices (see The
 preamplifier) from VDDH, its RFIN driven from a 50 ohm source that makes -6 dBm
 available. An ammeter in series with the coupling capacitor gives the current
 that the preamplifier injects into the gate, and one in its VDDH branch gives
@@ -268,13 +305,15 @@ frequency comes from the crossings of the last 32 periods.
    total over fundamental, mean of v^2 / R at the load over Pout (review finding D1)
    DE, Pout over VDDPA times the feed's own mean current (G3)
    PA DC current, mean current of the VDDPA supply (F4)
-   VDDH power, "VDDH times its mean current: the preamplifier, the bias mirror and the trim hold divider"
+   quiescent current, "current of the VDDPA supply at the operating point, with the bias on and no RF, as in the start state. It and the PA DC current are held to the regulator's 30 mA (H3)"
+   VDDH power, "VDDH times its mean current: the preamplifier, the bias reference and the trim hold divider"
    preamplifier DC, VDDH times the preamplifier's own mean current
    PAE, "(Pout - Pin) / (P_PA + P_VDDH), with every supply's DC counted and Pin the available -6 dBm"
    preamplifier budget, "(Pout - Pin) / 0.25 - P_PA - P_other, and the same with 0.27, where P_other is the VDDH power less the preamplifier's. Below zero it is reported as none (G1)"
    injected current, "fundamental amplitude of the current through the coupling capacitor into the gate, and the part of it in phase with the gate's fundamental, which is the part that drives the tank"
    drain and drain-to-gate peaks, largest of v(drain) and of v(drain) - v(gate)
    gate swing, fundamental amplitude at the gate
+   device peaks, "peak magnitude of Vgs, Vgd and Vds of each swinging preamplifier device (first_n, first_p, driver_n, driver_p and the clamp) over the whole driven run, from the waveform columns of the preamplifier's internal nodes and its supply. A peak above 3.6 V is a miss (H1)"
 
 The code follows the host's calibration. At tt and the cold corners the check
 runs free at every code and chooses the code running free nearest 2.4 GHz.
@@ -286,14 +325,11 @@ check each figure on hand-made waveforms: Pout against mean(v^2) / R for a pure
 sine, the total over fundamental for a known second harmonic on both sides of
 1.02, the budget, PAE and the injected current with its in-phase part by hand,
 and the free-run verdict on decaying, growing and saturated envelopes in both
-orders.
+orders. The tests ``peaks_*`` and ``currents_*`` check the device peaks and
+the PA's currents on made-up figures either side of 3.6 V and 30 mA.
 
 The design at tt
 ----------------
-
-Every figure from here on comes from ``make sizing`` on the committed
-parameters (ngspice-45, the kit's corner libraries), the same run that
-``tests/sizing.test.tcl`` makes, unless a row names another run.
 
 .. csv-table::
    :header: part, hand (sizing), drawn or measured
@@ -304,27 +340,24 @@ parameters (ngspice-45, the kit's corner libraries), the same run that
    "series spiral (3 turns, 15 um, d_in 125 um) and C0", 19.19 ohm of series reactance, "2.21 nH and C0 4.672 pF, 55.75 um square"
    "trap (4 turns, 15 um, d_in 98 um)", "359.9 fF, tuned to 4.8 GHz", 3.05 nH and a 15.44 um square
    load shunt, 79.5 fF, 7.23 um square
-   mirror, 42.4 kohm from VDDH for 54.0 uA into the 2 um replica at 1.010 V, 19.66 mA of quiescent current in the switch
-   "gate tank (L_t 3 turns, 15 um, d_in 87 um, TopMetal1 shunt, 1.52 nH, 30 pF bias capacitor)", 3205 fF to resonate at 2.4 GHz, "switch input 2.67 pF (stage deck), L_t end 90.9 fF, coupling 0.45 pF, trim bank, no fixed capacitor"
+   bias reference, "53.2 uA into the 2 um replica at 1.007 V, 19.34 mA of quiescent current in the switch", "ilpa_bias_ref, 130.5 uA from VDDH in all"
+   "gate tank (L_t 3 turns, 15 um, d_in 87 um, TopMetal1 shunt, 1.52 nH, 30 pF bias capacitor)", 3205 fF to resonate at 2.4 GHz, "switch input (stage deck), L_t end 90.9 fF, coupling 0.306 pF, trim bank, no fixed capacitor"
    trim unit, 144.4 fF for a 40 MHz step at tt, "9.76 um square, bit b switched by 4 x 2^b fingers"
 
-The tank holds 643 fF more than L_t resonates at 2.4 GHz at the middle code, so
-there is no fixed capacitor and every code sits below 2.4 GHz at tt by the hand
-model. The hand model counts the coupling capacitor whole, as it is while the
-driver drives it. With EN_INJ low only the weak clamp holds the driver's
+The tank holds 490.5 fF more than L_t resonates at 2.4 GHz at the middle code,
+so there is no fixed capacitor and every code sits below 2.4 GHz at tt by the
+hand model. The hand model counts the coupling capacitor whole, as if the
+driver's output were at AC ground. With EN_INJ low only the weak clamp holds the driver's
 output, so in a free run the coupling capacitor hangs in series with that node,
-and the free runs sit 4.6 to 6.9 % above the hand model's codes at the cold
+and the free runs sit 2.9 to 5.5 % above the hand model's codes at the cold
 corners. L_t at 87 um of inner diameter puts the best driven code at ss_hot and
-ff_hot in the middle of the bank (codes 4 and 3). The plan left two ways out
+ff_hot near the middle of the bank (codes 3 and 2). The plan left two ways out
 (Gate tank, injection and trim): a smaller L_t, or codes below 2.4 GHz with the
 injection pulling the stage up. The transient check chose the second (the
 record of attempts, section Attempts), because a smaller L_t lowers the tank's
-impedance and with it the gate swing that the injection gives at 125 C.
-
-The replica finger is 2 um wide against the switch's 10 um fingers and
-runs at a higher gate voltage for the same density, so the switch settles
-at 21.8 uA/um at tt, not the 27 uA/um of ``bias_ua_per_um``. A replica of
-the switch's own finger width would cost 0.9 mW from VDDH.
+impedance and with it the gate swing that the injection gives at 125 C. The
+reference gives the replica 26.6 uA/um at tt (53.2 uA over its 2 um), within
+the 5 % of ``bias_ua_per_um`` that the sizing allows.
 
 Hand figures at every corner
 ----------------------------
@@ -340,11 +373,11 @@ from AC runs of the whole block, which name what this hand loss leaves out.
 .. csv-table::
    :header: corner, bias (V), quiescent (mA), "G1, AC (mS)", tank loss by hand (mS), hand margin, tank Q, eq. (4) range (MHz)
 
-   tt,      1.010, 19.66, -3.75, 4.15, 0.90, 12.5, 318.6
-   ss_hot,  1.063, 16.57, -1.67, 6.00, 0.28, 7.9,  348.5
-   ss_cold, 1.040, 15.37, -4.60, 2.86, 1.61, 17.5, 329.9
-   ff_cold, 0.942, 21.96, -6.24, 2.86, 2.18, 19.6, 294.0
-   ff_hot,  0.924, 18.08, -1.95, 6.00, 0.32, 8.4,  329.1
+   tt,      1.007, 19.34, -3.71, 4.14, 0.90, 11.9, 333.4
+   ss_hot,  1.150, 23.35, -2.03, 6.00, 0.34, 7.9,  349.4
+   ss_cold, 1.043, 15.71, -4.66, 2.86, 1.63, 16.8, 342.1
+   ff_cold, 0.893, 16.30, -5.32, 2.86, 1.86, 17.9, 321.6
+   ff_hot,  0.985, 23.21, -2.25, 6.00, 0.38, 8.3,  332.5
 
 Eq. (2) of the injection-locked Class-E paper (section II) models the drain as
 C1 with R + j omega L_X beyond it. ``eq3.tcl`` takes C1 as the drain's shunt
@@ -363,18 +396,18 @@ hand calculation at 2.4 GHz.
 .. csv-table::
    :header: corner, C1 (fF), R at 2.4 GHz (ohm), L_X at 2.4 GHz (nH), "eq. (2) solved (mS)", "G1, AC (mS)", eq. (3) (MHz), solved root (MHz), AC zero crossing (MHz)
 
-   tt,      1176.3, 15.13, 1.127, -13.63, -3.75, 4385, 4315, 4332
-   ss_hot,  1236.3, 15.46, 1.055, -6.20,  -1.67, 4225, 4090, 4099
-   ss_cold, 1127.8, 14.64, 1.192, -15.86, -4.60, 4524, 4486, 4524
-   ff_cold, 1118.2, 14.64, 1.192, -23.95, -6.24, 4542, 4505, 4516
-   ff_hot,  1225.6, 15.46, 1.055, -7.56,  -1.95, 4241, 4107, 4103
+   tt,      1176.3, 15.13, 1.127, -13.46, -3.71, 4385, 4315, 4332
+   ss_hot,  1236.3, 15.46, 1.055, -8.21,  -2.03, 4237, 4105, 4087
+   ss_cold, 1127.8, 14.64, 1.192, -16.14, -4.66, 4525, 4486, 4524
+   ff_cold, 1118.2, 14.64, 1.192, -18.99, -5.32, 4537, 4501, 4525
+   ff_hot,  1225.6, 15.46, 1.055, -9.33,  -2.25, 4249, 4117, 4093
 
-With the network's own equivalent, eq. (3) lands within 3.1 % of the AC run's
+With the network's own equivalent, eq. (3) lands within 3.9 % of the AC run's
 zero crossing at every corner (4385 against 4332 MHz at tt). The earlier form,
 with C1 less the feed's susceptance and L_X the network's small excess at
 2.4 GHz, put it at 7.8 to 10.5 GHz, where G1 is strongly positive. The band of
 negative conductance thus runs from the carrier to about 4.1 to 4.5 GHz. The
-solved form of eq. (2) is still 3.6 to 3.9 times the AC run's magnitude at
+solved form of eq. (2) is still 3.4 to 4.2 times the AC run's magnitude at
 2.4 GHz, mostly because it takes one Cgd for both directions (see The gate tank's
 loss and G1). The freerun row compares the free-running frequency with eq. (3)
 at tt, 4385 MHz, which the schematic writes into ``sizing.ctl``.
@@ -382,57 +415,58 @@ at tt, 4385 MHz, which the schematic writes into ``sizing.ctl``.
 Five corners in the transient check
 -----------------------------------
 
-The committed parameters, ``make sizing``, with the preamplifier as devices.
-
 .. csv-table::
    :header: corner, "code, rule", Pout (dBm), DE (%), PAE (%), PA DC (mA), "injected, in phase (mA)", preamplifier DC (mW), budget for 25 % / 27 % PAE (mW), total over fundamental, drain peak (V), drain to gate (V), gate swing (V), runs free
 
-   tt,      "5, driven", 10.69, 48.8, 32.6, 26.71, 6.91 / 5.35, 10.96, 21.67 / 18.27, 1.0133, 2.42, 2.52, 1.110, no
-   ss_hot,  "4, driven", 8.11,  33.5, 21.4, 21.48, 5.96 / 5.24, 9.52,  5.40 / 3.55,   1.0074, 1.86, 1.55, 0.731, no
-   ss_cold, "4, free",   10.92, 51.1, 35.1, 26.88, 8.50 / 2.04, 10.17, 24.07 / 20.48, 1.0171, 2.63, 2.46, 1.010, at 2394 MHz
-   ff_cold, "2, free",   11.53, 53.7, 34.6, 29.41, 9.40 / 1.76, 13.54, 29.05 / 24.92, 1.0159, 2.78, 2.77, 1.038, at 2404 MHz
-   ff_hot,  "3, driven", 8.63,  35.4, 22.8, 22.94, 6.15 / 5.29, 10.07, 7.40 / 5.31,   1.0082, 1.95, 1.82, 0.772, no
+   tt,      "5, driven", 11.02, 51.3, 34.3, 27.41, 9.56 / 7.03,  10.96, 24.43 / 20.75, 1.0154, 2.52, 2.87, 1.381, no
+   ss_hot,  "3, driven", 8.91,  36.1, 25.8, 23.89, 6.74 / 5.60,  7.17,  8.13 / 5.90,   1.0090, 2.01, 1.66, 0.803, no
+   ss_cold, "3, free",   11.23, 53.5, 39.5, 27.60, 11.34 / 2.75, 7.68,  26.85 / 22.98, 1.0147, 2.67, 2.68, 1.102, at 2389 MHz
+   ff_cold, "2, free",   11.54, 55.5, 37.1, 28.55, 13.67 / 3.34, 11.48, 29.76 / 25.61, 1.0162, 2.76, 3.13, 1.291, at 2413 MHz
+   ff_hot,  "2, driven", 9.29,  37.9, 27.0, 24.91, 7.63 / 5.87,  7.68,  10.12 / 7.68,  1.0098, 2.08, 1.98, 0.877, no
 
-The preamplifier injects 5.96 mA at ss_hot and 6.15 mA at ff_hot, where the
-stage is driven, most of it in phase with the gate (5.24 and 5.29 mA). At
-ss_cold and ff_cold the stage runs free and locks to the input with most of the
-current in quadrature, 8.50 and 9.40 mA of which 2.04 and 1.76 mA are in phase.
-At ff_cold, with VDDH at 3.6 V (review finding G4), the total over fundamental
-is 1.0159 (1.0171 at ss_cold, the highest), the PA draws 29.41 mA, and the
-drain peaks at 2.78 V with 2.77 V from drain to gate, each within its limit:
-1.02, 30 mA, the drain's 3.3 V and the model card's 3.0 V. These held with the
-preamplifier as built, so it has no amplitude control and no bias that falls at
-the cold corners.
+Where the stage is driven, at ss_hot and ff_hot, most of the injected 6.74
+and 7.63 mA is in phase with the gate. At ss_cold and ff_cold the stage runs
+free and locks to the input with most of the current in quadrature. The
+injection spreads by about 2 over the corners (6.74 mA at ss_hot, 13.67 mA at
+ff_cold) against the 25 % that the plan asks. At ff_cold, with VDDH at 3.6 V
+(review finding G4), the total over fundamental is 1.0162, the highest, the
+PA draws 28.55 mA and the drain peaks at 2.76 V, within 1.02, 30 mA and the
+drain's 3.3 V. The drain-to-gate peak there is 3.13 V, over the model card's
+3.0 V of the stretch row ``vdg_peak_v``, while the other corners stay within
+2.87 V. The preamplifier has no amplitude control. Its DC at tt and the cold
+corners, 7.68 to 11.48 mW, is 14 to 21 times the 0.54 mW of the
+injection-locked Class-E paper (section IV), because it is sized for the
+whole gate drive at 125 C.
 
-At tt and the cold corners the preamplifier's DC, 10.17 to 13.54 mW, is 19 to
-25 times the 0.54 mW that the injection-locked Class-E paper reports for its
-preamplifier (section IV), because it is sized for the whole gate drive at
-125 C.
+DE at ss_hot is 36.1 %, which keeps the 2 points that the plan holds in hand
+before layout (review finding R6). PAE is 25.82 % at ss_hot and 26.99 % at
+ff_hot, over the specification's 25 % but short of the 27 % that keeps the 2
+points in hand (see The gate tank's loss and G1).
 
-DE at ss_hot is 33.5 %, which keeps the 2 points that the plan holds in hand
-before layout (review finding R6). PAE misses at ss_hot and ff_hot (see The
-gate tank's loss and G1 for what the preamplifier must reach, and the record
-of attempts, section PAE at 125 C, for the earlier runs).
+.. csv-table:: Preamplifier device peaks in the driven run at the chosen code, peak magnitudes of Vgs, Vgd and Vds (V)
+   :header: corner, first_n, first_p, driver_n, driver_p, clamp, largest
 
-At ss_hot and ff_hot, driven at every code, one code of detuning from the
-chosen one moves PAE by at most 0.6 points at ss_hot (codes 3 and 5) and 0.5
-points at ff_hot (codes 2 and 4), within the 1 point of review finding D4.
+   tt,      "1.55, 3.08, 3.29", "1.52, 2.96, 3.28", "2.02, 3.80, 3.25", "2.28, 3.61, 3.34", "0.00, 3.25, 3.25", "3.802, driver_n Vgd"
+   ss_hot,  "1.48, 2.55, 2.88", "1.45, 2.41, 2.78", "1.71, 3.17, 2.80", "2.13, 2.70, 2.76", "0.00, 2.80, 2.80", "3.172, driver_n Vgd"
+   ss_cold, "1.79, 2.94, 3.19", "1.81, 2.77, 3.00", "1.88, 3.69, 3.14", "2.47, 3.01, 3.08", "0.00, 3.14, 3.14", "3.693, driver_n Vgd"
+   ff_cold, "1.61, 3.48, 3.56", "1.59, 3.41, 3.65", "2.21, 4.19, 3.58", "2.28, 4.28, 3.70", "0.00, 3.58, 3.58", "4.284, driver_p Vgd"
+   ff_hot,  "1.28, 2.47, 2.70", "1.26, 2.50, 2.80", "1.64, 2.97, 2.66", "1.82, 3.06, 2.91", "0.00, 2.66, 2.66", "3.057, driver_p Vgd"
 
-.. csv-table::
-   :header: code, "ss_hot: Pout (dBm), DE (%), PAE (%)", "ff_hot: Pout (dBm), DE (%), PAE (%)"
+The driver's output swings nearly from rail to rail on VDDH while its gates
+swing the other way, so its Vgd passes 3.6 V (review finding H1) at tt,
+ss_cold and ff_cold, where the Vds of driver_p and first_p pass it too.
+These are design misses (see What stays open). The hot corners hold. The
+PA's quiescent current, with no injection as in the start state, and its
+operating current stay within the regulator's 30 mA (review finding H3):
 
-   0, "7.24, 29.0, 17.8", "8.13, 32.4, 20.5"
-   1, "7.55, 30.5, 19.0", "8.37, 33.8, 21.5"
-   2, "7.82, 31.8, 20.0", "8.55, 34.8, 22.3"
-   3, "8.01, 32.8, 20.9", "8.63, 35.4, 22.8"
-   4, "8.11, 33.5, 21.4", "8.60, 35.3, 22.8"
-   5, "8.09, 33.5, 21.5", "8.43, 34.6, 22.3"
-   6, "7.93, 32.8, 21.0", "8.12, 33.1, 21.1"
-   7, "7.64, 31.5, 19.9", "7.70, 30.9, 19.4"
+.. csv-table:: PA current from VDDPA with the bias on
+   :header: corner, quiescent (mA), operating (mA)
 
-The free runs give 2525 to 2307 MHz at ss_cold and 2459 to 2268 MHz at
-ff_cold, every code running free at both corners, with more than one step to
-spare on both sides of 2.4 GHz; at tt no code runs free.
+   tt,      19.26, 27.41
+   ss_hot,  23.18, 23.89
+   ss_cold, 15.68, 27.60
+   ff_cold, 16.26, 28.55
+   ff_hot,  23.03, 24.91
 
 Margin and frequency at every code
 ----------------------------------
@@ -448,27 +482,31 @@ made-up sets: a neighbour that loses more on either side, a loss of exactly 1
 point and one of 1.01, and a set where one code stops oscillating.
 
 .. csv-table::
-   :header: code, "tt: margin, free run", "ss_cold: margin, free run", "ff_cold: margin, free run"
+   :header: code, "tt: margin, free run", "ss_cold: margin, free run", "ff_cold: margin, free run", "ss_hot: Pout (dBm), DE (%), PAE (%)", "ff_hot: Pout (dBm), DE (%), PAE (%)"
 
-   0, "0.90, decays", "1.61, 2525 MHz", "2.18, 2459 MHz"
-   1, "0.87, decays", "1.54, 2491 MHz", "2.11, 2432 MHz"
-   2, "0.84, decays", "1.48, 2458 MHz", "2.04, 2404 MHz"
-   3, "0.81, decays", "1.43, 2427 MHz", "1.98, 2378 MHz"
-   4, "0.78, decays", "1.38, 2394 MHz", "1.92, 2349 MHz"
-   5, "0.75, decays", "1.33, 2365 MHz", "1.86, 2323 MHz"
-   6, "0.73, decays", "1.29, 2335 MHz", "1.81, 2295 MHz"
-   7, "0.70, decays", "1.24, 2307 MHz", "1.76, 2268 MHz"
+   0, "0.90, decays", "1.63, 2484 MHz", "1.86, 2476 MHz", "8.67, 34.4, 24.6", "9.16, 37.1, 26.3"
+   1, "0.86, decays", "1.56, 2451 MHz", "1.80, 2444 MHz", "8.79, 35.3, 25.2", "9.25, 37.6, 26.7"
+   2, "0.83, decays", "1.50, 2419 MHz", "1.74, 2413 MHz", "8.88, 35.9, 25.6", "9.29, 37.9, 27.0"
+   3, "0.80, decays", "1.45, 2389 MHz", "1.69, 2383 MHz", "8.91, 36.1, 25.8", "9.27, 37.8, 27.1"
+   4, "0.77, decays", "1.40, 2357 MHz", "1.63, 2350 MHz", "8.85, 35.8, 25.8", "9.11, 36.8, 26.9"
+   5, "0.75, decays", "1.35, 2328 MHz", "1.59, 2320 MHz", "8.67, 34.6, 25.3", "8.82, 35.1, 26.0"
+   6, "0.72, decays", "1.30, 2298 MHz", "1.54, 2289 MHz", "8.35, 32.5, 24.1", "8.40, 32.5, 24.4"
+   7, "0.70, decays", "1.26, 2271 MHz", "1.50, 2260 MHz", "7.96, 30.0, 22.5", "7.97, 29.7, 22.5"
 
-The hand margin aims for 1.5 and reaches it at every code at ff_cold and at
-codes 0 and 1 at ss_cold. The free runs are more generous than the hand
-margin, since with EN_INJ low the coupling capacitor no longer loads the tank
-in full: every code runs free at both cold corners, ss_cold code 7 with a
-hand margin of 1.24 included. At tt no code runs free, so calibration at 27 C sees no frequency
-at any code and must be driven there.
+The hand margin aims for 1.5 and reaches it at codes 0 to 6 at ff_cold and at
+codes 0 to 2 at ss_cold, while ff_cold code 7 falls just short of it (1.50 as
+printed). The free runs are more generous than the hand margin, since with
+EN_INJ low the coupling capacitor no longer loads the tank in full. Every code
+runs free at both cold corners, ss_cold code 7 with a hand margin of 1.26
+included, from 2484 to 2271 MHz at ss_cold and 2476 to 2260 MHz at ff_cold,
+with more than one step to spare on both sides of 2.4 GHz. At tt no code runs
+free, so calibration at 27 C sees no frequency at any code and must be driven
+there.
 
-At ss_hot PAE is 21.45 % at code 4 against 20.88 % at code 3 and 21.53 % at
-code 5, and at ff_hot 22.83 % at code 3 against 22.34 % at code 2 and
-22.84 % at code 4, so one code of detuning costs at most 0.57 points.
+At ss_hot and ff_hot, driven at every code, one code of detuning from the
+chosen one costs at most 0.22 points of PAE at ss_hot (25.82 % at code 3,
+25.60 % and 25.76 % at codes 2 and 4) and 0.29 points at ff_hot (26.99 % at
+code 2, 26.70 % and 27.12 % at codes 1 and 3), within the 1 point of D4.
 
 The gate tank's loss and G1
 ---------------------------
@@ -480,8 +518,10 @@ apart at tt, ss_hot and ff_hot. Each case is the block's own netlist
 gate and each branch: L_t, the switch, the three trim bits and the
 preamplifier's coupling capacitor. A share is the fall in the gate's
 conductance when one element is made lossless. L_t becomes an ideal inductor
-of the model's inductance with its end capacitances, and a trim bit or the
-coupling branch an ideal capacitor of the susceptance that its probe measured.
+of the model's inductance with its end capacitances, and a trim bit an ideal
+capacitor of the susceptance that its probe measured. The coupling branch
+becomes the same capacitor, or an ideal inductor of that susceptance behind a
+1 F capacitor where the branch is inductive, which keeps the gate's DC level.
 The bias network gets an ideal bias capacitor and a 1 H choke in series with
 its rppd and its pull-down, which keeps the bias node's DC level. The
 switch's input conductance, measured with its drain at AC ground, is
@@ -494,17 +534,22 @@ names any case that does not (``study_budget_*`` tests the sum on a made-up
 tank with two losses in every order, and a share just past and just inside
 the 5 %). Each case runs at the chosen code with the preamplifier on and off,
 and with every bit flipped, so each bit is seen on and off. G1_fb agrees with
-the stage deck's G1 less the input conductance within 0.007 mS.
+the stage deck's G1 less the input conductance to the report's last digit
+(0.000 mS), and the lossless forms move the gate's susceptance by 0.766 mS at
+most.
 
 .. csv-table:: Gate tank conductance at 2.4 GHz, mS (share of the whole), make sizing on the committed parameters
    :header: corner, code, preamplifier, whole, L_t, bit 0, bit 1, bit 2, switch input, bias network, coupling branch, rest, G1_fb, margin
 
-   tt,     5, on,  8.294, 4.011 (48.4), 0.163 (2.0), 0.014 (0.2), 0.658 (7.9), 0.611 (7.4), 0.127 (1.5), 2.707 (32.6), 0.000, -4.351, 0.53
-   tt,     5, off, 5.695, 4.011 (70.4), 0.163 (2.9), 0.014 (0.2), 0.658 (11.6), 0.611 (10.7), 0.127 (2.2), 0.107 (1.9), 0.000, -4.351, 0.76
-   tt,     2, off, 5.217, 4.011 (76.9), 0.010 (0.2), 0.328 (6.3), 0.020 (0.4), 0.611 (11.7), 0.127 (2.4), 0.107 (2.1), 0.000, -4.351, 0.83
-   ss_hot, 4, on,  8.829, 5.866 (66.4), 0.010 (0.1), 0.014 (0.2), 1.201 (13.6), 0.557 (6.3), 0.121 (1.4), 1.054 (11.9), 0.000, -2.218, 0.25
-   ss_hot, 4, off, 7.863, 5.866 (74.6), 0.010 (0.1), 0.014 (0.2), 1.201 (15.3), 0.557 (7.1), 0.120 (1.5), 0.087 (1.1), 0.000, -2.219, 0.28
-   ss_hot, 3, off, 7.557, 5.866 (77.6), 0.298 (3.9), 0.599 (7.9), 0.023 (0.3), 0.557 (7.4), 0.121 (1.6), 0.087 (1.2), 0.000, -2.219, 0.29
+   tt,     5, on,  8.312,  4.011 (48.3), 0.163 (2.0), 0.014 (0.2), 0.658 (7.9),  0.610 (7.3),  0.127 (1.5), 2.725 (32.8), 0.000, -4.323, 0.520
+   tt,     5, off, 5.696,  4.011 (70.4), 0.163 (2.9), 0.014 (0.2), 0.658 (11.5), 0.610 (10.7), 0.127 (2.2), 0.109 (1.9),  0.000, -4.323, 0.759
+   tt,     2, off, 5.218,  4.011 (76.9), 0.010 (0.2), 0.328 (6.3), 0.020 (0.4),  0.610 (11.7), 0.127 (2.4), 0.109 (2.1),  0.000, -4.323, 0.829
+   ss_hot, 3, on,  11.039, 5.866 (53.1), 0.298 (2.7), 0.599 (5.4), 0.023 (0.2),  0.579 (5.2),  0.121 (1.1), 3.547 (32.1), 0.000, -2.607, 0.236
+   ss_hot, 3, off, 7.678,  5.866 (76.4), 0.298 (3.9), 0.599 (7.8), 0.023 (0.3),  0.579 (7.5),  0.121 (1.6), 0.186 (2.4),  0.000, -2.607, 0.339
+   ss_hot, 4, off, 7.983,  5.866 (73.5), 0.010 (0.1), 0.014 (0.2), 1.201 (15.0), 0.579 (7.3),  0.121 (1.5), 0.186 (2.3),  0.000, -2.607, 0.327
+   ff_hot, 2, on,  11.182, 5.866 (52.5), 0.009 (0.1), 0.526 (4.7), 0.019 (0.2),  0.642 (5.7),  0.121 (1.1), 3.993 (35.7), 0.000, -2.894, 0.259
+   ff_hot, 2, off, 7.372,  5.866 (79.6), 0.009 (0.1), 0.526 (7.1), 0.019 (0.3),  0.642 (8.7),  0.121 (1.6), 0.182 (2.5),  0.000, -2.894, 0.393
+   ff_hot, 5, off, 8.149,  5.866 (72.0), 0.262 (3.2), 0.013 (0.2), 1.056 (13.0), 0.642 (7.9),  0.121 (1.5), 0.182 (2.2),  0.000, -2.894, 0.355
 
 Every case closes within 0.1 %. An on bit costs far more than an off one
 (bit 2 on takes 0.66 mS at tt, off 0.02 mS), because its switch's 140 ohm a
@@ -513,25 +558,23 @@ table above counted L_t, the trim bank and the MIM's series resistance, and
 kept the switch's input conductance inside G1. The part of the whole that it
 did not name (review finding H5) is the switch's input conductance, 10.7 % at
 tt, with the bias network and the idle coupling branch at about 2 % each.
-With the preamplifier on, its class-A driver loads the tank through the
-coupling capacitor with 2.71 mS at tt, a third of the whole.
+With the preamplifier on, its driver loads the tank through the coupling
+branch with 2.73 mS at tt, 3.55 mS at ss_hot and 3.99 mS at ff_hot, about a
+third of the whole.
 
-The gate takes 1.92 mW at ss_hot (half of 5.24 mA in phase times 0.731 V),
-and the AC budget with the preamplifier on gives 1.77 mW for the same swing,
-against the preamplifier's 9.52 mW of DC.
-
-.. csv-table:: Gate drive at the chosen code, transient check and AC budget of make sizing on the committed parameters
+.. csv-table:: Gate drive at the chosen code, transient check and AC budget of make sizing on the committed parameters (into the gate, half the in-phase current times the swing)
    :header: corner, code, "injected in phase (mA)", gate swing (V), into the gate (mW), "same, AC budget (mW)", preamplifier DC (mW), budget for 25 % / 27 % (mW), mA per mW for 25 % / 27 %, mA that 1.2 mA per mW fits at 27 %
 
-   ss_hot, 4, 5.24, 0.731, 1.92, 1.77, 9.52,  5.40 / 3.55, 0.97 / 1.47, 4.26
-   ff_hot, 3, 5.29, 0.772, 2.04, 1.88, 10.07, 7.40 / 5.31, 0.71 / 1.00, 6.37
+   ss_hot, 3, 5.60, 0.803, 2.25, 2.72, 7.17, 8.13 / 5.90,  0.69 / 0.95, 7.08
+   ff_hot, 2, 5.87, 0.877, 2.57, 3.19, 7.68, 10.12 / 7.68, 0.58 / 0.76, 9.21
 
-So a preamplifier of 1.0 mA per mW would reach 25 % at both hot corners, and
-1.5 mA per mW would reach 27 %. At tt, free at code 5, -G1 / omega C_tank is
-0.0818 and Q_tank 9.34, a margin of 0.76. L_t alone has a Q of 13.2 there, so
-with every other loss gone the margin would still be 1.08. A margin of 1.2
-needs -G1 / omega C_tank of 0.128 at today's Q_tank, 1.57 times today's, or
-0.0907 if every loss but L_t's were removed.
+So 25 % needs 0.69 mA in phase per mW at ss_hot and 0.58 at ff_hot, which
+the preamplifier gives (5.60 mA for 7.17 mW, 5.87 mA for 7.68 mW), and 27 %
+needs 0.95 and 0.76. At tt with the preamplifier off at code 5, -G1 / omega
+C_tank is 0.0771 and Q_tank 9.84, a margin of 0.76. L_t alone has a Q of
+13.23 there, so with every other loss gone the margin would be at most 1.02.
+A margin of 1.2 needs -G1 / omega C_tank of 0.122 at today's Q_tank, 1.58
+times today's, or 0.0907 if every loss but L_t's were removed.
 
 ``feedback.tcl`` puts a cap_cmim from drain to gate and measures G1 with L_t
 removed, and, with the gate at AC ground, the drain's impedance Zd and the
@@ -539,67 +582,80 @@ gate current that the drain drives. The first-order figure G1 = -omega C gm
 Im(Zd) + omega^2 C^2 Re(Zd) assumes one capacitance, while the device has two.
 The gate's charge follows the drain through the reverse Cgd (0.34 pF at tt,
 from that gate current), and the drain's current follows the gate through the
-forward Cdg (0.89 pF, from ``devices.sp``). With Cgd in the first term and
-Cgd Cdg in the second, the hand figure meets the AC run within 0.36 mS:
+forward Cdg (0.88 pF, from ``devices.sp``). With Cgd in the first term and
+Cgd Cdg in the second, the hand figure meets the AC run within 0.38 mS:
 
 .. csv-table:: G1 with an added drain-to-gate capacitor, mS, make sizing on the committed parameters
    :header: corner, added (fF), "G1_fb, AC", hand, gm term, direct term, "hand, Cdg for both", Zd (ohm)
 
-   tt,     0,   -4.358, -4.657, -6.376, 1.719, -12.034, 24.83 + j12.45
-   tt,     200, -4.897, -5.228, -8.805, 3.577, -10.459, 26.64 + j10.86
-   tt,     400, -3.339, -3.697, -9.848, 6.151, -6.401,  28.28 + j8.88
-   ss_hot, 0,   -2.223, -2.433, -3.950, 1.516, -5.810,  24.75 + j10.86
-   ss_hot, 200, -1.894, -2.127, -5.338, 3.211, -3.976,  26.30 + j9.20
-   ss_hot, 400, 0.066,  -0.184, -5.743, 5.559, -0.301,  27.63 + j7.21
+   tt,     0,   -4.323, -4.620, -6.334, 1.714, -11.912, 24.84 + j12.48
+   tt,     200, -4.854, -5.181, -8.751, 3.570, -10.346, 26.66 + j10.89
+   tt,     400, -3.295, -3.649, -9.792, 6.143, -6.308,  28.31 + j8.91
+   ss_hot, 0,   -2.607, -2.877, -4.493, 1.616, -7.093,  24.36 + j10.25
+   ss_hot, 200, -2.331, -2.633, -5.976, 3.344, -5.073,  25.79 + j8.62
+   ss_hot, 400, -0.318, -0.643, -6.346, 5.703, -1.079,  27.01 + j6.69
 
-The drain at small signal is not purely inductive: Re(Zd) is about 25 ohm,
+The drain at small signal is not purely inductive. Re(Zd) is about 25 ohm,
 so the direct term grows as the square of the capacitance, while the gm term
-stalls as the added capacitance pulls Im(Zd) down. That is what turns G1
-positive at the hot corners, near 0.4 pF at ss_hot in this run. The most that
-a drain-to-gate capacitor buys is 12 % more -G1 at tt (0.1 to 0.2 pF) and 1 %
-at ss_hot, before the Miller capacitance that it adds to the tank.
+stalls as the added capacitance pulls Im(Zd) down. That brings G1 back
+towards zero at the hot corners, to -0.32 mS at ss_hot with 0.4 pF added. The
+most that a drain-to-gate capacitor buys is 12 % more -G1 at tt (0.1 to 0.2
+pF) and 2.5 % at ss_hot (0.1 pF), before the Miller capacitance that it adds
+to the tank.
 
 L_t carries the TopMetal1 shunt of the inductor generator, which takes its Q
-at tt from 9.62 to 13.23 (the inductor note, section TopMetal1 shunt).
-Against the same ``make sizing`` with the unshunted L_t, it raised the hand
-margin at tt from 0.67 to 0.90 and at ss_hot from 0.19 to 0.28, the AC margin
-at tt code 5 from 0.61 to 0.76, DE at ss_hot from 30.6 to 33.5 % and PAE at
-ss_hot from 19.2 to 21.4 % and at ff_hot from 20.7 to 22.8 %. Its end
-capacitance rises from 52 to 91 fF, which the trim bank absorbs.
+at tt from 9.62 to 13.23 and its end capacitance from 52 to 91 fF (the
+inductor note, section TopMetal1 shunt). The trim bank absorbs the larger
+end capacitance. The preamplifier's three spirals carry the same shunt.
 
 What stays open
 ---------------
 
 - The stage does not run free at tt, where the hand margin is 0.90 to 0.70
-  and the AC budget gives 0.76 at code 5, against the 1.5 aimed for. The
-  cold corners hold 1.24 to 2.18. Calibration at room temperature and the
-  lock rows at tt need the stage to run free there. Listed in
-  signoff/pending as ``sizing_design_runs_free`` and
-  ``sizing_design_code_margins``.
-- By the hand model, which counts the coupling capacitor whole, the trim
-  leaves less than one step to spare above 2.4 GHz at every corner. The
-  free runs cover 2.4 GHz with steps to spare at ss_cold and ff_cold.
-  Listed as ``sizing_design_trim_coverage``.
-- The start-up margin at ss_hot is 0.28 against the 2 of review finding R4,
-  which stays listed as ``sizing_design_startup_margin``. At 125 C the stage
-  works as an injection-driven amplifier, and attempts 8 to 10 did not make it
-  run free there (the record of attempts, section Running free at 125 C).
-- PAE at ss_hot is 21.4 % and at ff_hot 22.8 %, against 25 % (27 % with
-  the 2 points kept in hand), with 9.52 and 10.07 mW of preamplifier DC
-  against budgets of 5.40 and 7.40 mW for 25 %. The preamplifier gives
-  0.56 mA per mW where 0.97 is needed at ss_hot (see The gate tank's loss
-  and G1). Listed as ``sizing_design_transient_pae`` and, for its ss_hot
-  part, under ``sizing_design_budget_ss_hot``.
+  (0.75 at code 5) and the AC budget gives 0.76 at code 5, against the 1.5
+  aimed for. Calibration at room temperature and the lock rows at tt need it
+  to. The attempts at tt (the record of attempts, section The gate drive
+  redesign) reach 1.2 only at code 0, with a higher bias and a drain-to-gate
+  capacitor together. Listed in signoff/pending as ``sizing_design_runs_free``
+  and ``sizing_design_code_margins``.
+- By the hand model the trim leaves less than one step to spare above
+  2.4 GHz at every corner, while the free runs cover 2.4 GHz with steps to
+  spare at ss_cold and ff_cold. Listed as ``sizing_design_trim_coverage``.
+- The start-up margin at ss_hot is 0.34 against the 2 of review finding R4
+  (``sizing_design_startup_margin``). At 125 C the stage works as an
+  injection-driven amplifier, and attempts 8 to 10 did not make it run free
+  there (the record of attempts, section Running free at 125 C).
+- PAE in the transient check holds 25 % at ss_hot (25.82 %) and ff_hot
+  (26.99 %) but not 27 % with the 2 points in hand, which at ss_hot needs
+  0.95 mA per mW. Listed as ``sizing_design_transient_pae`` and
+  ``sizing_design_budget_ss_hot``.
+- The preamplifier's device peaks pass 3.6 V at tt (3.80 V), ss_cold
+  (3.69 V) and ff_cold (4.28 V), against review finding H1. The three
+  attempts in the record of attempts, section The gate drive redesign, did
+  not hold them and an ideal 3.0 V rail did, but a rail with a set point
+  that is flat over temperature is not built. Listed as
+  ``sizing_design_preamp_peaks``.
+- The injection spreads by about 2 over the corners in the transient check
+  (6.74 mA at ss_hot, 13.67 mA at ff_cold) and by 1.392 in the bench,
+  against the 25 % that the plan asks, for the same reason. An ideal 3.0 V
+  rail gives 1.17. Listed as ``sizing_design_injection_spread``.
+- The switch's drain-to-gate peak at ff_cold is 3.13 V in the transient
+  check, over the 3.0 V of the stretch row ``vdg_peak_v``.
+- The preamplifier's bias servo moves for about 150 ns after the RF
+  arrives. A 200 ns run of the driven deck at ss_hot, code 3, outside
+  ``make sizing`` moved the driver's NMOS gate level from 0.53 to 0.69 V and
+  PAE between 25.55 and 26.00 %, so the check's 40 ns run reads within 0.3
+  points of the settled figure, but the enable row must allow for it.
 - The fft bench on the schematic gives the figures of the bench document,
-  section Figures on the schematic. pae_pct stays listed in signoff/pending
-  for the schematic and the layout, and pout_dbm, de_pct, vd_peak_v and
-  de_agreement_pct for the layout only.
+  section Figures on the schematic, where PAE holds 25 % at every corner.
+  pae_pct, pout_dbm, de_pct, vd_peak_v and de_agreement_pct stay listed in
+  signoff/pending for the layout only.
 
 Run time
 --------
 
-On the 8-core machine with 8 workers ``make sizing``, 5 corners with 53
-transient runs, 5 bench runs and the gate tank study's 101 AC runs, took
-6 min 56 s of wall time and 35.3 min of CPU. The inductor model's elements
-are constant at parse time (the inductor note, section Model), which keeps
-the shunted L_t from slowing the transient runs.
+With eight workers, ``make sizing`` took 5 min 51 s of wall time and 28.6
+core-minutes of user time. ``make test`` is unchanged in kind, since the
+whole run stays out of it. The inductor model's elements are constant at parse time (the
+inductor note, section Model), which keeps the shunted spirals from slowing
+the transient runs.

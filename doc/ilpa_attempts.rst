@@ -291,6 +291,114 @@ DE at the hot corners follows the bias, so a bias that rises with
 temperature, and falls at ff_cold, would trade the PA's current at ff_cold
 for DE at ss_hot.
 
+The gate drive redesign
+-----------------------
+
+The preamplifier was redrawn as two split-biased inverters (see the sizing
+document, section The preamplifier). Its form and sizes came from a study
+deck outside the repository: the preamplifier alone at ss_hot, -6 dBm from
+50 ohm, into 166.7 ohm through the coupling capacitor, its parameters
+searched for the most injected current per mW at 5.3 mA, and then the
+best candidates put into the sizing's driven run at ss_hot (codes 3 to 6)
+and ff_hot (code 3) in place of the preamplifier. The figures of this
+section come from those runs unless a row names ``make sizing``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - injected (mA), VDDH (mW), mA per mW, ss_hot
+     - in the stage at ss_hot
+   * - one split-biased inverter, input L-match, tuned output
+     - 3.3, 3.3, 1.0 at best; never more than 3.3 mA, because the input
+       spiral's Q of about 7 at ss_hot caps the driver's gate swing at
+       0.6 V from -6 dBm
+     - not run
+   * - two split-biased inverters, tuned interstage and output, VDDH rail
+     - 5.3, 6.3, 0.84
+     - PAE 24.5 to 24.9 % (codes 3 to 6), ff_hot 25.9 %
+   * - the same with the output switch, as built (``make sizing`` before the
+       bias reference, ``--corners ss_hot``)
+     - 5.09, 6.47, 0.79 (bench)
+     - PAE 24.32 % at code 3, 24.45 % at code 4
+
+The split-biased first inverter's output has no DC path but its spiral, so
+its level drifted to a rail and took the driver's gate bias with it; a
+divider of 400 kohm from each stage's output level to its NMOS gate, the
+servo, holds that level. The output spiral with its capacitor grounded and
+the coupling capacitor resonate in series near 2.65 GHz, so with EN_INJ low
+they loaded the gate tank by 21.3 mS at tt (79 % of its loss; the stage's
+own is 5.7 mS) and the stage ran free nowhere. The output switch floats that
+capacitor with EN_INJ low, and the coupling branch's share fell back to 0.11
+mS. With only 5 pF on VDDH, VDDH's bond wire resonated near 2.25 GHz under
+the pulsed current, with 0.10 V of ripple at ss_hot and 0.70 V at ff_cold,
+where the stage then failed to lock to the input at code 2 (Pout 4.81 dBm,
+total over fundamental 3.79); 40 pF brings the ripple under 10 mV and the
+lock back (``make sizing`` on the committed parameters).
+
+The bias reference moved DE at the hot corners as the runs above
+(Running free at 125 C) predicted: with the switch at 23.35 mA of quiescent
+current at ss_hot instead of 16.57 mA, DE at code 3 rose from 34.9 to
+36.2 % and PAE from 24.3 to 25.8 %, with the same preamplifier and 5 pF on
+VDDH (two runs of ``blocks/ilpa/sizing.tcl --corners``, before and after the
+reference).
+
+Every preamplifier device within 3.6 V (review finding H1) was tried three
+ways, none committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - H1-1
+     - NMOS and PMOS cascodes on the driver, gates from a divider of VDDH
+     - driver peaks 2.5 V at ff_cold, but 3.7 mA and 0.57 mA per mW at
+       ss_hot; the first inverter still reaches 3.68 V at ff_cold
+   * - H1-2
+     - the first inverter fed from a current source of 0.35 to 0.55 mA
+     - the driver still swings rail to rail at ff_cold, ``|Vgd|`` 4.0 to 4.1 V
+   * - H1-3
+     - the whole preamplifier fed from a current source of 1.6 to 2.5 mA
+     - ``|Vgd|`` 3.73 to 4.25 V at ff_cold, the rail sagging only to 3.3 V
+
+With an ideal 3.0 V rail every peak stays within 3.51 V at tt, ss_cold and
+ff_cold, and the injection spreads by 1.17 over those corners and ss_hot.
+The remedy is therefore a rail held at about 3.0 V below VDDH, whose set
+point must not fall at 125 C, where VDDH is 3.0 V: a diode-stack reference
+falls by about 0.6 V from -40 to 125 C, so it needs a reference flat over
+temperature, which is not built yet.
+
+More negative conductance at tt was tried with the hand figures of the
+sizing at tt (``blocks/ilpa/sizing.tcl`` with ``-transient 0`` on a copy
+of the parameters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt margin at codes 0 and 5, tank frequency at code 0
+   * - T1
+     - bias density 35 uA/um at tt (26.1 mA of quiescent current)
+     - 1.04 and 0.86, 2323 MHz
+   * - T2
+     - 0.15 pF of cap_cmim from drain to gate
+     - 1.05 and 0.87, 2198 MHz
+   * - T3
+     - both
+     - 1.20 and 1.00, 2147 MHz
+   * - T4
+     - trim switches of 8 x 2^b fingers
+     - 0.90 and 0.79, 2331 MHz
+
+The committed design gives 0.90 and 0.75 at 2375 MHz. Only T3 reaches 1.2,
+at code 0 alone, with the bank then reaching no higher than 2147 MHz by the
+hand model, so L_t would have to shrink, which costs the tank's Q and the
+margin again (attempts 5 and 6). T1 also puts the quiescent current at tt
+above the 24 mA that the bias reference holds to at 125 C.
+
 The stated Q
 ------------
 

@@ -71,9 +71,9 @@ against eq. (3) at tt from the sizing. It prints neither where the stage
 does not run free, so that the row fails. The row reads tt only.
 
 The bench runs at tt in ``signoff run signoff/ilpa.toml``. In the signoff
-run of the TopMetal1-shunted L_t no code ran free there (growth of 0.37 to
-0.51 in the search, against 1.1), so the search fell back to the driven rule
-and chose code 5, whose 240 free periods ended with a growth of 0.0015, and
+run of the gate drive redesign no code ran free there (growth of 0.57 to
+0.63 in the search, against 1.1), so the search fell back to the driven rule
+and chose code 4, whose free periods ended with a growth of 0.0089, and
 the bench printed no frequency. ``signoff sim signoff/ilpa.toml freerun
 --corner NAME --schematic`` runs it at another corner, where its
 eq3_error_pct is taken against eq. (3) at tt, which the row does not read.
@@ -84,14 +84,15 @@ signoff run.
 .. csv-table::
    :header: corner, code, chosen by, free-running frequency in the search (MHz), eq. (3) (MHz), start-up margin at the code (sizing), schematic runs free, sizing's transient check runs free
 
-   tt,      5, driven, does not run free, 4385, 0.75, no,  no
-   ss_hot,  4, driven, does not run free, 4225, 0.23, no,  no
-   ss_cold, 3, free,   2404.0,            4524, 1.43, yes, "yes, 2427 MHz at code 3"
-   ff_cold, 2, free,   2400.0,            4542, 2.04, yes, "yes, 2404 MHz at code 2"
-   ff_hot,  3, driven, does not run free, 4241, 0.29, no,  no
+   tt,      4, driven, does not run free, 4385, 0.77, no,  no
+   ss_hot,  3, driven, does not run free, 4237, 0.29, no,  no
+   ss_cold, 2, free,   see the lock bench, 4525, 1.50, yes, "yes, 2419 MHz at code 2"
+   ff_cold, 2, free,   see the lock bench, 4537, 1.74, yes, "yes, 2413 MHz at code 2"
+   ff_hot,  2, driven, does not run free, 4249, 0.34, no,  no
 
 At ss_cold and ff_cold the free-running frequency is about 47 % below the
-corner's eq. (3), against the row's 10 %, and at tt there is none, so
+corner's eq. (3) (in the signoff run of the TopMetal1-shunted L_t, 2404.0
+and 2400.0 MHz), against the row's 10 %, and at tt there is none, so
 freerun_eq3_pct stays listed (review finding R5). An earlier run of the
 bench at tt, with the search's windows of 128 and 96 periods, took 8 min
 2 s, past the 8 minutes that the plan allows one run.
@@ -185,58 +186,55 @@ outside signoff all fail.
 Figures on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure of the two tables comes from the signoff run of the
-TopMetal1-shunted L_t on the committed schematic (ngspice-45, 8 cores). The
-benches chose the sizing's code by the sizing's rule at every corner but
-ss_cold, where the search chose code 3 and the sizing's transient check
-code 4 (see The trim search and the freerun bench).
+Every figure of the two tables comes from the signoff run of the gate
+drive redesign on the committed schematic (ngspice-45, 8 cores), with the
+split-biased preamplifier and the bias reference (the sizing document,
+sections Bias and supplies and The preamplifier). The benches chose the
+sizing's code at ss_hot, ff_cold and ff_hot; at tt the search chose code 4
+where the sizing's transient check chose 5, and at ss_cold code 2 where the
+check chose 3 (see The trim search and the freerun bench).
 
 .. csv-table:: fft bench
    :header: corner, "code, rule", Pout (dBm), DE (%), PAE (%), H2 (dBc), preamplifier (mA), DE agreement (%), feed (mA), drift (deg)
 
-   tt,      "5, driven", 10.66, 48.75, 32.23, -22.2, 3.39, 1.35, 26.52, 0.28
-   ss_hot,  "4, driven", 8.06,  33.39, 21.23, -24.6, 3.20, 0.75, 21.29, 0.05
-   ss_cold, "3, free",   10.54, 48.87, 32.55, -23.8, 3.54, 1.67, 25.76, 1.52
-   ff_cold, "2, free",   11.46, 53.45, 33.79, -23.2, 3.92, 1.65, 29.07, 1.50
-   ff_hot,  "3, driven", 8.60,  35.35, 22.66, -23.9, 3.39, 0.83, 22.80, 0.11
+   tt,      "4, driven", 10.97, 51.08, 33.87, -21.7, 3.40, 1.55, 27.18, 0.15
+   ss_hot,  "3, driven", 8.91,  36.21, 25.52, -22.9, 2.52, 0.91, 23.85, 1.59
+   ss_cold, "2, free",   11.04, 51.69, 38.75, -24.0, 2.38, 1.29, 27.32, 0.69
+   ff_cold, "2, free",   11.46, 55.00, 36.77, -23.4, 3.16, 1.64, 28.26, 0.78
+   ff_hot,  "2, driven", 9.26,  37.82, 26.85, -22.6, 2.58, 0.98, 24.78, 0.26
 
 .. csv-table:: drain bench (peaks are the worse of the chosen code and code 000)
    :header: corner, drain peak (V), drain to gate (V), zvs at the chosen code (%), trim switch peak (V), drain peak at code 000 (V)
 
-   tt,      2.42, 2.54, 37.3, 1.76, 2.20
-   ss_hot,  1.86, 1.55, 49.6, 1.52, 1.71
-   ss_cold, 2.53, 2.28, 37.4, 1.59, 2.26
-   ff_cold, 2.77, 2.79, 31.2, 1.97, 2.62
-   ff_hot,  1.95, 1.83, 47.2, 1.59, 1.85
+   tt,      2.51, 2.85, 37.3, 1.95, 2.33
+   ss_hot,  2.01, 1.68, 41.9, 1.69, 1.97
+   ss_cold, 2.60, 2.50, 32.3, 1.68, 2.40
+   ff_cold, 2.75, 3.10, 32.7, 2.09, 2.55
+   ff_hot,  2.08, 1.98, 42.7, 1.74, 2.04
 
-Pout holds at every corner with more than the 1 dB in hand (8.06 dBm at
+Pout holds at every corner with more than the 1 dB in hand (8.91 dBm at
 ss_hot against 5). DE holds at every corner, and at ss_hot, the least, by
-3.39 points, which covers the 3 points that the row's margin asks and the 2
-of review finding R6. PAE misses 25 % at ss_hot and ff_hot, with 21.23 and
-22.66 % (the sizing document, section The gate tank's loss and G1, and the
-record of attempts, section PAE at 125 C). The drain peaks at 2.77 V at
-ff_cold against 3.3 V, and the agreement of the two DE figures is within
-1.67 % against 2 %, the worst at ss_cold, where the harmonics are highest.
-Of the stretch rows, the drain-to-gate and trim switch peaks hold 3.0 V
-with 0.21 V and 1.03 V to spare, and H2 (-22.2 to -24.6 dBc against -30)
-and zvs (31 to 50 % against 10) miss, because the switch conducts for more
-than half the period at this bias (ARLIC architecture, section Power
-stage). At ss_cold and ff_cold, where the stage runs free and the injection
-pulls it in, the phase still moves by 1.5 degrees over the window, the slow
-settling of the bias node from the sizing's start, which the schematic's
-EN_BIAS switch moves by a few mV.
+6.21 points. PAE now holds 25 % at every corner on the schematic, 25.52 %
+at ss_hot and 26.85 % at ff_hot, though not the 27 % that would keep 2
+points in hand before layout. The drain peaks at 2.75 V at ff_cold against
+3.3 V, and the two DE figures agree within 1.64 % against 2 %, the worst at
+ff_cold. Of the stretch rows, the trim switch peaks hold 3.0 V, the
+drain-to-gate peak misses it at ff_cold with 3.10 V, because the gate
+swings further there with the stronger driver, and H2 (-21.7 to -24.0 dBc
+against -30) and zvs (32 to 43 % against 10) miss, because the switch
+conducts for more than half the period at this bias (ARLIC architecture,
+section Power stage). zvs at ss_hot fell from 49.6 to 41.9 %, with the
+larger gate swing. The phase still moves by 1.6 degrees over the window at
+ss_hot. The preamplifier's bias servo, which moved for about 150 ns in a
+200 ns run of the sizing's driven deck at ss_hot while PAE stayed within
+0.3 points, may cause it; that was not checked.
 
-The bench agrees with the sizing's transient check, which has no EN_BIAS
-switches and ideal levels on the trim gates, within 0.9 points of PAE and
-0.3 points of DE at the four corners where both chose the same code (33.39
-against 33.5 % DE and 21.23 against 21.4 % PAE at ss_hot, 53.45 against
-53.7 % and 33.79 against 34.6 % at ff_cold), so the sizing needed no
-mending for review findings R1, R6 and G4. At ss_cold the bench gives
-48.87 % DE and 32.55 % PAE at code 3, against the check's 51.1 and 35.1 %
-at code 4. With one netlist, ss_hot gives 21.23 % and ff_cold 33.79 % of
-PAE against the 25 % of R1, ff_cold draws 29.07 mA through the feed against
-the regulator's 30 mA and agrees within 1.65 %, and the preamplifier draws
-3.20 mA at ss_hot and 3.92 mA at ff_cold, 1.22 times apart against R1's 1.3.
+The bench agrees with the sizing's transient check within 0.3 points of PAE
+and 0.1 points of DE at ss_hot (36.21 against 36.1 % DE, 25.52 against
+25.82 % PAE), and within 0.4 points of PAE at ff_cold (36.77 against
+37.1 %). With one netlist, ff_cold draws 28.26 mA through the feed against
+the regulator's 30 mA, and the preamplifier draws 2.52 mA at ss_hot and
+3.16 mA at ff_cold, 1.26 times apart.
 
 Switch faults
 ~~~~~~~~~~~~~
@@ -247,11 +245,15 @@ and committed schematic it changes to match, because the sizing and the
 switch's build refuse them otherwise. signoff plants it in a copy, where
 ``make schematic-ilpa`` writes the block's schematic again from the sizing,
 and runs the fft bench at every corner. The faults ``switch_halved_pout``
-and ``switch_halved_de`` were caught in the signoff run of the
+and ``switch_halved_de`` were both caught in the signoff run of the
 TopMetal1-shunted L_t, at ss_hot, with 4.51 dBm against 5 and 23.92 %
-against 30. The sizing retunes the drain network and the gate tank around
-the smaller switch, so the output at ss_hot falls by 3.6 dB rather than 6.
-The design is unchanged by the faults.
+against 30. In the signoff run of the gate drive redesign the halved switch,
+driven harder by the new preamplifier and bias, still gives 5.89 dBm at
+ss_hot, so ``switch_halved_pout`` is no longer caught and stays listed in
+signoff/pending, while ``switch_halved_de`` is caught with 27.47 % against
+30. The sizing retunes the drain network and the gate tank around the
+smaller switch, so the output at ss_hot falls by 3.0 dB rather than 6. The
+design is unchanged by the faults.
 
 Run times
 ~~~~~~~~~
@@ -277,7 +279,8 @@ periods at 64.
 
 The signoff run of the TopMetal1-shunted L_t, on the same machine, spent
 601 s in its spec check and 381 s in its faults, with 79.3 minutes of user
-CPU in all.
+CPU in all. The signoff run of the gate drive redesign took 8 min 21 s,
+294 s in spec and 207 s in faults, with 43.6 minutes of user CPU.
 
 ``.ci/run`` on a clean clone with an empty HOME took 27 min 40 s on the
 same machine with the lock bench and its fault, against the 30 minutes
@@ -346,28 +349,27 @@ its inductor, which stops the oscillation, it prints the follow band and no
 lock figures. The stand-in grows and pulls in slowly, so its steps settle
 for 240 periods in the test.
 
-.. csv-table:: lock bench on the schematic (the signoff run of the TopMetal1-shunted L_t)
+.. csv-table:: lock bench on the schematic (the signoff run of the gate drive redesign)
    :header: corner, code, runs free, lock or follow band (MHz), range (MHz), eq. (4) (MHz), I_inj / I_osc, steps
 
-   tt,      5, no,  follows 2260 to 2600,     none, ,    ,     13
-   ss_hot,  4, no,  follows 2270 to 2620,     none, ,    ,     13
-   ss_cold, 3, yes, locks 2324.04 to 2514.04, 190,  393, 2.76, 12
-   ff_cold, 2, yes, locks 2290.02 to 2770.02, 480,  361, 2.92, 14
-   ff_hot,  3, no,  follows 2250 to 2610,     none, ,    ,     13
+   tt,      4, no,  follows 2260 to 2630,     none, ,    ,     13
+   ss_hot,  3, no,  follows 2230 to 2600,     none, ,    ,     15
+   ss_cold, 2, yes, locks 2316.85 to 2726.85, 410,  553, 3.81, 14
+   ff_cold, 2, yes, locks 2308.31 to 2588.31, 280,  494, 3.69, 14
+   ff_hot,  2, no,  follows 2220 to 2600,     none, ,    ,     15
 
-Where the stage runs free the range holds the rows with room: 190 and
-480 MHz against 100, and 2.4 GHz lies 76 MHz inside the lower edge and
-114 MHz inside the upper one at ss_cold. The injection ratio is 2.8 to
-2.9, so the stage is injection-dominated there, as the plan expected, and
-Adler's form of eq. (4) has no real value. The sizing's linear form gives
-393 and 361 MHz, about twice the measured range at ss_cold and three
-quarters of it at ff_cold, where the range reaches up to 2770 MHz, because
-at that corner the switch is driven hardest and the output holds within
-1 dB over a wide band. The hand figures' eq. (4), at the 5.5 mA that the
-parameters assume, gives 330 MHz at ss_cold and 294 MHz at ff_cold.
+Where the stage runs free the range holds the rows with room: 410 and
+280 MHz against 100, and 2.4 GHz lies 83 MHz inside the lower edge at
+ss_cold and 92 MHz at ff_cold. The injection ratio is 3.7 to 3.8, so the
+stage is injection-dominated there, as the plan expected, and Adler's form
+of eq. (4) has no real value. The sizing's linear form gives 553 and
+494 MHz, 1.3 and 1.8 times the measured ranges. In the signoff run of the
+TopMetal1-shunted L_t, with the old preamplifier, the ranges were 190 MHz
+at ss_cold and 480 MHz at ff_cold; the new preamplifier injects more at
+ss_cold and less, relative to the free-running swing, at ff_cold.
 
 At tt and at 125 C the chosen code does not run free, so the bench prints
-the band over which the output follows the input, within 2250 to 2620 MHz
+the band over which the output follows the input, within 2220 to 2630 MHz
 at every one of those corners, and the lock rows have no figure there.
 They stay listed in signoff/pending with attempts 8 to 10 (the record of
 attempts, section Running free at 125 C) and the gate tank study of the
@@ -389,4 +391,6 @@ the signoff run of the TopMetal1-shunted L_t the fault was caught. With the
 tank doubled the search chose code 0, which ran free at 1884.9 MHz at
 ss_cold and 1849.8 MHz at ff_cold, the stage did not lock at that
 frequency, and the bench printed no lock figures, so the row had no
-figure.
+figure. In the signoff run of the gate drive redesign it was caught the
+same way: the search chose code 0 at ss_cold and ff_cold and the bench
+printed no lock figures.

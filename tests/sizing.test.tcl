@@ -443,6 +443,10 @@ foreach {case pattern} {
     free_codes "free run at * code *"
     neighbour_pae "PAE at * falls *"
     loss_budget "gate tank loss budget*"
+    preamp_peaks "preamplifier at *"
+    regulator_current "PA * current * over the regulator's *"
+    bias_settle "bias reference at * settles *"
+    injection_spread "injected current in the * spreads by *"
 } {
     ok sizing_design_$case [list apply {{problems pattern} {
         set found [lsearch -all -inline -glob $problems $pattern]

@@ -3,7 +3,7 @@
 namespace eval ::sizing {
     variable schematic_ports {VDDPA VDDH VSS RFIN RFOUT EN_BIAS EN_INJ TRIM0 TRIM1 TRIM2}
 
-    # EN_BIAS feed switch, wide enough that its drop leaves the mirror's current within 0.5 %
+    # EN_BIAS feed switch of the trim hold divider
     variable feed_switch {fingers 4 finger_width 10.0 length 0.45}
 }
 
@@ -20,7 +20,7 @@ proc ::sizing::schematic_devices {params} {
     variable feed_switch
     set text [switch_netlist ilpa_switch [dict get $params switch] n]
     append text [trim_devices $params ilpa_] [switch_netlist ilpa_feed_switch $feed_switch p] \
-        [preamp_devices $params]
+        [preamp_devices $params] [reference_text]
     return $text
 }
 
@@ -29,7 +29,6 @@ proc ::sizing::schematic_text {sizing} {
     set params [dict get $sizing params]
     set design [dict get $sizing design]
     set tank [dict get $sizing tank]
-    set bias [dict get $sizing bias]
     set sides [dict get $design sides]
     set hold [dict get $params hold]
     lassign [hold_divider_ohm $params [dict get $sizing values tt corner params vddh]] top bottom
@@ -45,9 +44,8 @@ proc ::sizing::schematic_text {sizing} {
         "Xen_bias_p en_bias_b EN_BIAS VDDH VDDH pre_logic_p" \
         "Xen_bias_n en_bias_b EN_BIAS VSS VSS pre_logic_n"
 
-    lappend lines "* bias mirror, and the bias node held at VSS with EN_BIAS low" \
-        "Xbias_feed bias_feed en_bias_b VDDH VDDH ilpa_feed_switch" \
-        [cell_rppd Rreference bias_feed bias_reference [dict get $bias reference_ohm]] \
+    lappend lines "* bias reference and replica, and the bias node held at VSS with EN_BIAS low" \
+        "Xbias_reference VDDH en_bias_b bias_reference VSS ilpa_bias_ref" \
         "Xreplica bias_reference bias_reference VSS VSS ilpa_replica" \
         [cell_rppd Rbias bias_reference bias [dict get $params bias feed_ohm]] \
         "Xbias_off bias en_bias_b VSS VSS pre_logic_n" \

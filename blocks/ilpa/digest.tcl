@@ -18,7 +18,8 @@ proc ::sizing::digest_inputs {} {
     variable params_path
     variable limits_path
     variable switch_path
-    set paths [list blocks/ilpa/sizing.tcl $params_path $limits_path $switch_path \
+    variable reference_path
+    set paths [list blocks/ilpa/sizing.tcl $params_path $limits_path $switch_path $reference_path \
         models/inductor.lib scripts/spice.tcl scripts/build_layout.tcl]
     foreach part $parts {
         lappend paths blocks/ilpa/$part.tcl

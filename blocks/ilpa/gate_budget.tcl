@@ -87,7 +87,8 @@ proc ::sizing::rewire {body pattern replacement args} {
 
 # The body with one element made lossless. Branches that are one-ports at
 # the gate become an ideal capacitor of their own susceptance, measured in
-# the full run; L_t becomes an ideal inductor with the model's end
+# the full run, or for the coupling branch an inductor where that is
+# inductive; L_t becomes an ideal inductor with the model's end
 # capacitances; the switch's input conductance is cancelled by a negative
 # one, which senses the gate through a capacitor so that the bias node,
 # fed through 2 kohm, keeps its DC level.
@@ -124,10 +125,6 @@ proc ::sizing::lossless_body {body element sizing name full} {
         }
         trim0 - trim1 - trim2 - coupling {
             set susceptance [expr {[dict get $full ${element}_b_ms] * 1e-3}]
-            if {!($susceptance > 0)} {
-                error "gate study: the $element branch at $name is not capacitive ([format %.4g $susceptance] S)"
-            }
-            set capacitance [expr {$susceptance / $omega}]
             if {$element eq "coupling"} {
                 set pattern {^Xpreamp RFIN gate_coupling }
                 set cut {Xpreamp RFIN coupling_open }
@@ -135,8 +132,18 @@ proc ::sizing::lossless_body {body element sizing name full} {
                 set pattern "^X$element gate_$element "
                 set cut "X$element ${element}_open "
             }
-            return [rewire $body $pattern $cut "R${element}_open ${element}_open VSS $open_ohm" \
-                [format "C${element}_ideal gate_$element VSS %.6g" $capacitance]]
+
+            # the coupling capacitor into the tuned output can look inductive;
+            # a 1 F capacitor keeps the gate's DC level off the ideal inductor
+            if {$element eq "coupling" && $susceptance < 0} {
+                set ideal [list [format "L${element}_ideal gate_$element ${element}_block %.6g" \
+                    [expr {-1.0 / ($omega * $susceptance)}]] "C${element}_block ${element}_block VSS 1"]
+            } elseif {$susceptance > 0} {
+                set ideal [list [format "C${element}_ideal gate_$element VSS %.6g" [expr {$susceptance / $omega}]]]
+            } else {
+                error "gate study: the $element branch at $name is not capacitive ([format %.4g $susceptance] S)"
+            }
+            return [rewire $body $pattern $cut "R${element}_open ${element}_open VSS $open_ohm" {*}$ideal]
         }
         default {
             error "gate study: no lossless form of '$element'"

@@ -3,6 +3,9 @@
 namespace eval ::sizing {
     variable bench_periods 96
     variable bench_columns {injected gate supply}
+
+    # largest over least injected current that the plan allows
+    variable injection_spread_max 1.25
 }
 
 # EMF amplitude of a 50 ohm source that makes the available power
@@ -20,7 +23,7 @@ proc ::sizing::preamp_job {folder sizing name load_ohm} {
     set values [concat [common_values $params $corner] [list \
         @RF_V@ [format %.6g [source_emf_v]] @LOAD_OHM@ [format %.6g $load_ohm] \
         @STEP@ [format %.10g [expr {$period / $points_per_period}]] \
-        @STOP@ [format %.10g [expr {$bench_periods * $period}]]]]
+        @STOP@ [format %.10g [expr {$bench_periods * $period}]] @PEAK_VECTORS@ [peak_vectors]]]
     return [deck_job $folder preamp $values [dict create devices.spice [device_netlists $params] \
         preamp.spice [preamp_text $params [dict get $sizing design]]]]
 }
@@ -82,9 +85,32 @@ proc ::sizing::preamp_bench {folder sizing} {
     }
     set bench [dict create]
     foreach name $names load $loads job $jobs quiescent [spice::simulate_many $jobs] {
-        set wave [read_wave [file join [spice::path [lindex $job 0]] wave.txt] $bench_columns]
+        set wave [read_wave [file join [spice::path [lindex $job 0]] wave.txt] \
+            [concat $bench_columns [peak_columns]]]
         set figures [preamp_figures $wave $params [dict get $sizing values $name corner]]
+        dict set figures preamp_peaks [preamp_peaks $wave]
         dict set bench $name [dict merge $quiescent $figures [dict create load_ohm $load]]
     }
     return $bench
+}
+
+# The injected current's spread over the corners, in the bench and in the
+# transient check's driven runs at the chosen code, against the plan's 25 %
+proc ::sizing::injection_problems {sizing} {
+    variable injection_spread_max
+    set problems {}
+    set sources [list bench [dict get $sizing bench]]
+    set driven [dict create]
+    dict for {name check} [dict get $sizing transient] {
+        dict set driven $name [dict get $check driven]
+    }
+    lappend sources "transient check" $driven
+    foreach {where figures} $sources {
+        set spread [injection_spread $figures]
+        if {!([dict get $spread ratio] <= $injection_spread_max)} {
+            lappend problems [format "injected current in the %s spreads by %.3f over the corners (largest at %s, least at %s), past %.2f" \
+                $where [dict get $spread ratio] [dict get $spread high] [dict get $spread low] $injection_spread_max]
+        }
+    }
+    return $problems
 }

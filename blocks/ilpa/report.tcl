@@ -48,9 +48,9 @@ proc ::sizing::report_network {sizing} {
         [dict get $params drain_ohm] [expr {[dict get $solution kp] * 0.81 / [dict get $params drain_ohm] * 1e3}] \
         [expr {[dict get $solution idc] * 0.9 / [dict get $params drain_ohm] * 1e3}] [dict get $solution peak]]
     lappend lines "Bias and gate tank at tt"
-    lappend lines [format "  mirror reference %.1f kohm for %.1f uA, replica at %.3f V" \
-        [expr {[dict get $bias reference_ohm] / 1e3}] [expr {[dict get $bias reference_a] * 1e6}] \
-        [dict get $bias bias_v]]
+    lappend lines [format "  bias reference: replica at %.3f V for %.1f uA, %.1f uA from VDDH in all, %.2f nA with EN_BIAS low" \
+        [dict get $bias bias_v] [expr {[dict get $bias replica_a] * 1e6}] [expr {[dict get $bias reference_a] * 1e6}] \
+        [dict get $bias standby_na]]
     set fixed [expr {[dict get $tank fixed_side_um] > 0 \
         ? [format "fixed %.1f fF" [expr {[dict get $tank fixed_f] * 1e15}]] \
         : [format "no fixed capacitor, %.1f fF over at the middle code" [expr {[dict get $tank short_f] * 1e15}]]}]
@@ -90,12 +90,14 @@ proc ::sizing::free_text {figures} {
 proc ::sizing::report_bench {sizing} {
     set bench [dict get $sizing bench]
     set lines [list "Preamplifier alone, into the gate tank's loss at the hand code"]
-    lappend lines [format "%-8s %7s %7s %7s %8s %8s %10s %7s" corner load_ohm inj_ma load_v vddh_mw quiet_ma standby_na ma_per_mw]
+    lappend lines [format "%-8s %7s %7s %7s %8s %8s %10s %7s  %s" corner load_ohm inj_ma load_v vddh_mw quiet_ma standby_na ma_per_mw \
+        "largest device peak"]
     dict for {name figures} $bench {
-        lappend lines [format "%-8s %7.1f %7.2f %7.3f %8.2f %8.3f %10.1f %7.3f" $name \
+        lassign [largest_peak [dict get $figures preamp_peaks]] device kind value
+        lappend lines [format "%-8s %7.1f %7.2f %7.3f %8.2f %8.3f %10.1f %7.3f  %.3f V (%s %s)" $name \
             [dict get $figures load_ohm] [dict get $figures injected_ma] [dict get $figures load_v] \
             [dict get $figures vddh_mw] [dict get $figures quiescent_ma] [dict get $figures standby_na] \
-            [dict get $figures ma_per_mw]]
+            [dict get $figures ma_per_mw] $value $device [string map {_v ""} $kind]]
     }
     set spread [injection_spread $bench]
     lappend lines [format "  injected current spread %.3f (largest at %s, least at %s)" \
@@ -121,6 +123,13 @@ proc ::sizing::report_transient {sizing} {
             [dict get $driven h2_dbc] [dict get $driven vd_peak_v] [dict get $driven vdg_peak_v] \
             [dict get $driven gate_swing_v] [free_text [dict get $check free]]]
     }
+    set driven [dict create]
+    dict for {name check} [dict get $sizing transient] {
+        dict set driven $name [dict get $check driven]
+    }
+    set spread [injection_spread $driven]
+    lappend lines [format "  injected current spread %.3f (largest at %s, least at %s)" \
+        [dict get $spread ratio] [dict get $spread high] [dict get $spread low]]
     set free {}
     dict for {name check} [dict get $sizing transient] {
         if {$name in $free_corners} {
@@ -134,11 +143,14 @@ proc ::sizing::report_transient {sizing} {
 
 proc ::sizing::report {sizing} {
     set lines [concat [report_network $sizing] {{}} [report_hand $sizing] {{}} [report_eq3 $sizing]]
+    if {[dict exists $sizing reference]} {
+        set lines [concat $lines {{}} [report_reference $sizing]]
+    }
     if {[dict exists $sizing bench]} {
         set lines [concat $lines {{}} [report_bench $sizing]]
     }
     if {[dict exists $sizing transient]} {
-        set lines [concat $lines {{}} [report_transient $sizing] {{}} [report_codes $sizing]]
+        set lines [concat $lines {{}} [report_transient $sizing] {{}} [report_peaks $sizing] {{}} [report_codes $sizing]]
     }
     if {[dict exists $sizing budget]} {
         set lines [concat $lines {{}} [report_study $sizing]]
@@ -273,7 +285,8 @@ proc ::sizing::free_coverage {frees {frequency 2.4e9}} {
 proc ::sizing::judge {sizing} {
     set problems [judge_hand $sizing]
     if {[dict exists $sizing transient]} {
-        set problems [concat $problems [judge_transient $sizing] [judge_codes $sizing] \
+        set problems [concat $problems [judge_reference $sizing] [judge_transient $sizing] [judge_peaks $sizing] \
+            [injection_problems $sizing] [judge_codes $sizing] \
             [budget_problems [dict get $sizing budget]]]
     }
     return $problems

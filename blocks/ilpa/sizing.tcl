@@ -9,7 +9,12 @@ namespace eval ::sizing {
     variable limits_path signoff/ilpa.limits.toml
     variable switch_path prims/switch_ilpa.params
     variable switch_cell switch_ilpa
+    variable reference_path blocks/ilpa/bias_reference.spice
     variable runs build/sizing
+
+    # the replica density that the bias reference gives at tt may lie this
+    # far from bias_ua_per_um
+    variable reference_tolerance 0.05
 
     # constant-current threshold, 100 nA x W / L
     variable threshold_na_square 100.0
@@ -18,7 +23,7 @@ namespace eval ::sizing {
     variable rppd_width_um 0.5
 
     variable figures {
-        bias {bias_v}
+        bias {bias_v replica_ua reference_ua standby_na}
         devices {bias_v reference_ua threshold_v quiescent_ma on_ohm trim_finger_ohm gate_ms gate_pf gm_ms cgd_pf}
         drain {extracted_pf schematic_pf trim_finger_off_pf}
         passives {feed_dc_ohm series_dc_ohm tank_dc_ohm trap_dc_ohm mim_10_pf mim_30_pf
@@ -26,6 +31,7 @@ namespace eval ::sizing {
         stage {g1_ms input_pf points}
         transient {quiescent_ma quiescent_vddh_ma}
         preamp {quiescent_ma standby_na}
+        reference {}
     }
 }
 
@@ -33,7 +39,7 @@ source [file join $::sizing::root scripts spice.tcl]
 lappend auto_path [file join $::sizing::root lib]
 package require arlic
 namespace eval ::sizing {
-    variable parts {classe params network figures waveform preamp preamp_bench transient report codes cell gate_budget eq3 feedback
+    variable parts {classe params network figures waveform peaks preamp preamp_bench transient reference report codes cell gate_budget eq3 feedback
         study_report start digest}
 }
 foreach part $::sizing::parts {
@@ -116,11 +122,18 @@ proc ::sizing::trim_devices {params prefix} {
     return $text
 }
 
+# The switch bias reference, a subcircuit of our own drawn in SPICE
+proc ::sizing::reference_text {} {
+    variable root
+    variable reference_path
+    return [spice::read_text [file join $root $reference_path]]
+}
+
 proc ::sizing::device_netlists {params} {
     set switch [dict get $params switch]
     set finger [dict replace $switch fingers 1]
     set text "[switch_netlist switch $switch n][switch_netlist finger $finger n]"
-    append text [trim_devices $params ""] [preamp_devices $params]
+    append text [trim_devices $params ""] [preamp_devices $params] [reference_text]
     return $text
 }
 
@@ -158,8 +171,8 @@ proc ::sizing::network_text {params design bias} {
     }
     lappend lines [mim_text decoupling vddpa 0 [dict get $sides decoupling]] \
         [mim_text decoupling_high vddh 0 [dict get $sides vddh_decoupling]] ""
-    lappend lines "* bias mirror" \
-        [rppd_text Rreference vddh bias_reference [dict get $bias reference_ohm]] \
+    lappend lines "* bias reference and replica" \
+        "Xbias_reference vddh 0 bias_reference 0 ilpa_bias_ref" \
         "Xreplica bias_reference bias_reference 0 0 replica" \
         [rppd_text Rbias bias_reference bias [dict get $params bias feed_ohm]] ""
     lappend lines "* load network" \
@@ -186,26 +199,29 @@ proc ::sizing::common_values {params corner} {
 
 # Steps
 
-# The mirror's reference resistor from VDDH, sized at tt for the quiescent density
+# The bias reference at tt: its replica's voltage and current, held to the
+# density that the parameters ask for
 proc ::sizing::bias_reference {folder params tt} {
-    set replica_a [expr {[dict get $params bias_ua_per_um] * 1e-6 * [dict get $params bias replica_width]}]
-    set values [concat [common_values $params $tt] [list @REFERENCE_A@ [format %.6g $replica_a]]]
-    set figures [run_deck $folder bias $values [dict create devices.spice [device_netlists $params]]]
-    need $figures bias_v "bias at tt"
-    set resistance [expr {([dict get $tt params vddh] - [dict get $figures bias_v]) / $replica_a}]
-    return [dict create reference_ohm $resistance reference_a $replica_a bias_v [dict get $figures bias_v]]
+    variable reference_tolerance
+    set figures [run_deck $folder bias [common_values $params $tt] [dict create devices.spice [device_netlists $params]]]
+    need $figures {bias_v replica_ua reference_ua standby_na} "bias reference at tt"
+    set density [expr {[dict get $figures replica_ua] / [dict get $params bias replica_width]}]
+    set wanted [dict get $params bias_ua_per_um]
+    if {!(abs($density / $wanted - 1.0) <= $reference_tolerance)} {
+        error [format "sizing: the bias reference gives %.2f uA per um of replica at tt, not the %.1f of bias_ua_per_um" \
+            $density $wanted]
+    }
+    return [dict create bias_v [dict get $figures bias_v] replica_a [expr {[dict get $figures replica_ua] * 1e-6}] \
+        reference_a [expr {[dict get $figures reference_ua] * 1e-6}] standby_na [dict get $figures standby_na]]
 }
 
 proc ::sizing::devices_job {folder params corner bias} {
     variable threshold_na_square
-    variable rppd_width_um
     set switch [dict get $params switch]
     set threshold [expr {$threshold_na_square * 1e-9 * [dict get $switch finger_width] / [dict get $switch length]}]
     set drive [expr {2.0 / [pi] * [dict get $params gate_swing_v]}]
     set values [concat [common_values $params $corner] [list \
-        @THRESHOLD_FINGER_A@ [format %.6g $threshold] @ON_DRIVE_V@ [format %.6g $drive] \
-        @RPPD_WIDTH@ ${rppd_width_um}u \
-        @REFERENCE_LENGTH@ [format %.3fu [rppd_length_um [dict get $bias reference_ohm]]]]]
+        @THRESHOLD_FINGER_A@ [format %.6g $threshold] @ON_DRIVE_V@ [format %.6g $drive]]]
     return [deck_job $folder devices $values [dict create devices.spice [device_netlists $params]]]
 }
 
@@ -308,6 +324,7 @@ proc ::sizing::run {args} {
     set sizing [dict create params $params design $design tank $tank bias $bias values $values \
         results $results specs $specs]
     if {[dict get $options -transient]} {
+        dict set sizing reference [reference_start $folder $sizing]
         dict set sizing bench [preamp_bench $folder $sizing]
         dict set sizing transient [transient_check $folder $sizing]
         dict set sizing budget [gate_budget $folder $sizing]

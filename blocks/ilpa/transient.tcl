@@ -10,8 +10,23 @@ namespace eval ::sizing {
     variable kick_delay_s 0.1e-9
     variable kick_width_s 0.2e-9
 
-    # columns that the deck writes
+    # columns that the deck writes, then the preamplifier's nodes
     variable wave_columns {out drain gate feed pa high preamp injected}
+}
+
+# The preamplifier's swinging nodes as vectors of instance Xpreamp and as
+# columns, with its supply node vddh_preamp last
+proc ::sizing::peak_vectors {} {
+    set vectors [lmap node [preamp_peak_nodes] {string cat "v(xpreamp." $node ")"}]
+    return [join [concat $vectors {v(vddh_preamp)}]]
+}
+
+proc ::sizing::peak_columns {} {
+    return [concat [lmap node [preamp_peak_nodes] {string cat preamp. $node}] vddh_preamp]
+}
+
+proc ::sizing::preamp_peaks {wave} {
+    return [device_peaks $wave [preamp_peak_devices preamp vddh_preamp 0]]
 }
 
 # Decks
@@ -85,7 +100,7 @@ proc ::sizing::transient_job {folder sizing name code mode} {
         @KICK_A@ [format %.6g $kick] @KICK_DELAY@ [format %.6g $kick_delay_s] \
         @KICK_WIDTH@ [format %.6g $kick_width_s] \
         @STEP@ [format %.10g [expr {$period / $points_per_period}]] \
-        @STOP@ [format %.10g [expr {$periods * $period}]]]]
+        @STOP@ [format %.10g [expr {$periods * $period}]] @PEAK_VECTORS@ [peak_vectors]]]
     return [deck_job $folder transient $values [dict create devices.spice [device_netlists $params] \
         preamp.spice [preamp_text $params $design]]]
 }
@@ -104,9 +119,11 @@ proc ::sizing::transient_runs {folder sizing entries} {
     set results [dict create]
     foreach entry $entries job $jobs quiescent [spice::simulate_many $jobs] {
         lassign $entry name code mode
-        set wave [read_wave [file join [spice::path [lindex $job 0]] wave.txt] $wave_columns]
+        set wave [read_wave [file join [spice::path [lindex $job 0]] wave.txt] \
+            [concat $wave_columns [peak_columns]]]
         if {$mode eq "driven"} {
             set figures [driven_figures $wave $params [dict get $sizing values $name corner]]
+            dict set figures preamp_peaks [preamp_peaks $wave]
         } else {
             set figures [free_figures $wave $params]
         }

@@ -3,9 +3,9 @@ ILPA sizing: switch and trim switch values at the bias point
 @HEADER@
 .include devices.spice
 
-* bias mirror of plain devices, as the stage has it
+* bias reference and replica, as the stage has them
 Vhigh high 0 dc {vddh}
-XRreference high bias 0 rppd w=@RPPD_WIDTH@ l=@REFERENCE_LENGTH@ b=0
+Xreference high 0 bias 0 ilpa_bias_ref
 Xreplica bias bias 0 0 replica
 
 * threshold by constant current, 100 nA x W / L

@@ -25,8 +25,8 @@ echo "quiescent_ma = $&quiescent_ma"
 tran @STEP@ @STOP@ 0 @STEP@
 let supply = i(Vpreamp)
 let injected = i(Vload)
-linearize injected v(gate) supply
-wrdata wave.txt injected v(gate) supply
+linearize injected v(gate) supply @PEAK_VECTORS@
+wrdata wave.txt injected v(gate) supply @PEAK_VECTORS@
 alter Ven dc = 0
 op
 let standby_na = i(Vpreamp) * 1e9

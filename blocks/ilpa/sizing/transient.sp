@@ -36,8 +36,8 @@ let pa = -i(Vpa)
 let high = -i(Vh)
 let preamp = i(Vpreamp)
 let injected = i(Vinject)
-linearize v(out) v(drain) v(gate) feed pa high preamp injected
-wrdata wave.txt v(out) v(drain) v(gate) feed pa high preamp injected
+linearize v(out) v(drain) v(gate) feed pa high preamp injected @PEAK_VECTORS@
+wrdata wave.txt v(out) v(drain) v(gate) feed pa high preamp injected @PEAK_VECTORS@
 .endc
 
 .end
