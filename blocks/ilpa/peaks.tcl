@@ -128,8 +128,7 @@ proc ::sizing::largest_current {currents key} {
 
 proc ::sizing::transient_currents {sizing} {
     set currents [dict create]
-    dict for {name check} [dict get $sizing transient] {
-        set driven [dict get $check driven]
+    dict for {name driven} [driven_runs $sizing] {
         dict set currents $name [dict create quiescent_ma [dict get $driven quiescent_ma] \
             operating_ma [dict get $driven pa_ma]]
     }

@@ -100,11 +100,7 @@ proc ::sizing::injection_problems {sizing} {
     variable injection_spread_max
     set problems {}
     set sources [list bench [dict get $sizing bench]]
-    set driven [dict create]
-    dict for {name check} [dict get $sizing transient] {
-        dict set driven $name [dict get $check driven]
-    }
-    lappend sources "transient check" $driven
+    lappend sources "transient check" [driven_runs $sizing]
     foreach {where figures} $sources {
         set spread [injection_spread $figures]
         if {!([dict get $spread ratio] <= $injection_spread_max)} {

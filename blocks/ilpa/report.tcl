@@ -123,11 +123,7 @@ proc ::sizing::report_transient {sizing} {
             [dict get $driven h2_dbc] [dict get $driven vd_peak_v] [dict get $driven vdg_peak_v] \
             [dict get $driven gate_swing_v] [free_text [dict get $check free]]]
     }
-    set driven [dict create]
-    dict for {name check} [dict get $sizing transient] {
-        dict set driven $name [dict get $check driven]
-    }
-    set spread [injection_spread $driven]
+    set spread [injection_spread [driven_runs $sizing]]
     lappend lines [format "  injected current spread %.3f (largest at %s, least at %s)" \
         [dict get $spread ratio] [dict get $spread high] [dict get $spread low]]
     set free {}

@@ -235,3 +235,12 @@ proc ::sizing::transient_check {folder sizing} {
     }
     return $check
 }
+
+# Each corner's driven run at the chosen code
+proc ::sizing::driven_runs {sizing} {
+    set driven [dict create]
+    dict for {name check} [dict get $sizing transient] {
+        dict set driven $name [dict get $check driven]
+    }
+    return $driven
+}
