@@ -54,6 +54,16 @@ count of ``.ci/run`` and a refactor of the library with the same netlists
 were added, so the difference of three minutes is the machine's own
 spread.
 
+The clean-clone run of commit 2e78c3e, the gate drive redesign, held to two
+cores in the same way, took 31 min 56 s and 55.6 core-minutes: ``make
+test`` 134 s and 2.4 core-minutes (855 passed, 0 failed, 10 listed misses),
+``signoff run signoff/prims.toml`` 271 s and 6.6 core-minutes, and
+``signoff run signoff/ilpa.toml`` 1509 s and 46.5 core-minutes, with its
+spec check at 1011 s (fft 374 s, drain 482 s, lock 938 s and freerun 134 s
+over their corners) and its faults at 496 s. Its faults took 496 s against the
+799 s of the run of a22db7e; the cause of the difference was not looked
+into.
+
 Each ilpa bench run, from its first file to its last, in the run of
 9ab1715:
 
