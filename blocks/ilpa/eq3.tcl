@@ -17,17 +17,17 @@ proc ::sizing::sweep_values {} {
 
 # The network without C1: the added shunt goes, and so does a drain-to-gate
 # capacitor, whose gate has no other element here
-proc ::sizing::beyond_text {params design bias} {
-    set lines [split [network_text $params $design $bias] \n]
+proc ::sizing::beyond_text {params design} {
+    set lines [split [network_text $params $design] \n]
     foreach pattern {{^Xshunt drain 0 } {^Xfeedback drain gate }} {
         set lines [lsearch -all -inline -not -regexp $lines $pattern]
     }
     return [join $lines \n]
 }
 
-proc ::sizing::beyond_job {folder params corner design bias} {
+proc ::sizing::beyond_job {folder params corner design} {
     set values [concat [common_values $params $corner] [sweep_values] [list \
-        @NETWORK@ [beyond_text $params $design $bias] \
+        @NETWORK@ [beyond_text $params $design] \
         @FEED_END_F@ [format %.6g [dict get $design feed_end_f]]]]
     return [deck_job $folder beyond $values [dict create devices.spice [device_netlists $params]] points]
 }

@@ -13,7 +13,7 @@ proc ::sizing::feedback_job {folder sizing name capacitance} {
     }
     dict set design sides feedback $side
     set values [concat [common_values $params [dict get $sizing values $name corner]] [list \
-        @NETWORK@ [network_text $params $design [dict get $sizing bias]]]]
+        @NETWORK@ [network_text $params $design]]]
     return [deck_job $folder feedback $values [dict create devices.spice [device_netlists $params]] \
         {g1_ms zd_real zd_imag y12_real_ms y12_imag_ms}]
 }

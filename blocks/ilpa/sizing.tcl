@@ -161,7 +161,7 @@ proc ::sizing::mim_text {name plus minus side} {
 }
 
 # Supplies through their bond wires, the bias mirror and the load network
-proc ::sizing::network_text {params design bias} {
+proc ::sizing::network_text {params design} {
     set sides [dict get $design sides]
     set lines [list "* supplies through their bond wires"]
     foreach {name node} {pa vddpa h vddh} supply {vdd vddh} {
@@ -215,7 +215,7 @@ proc ::sizing::bias_reference {folder params tt} {
         reference_a [expr {[dict get $figures reference_ua] * 1e-6}] standby_na [dict get $figures standby_na]]
 }
 
-proc ::sizing::devices_job {folder params corner bias} {
+proc ::sizing::devices_job {folder params corner} {
     variable threshold_na_square
     set switch [dict get $params switch]
     set threshold [expr {$threshold_na_square * 1e-9 * [dict get $switch finger_width] / [dict get $switch length]}]
@@ -242,9 +242,9 @@ proc ::sizing::passives_job {folder params corner} {
     return [deck_job $folder passives $values {}]
 }
 
-proc ::sizing::stage_job {folder params corner design bias} {
+proc ::sizing::stage_job {folder params corner design} {
     set values [concat [common_values $params $corner] [sweep_values] [list \
-        @NETWORK@ [network_text $params $design $bias]]]
+        @NETWORK@ [network_text $params $design]]]
     return [deck_job $folder stage $values [dict create devices.spice [device_netlists $params]]]
 }
 
@@ -289,7 +289,7 @@ proc ::sizing::run {args} {
     set jobs {}
     foreach name $names {
         set corner [dict get $values $name corner]
-        lappend jobs [devices_job $folder/$name/devices $params $corner $bias] \
+        lappend jobs [devices_job $folder/$name/devices $params $corner] \
             [drain_job $folder/$name/drain $params $corner $extracted] \
             [passives_job $folder/$name/passives $params $corner]
     }
@@ -305,8 +305,8 @@ proc ::sizing::run {args} {
     set jobs {}
     foreach name $names {
         set corner [dict get $values $name corner]
-        lappend jobs [stage_job $folder/$name/stage $params $corner $design $bias] \
-            [beyond_job $folder/$name/beyond $params $corner $design $bias]
+        lappend jobs [stage_job $folder/$name/stage $params $corner $design] \
+            [beyond_job $folder/$name/beyond $params $corner $design]
     }
     foreach name $names {stage beyond} [spice::simulate_many $jobs] {
         dict set values $name stage $stage

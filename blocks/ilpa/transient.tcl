@@ -91,7 +91,7 @@ proc ::sizing::transient_job {folder sizing name code mode} {
         set fixed [mim_text fixed gate 0 [dict get $tank fixed_side_um]]
     }
     set values [concat [common_values $params $corner] [list \
-        @NETWORK@ [network_text $params $design [dict get $sizing bias]] \
+        @NETWORK@ [network_text $params $design] \
         @TANK@ [spiral_text [dict get $params tank]] \
         @BIAS_SIDE@ [format %.4fu [dict get $tank bias_side_um]] \
         @FIXED@ $fixed \
