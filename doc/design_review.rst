@@ -561,9 +561,9 @@ preamplifier, which the preamplifier as devices has since replaced.
        the preamplifier's clamped output, give 2525 to 2307 MHz at ss_cold
        and 2459 to 2268 MHz at ff_cold, covering 2.4 GHz with more than one
        step to spare on both sides. Every code runs free at both cold
-       corners, and none at tt, which the sizing names code by
-       code (``sizing_design_free_codes``). The three tests are listed as
-       misses in signoff/pending.
+       corners on the schematic's switch, and none at tt, which the sizing
+       names code by code (``sizing_design_free_codes``). The three tests
+       are listed as misses in signoff/pending.
    * - D4
      - At 125 C the benches kept the code with the largest output under
        injection, but calibration ran with EN_INJ low and the register held

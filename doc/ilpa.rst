@@ -499,9 +499,12 @@ printed). The free runs are more generous than the hand margin, since with
 EN_INJ low the coupling capacitor no longer loads the tank in full. Every code
 runs free at both cold corners, ss_cold code 7 with a hand margin of 1.26
 included, from 2484 to 2271 MHz at ss_cold and 2476 to 2260 MHz at ff_cold,
-with more than one step to spare on both sides of 2.4 GHz. At tt no code runs
-free, so calibration at 27 C sees no frequency at any code and must be driven
-there.
+with more than one step to spare on both sides of 2.4 GHz. These free runs
+use the schematic's switch. With the drawn switch_ilpa as extracted in its
+place, the stage does not run free at ss_cold at any code, nor at ff_cold at
+code 0, because the extracted switch has less drain-to-gate capacitance than
+the schematic's devices. At tt no code runs free, so calibration at 27 C sees
+no frequency at any code and must be driven there.
 
 At ss_hot and ff_hot, driven at every code, one code of detuning from the
 chosen one costs at most 0.22 points of PAE at ss_hot (25.82 % at code 3,
@@ -619,8 +622,12 @@ What stays open
   capacitor together. Listed in signoff/pending as ``sizing_design_runs_free``
   and ``sizing_design_code_margins``.
 - By the hand model the trim leaves less than one step to spare above
-  2.4 GHz at every corner, while the free runs cover 2.4 GHz with steps to
-  spare at ss_cold and ff_cold. Listed as ``sizing_design_trim_coverage``.
+  2.4 GHz at every corner, while on the schematic's switch the free runs
+  cover 2.4 GHz with steps to spare at ss_cold and ff_cold. Listed as
+  ``sizing_design_trim_coverage``.
+- With the drawn switch_ilpa as extracted, the stage does not run free at
+  ss_cold, so the lock rows fail there as at tt and 125 C, and ff_cold does
+  not run free at code 0.
 - The start-up margin at ss_hot is 0.34 against the 2 of review finding R4
   (``sizing_design_startup_margin``). At 125 C the stage works as an
   injection-driven amplifier, and attempts 8 to 10 did not make it run free

@@ -360,8 +360,10 @@ for 240 periods in the test.
 
 Where the stage runs free the range holds the rows with room: 410 and
 280 MHz against 100, and 2.4 GHz lies 83 MHz inside the lower edge at
-ss_cold and 92 MHz at ff_cold. The injection ratio is 3.7 to 3.8, so the
-stage is injection-dominated there, as the plan expected, and Adler's form
+ss_cold and 92 MHz at ff_cold. These ranges are on the schematic's switch.
+With the drawn switch in its place ss_cold does not run free, so the lock
+rows fail there. The injection ratio is 3.7 to 3.8, so the stage is
+injection-dominated there, as the plan expected, and Adler's form
 of eq. (4) has no real value. The sizing's linear form gives 553 and
 494 MHz, 1.3 and 1.8 times the measured ranges. In the signoff run of the
 TopMetal1-shunted L_t, with the old preamplifier, the ranges were 190 MHz
