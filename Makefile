@@ -15,7 +15,7 @@ CELLS := $(notdir $(basename $(PARAMS)))
 LIBRARY := $(wildcard lib/arlic/*.tcl)
 CONFIGS := signoff/prims.toml signoff/ilpa.toml
 
-.PHONY: all kit layout schematics guard sizing schematic-ilpa signoff mismatch test clean
+.PHONY: all kit layout schematics guard latchup sizing schematic-ilpa signoff mismatch test clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ build/schematic/.stamp: $(PARAMS) $(LIBRARY) scripts/write_schematic.tcl | kit
 # build/gds; it does not redraw them, so that a damaged copy stays damaged
 guard:
 	$(PYTHON_EXE) rules/guard.py $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# our own latch-up reach check (LU.a and LU.b) on the same files
+latchup:
+	$(PYTHON_EXE) rules/latchup.py $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 # sizing of the transmitter stage at every corner, with its transient
 # check; it reads the extracted switch_ilpa, so it needs the layouts

@@ -105,7 +105,7 @@ Findings of the first review
        0.9 V), after the layout gained a gate strap (see the primitives
        document). The sizing code reads gate C and G from its own AC run at
        2.4 GHz on the stage's switch, switch_ilpa. The test has since moved
-       to switch_ilpa, whose extracted gate gives 2.044 pF and 0.796 mS
+       to switch_ilpa, whose extracted gate gives 2.042 pF and 0.796 mS
        against 2.093 pF and 0.808 mS for its schematic, because switch_max
        is no longer extracted with its wiring resistance (CI time).
    * - R4
@@ -193,7 +193,7 @@ Findings of the first review
        decoupling and the 1 nH, 0.1 ohm bond wire (-4.25 ohm at
        2.4 GHz), gives q = 1.426 and a shunt of 1176.3 fF. The extracted
        drain of switch_ilpa (90 fingers of 10 um at L = 0.45 um) holds
-       589.6 fF of it and the feed's end 64.9 fF, so 521.8 fF of cap_cmim is
+       590.0 fF of it and the feed's end 64.9 fF, so 521.4 fF of cap_cmim is
        added. The transient check gives drain peaks of 1.86 to 2.78 V over
        the corners against 3.3 V. The drain bench on the schematic gives
        2.77 V at ff_cold, the highest, as the worse of the chosen code and
@@ -727,7 +727,7 @@ check shows for each.
        ff_cold with VDDH at 3.6 V the preamplifier as devices injects
        13.67 mA, 2.03 times its 6.74 mA at ss_hot (the split-biased driver
        has more gain at the cold corners and swings rail to rail there).
-       The stage still gives a total over fundamental of 1.0162, 28.55 mA
+       The stage still gives a total over fundamental of 1.0162, 28.56 mA
        of PA current and a drain peak of 2.76 V at ff_cold, within their
        limits, but 3.13 V from drain to gate, past the model card's 3.0 V
        (a stretch row; the drain bench on the schematic gives 3.10 V). The
@@ -796,8 +796,8 @@ measured figures.
      - Printed; 25 % met in the transient check, 27 % not. ``make sizing``
        on the committed parameters, with the split-biased preamplifier and
        the bias that rises with temperature, needs 5.60 mA in phase at
-       ss_hot and 5.87 mA at ff_hot, within budgets of 8.13 and 10.12 mW for
-       25 % and 5.90 and 7.68 mW for 27 %. The preamplifier draws 7.17 and
+       ss_hot and 5.87 mA at ff_hot, within budgets of 8.12 and 10.12 mW for
+       25 % and 5.89 and 7.67 mW for 27 %. The preamplifier draws 7.17 and
        7.68 mW, and PAE is 25.8 % at ss_hot and 27.0 % at ff_hot.
    * - H3
      - A bias that rises to 45 uA/um at 125 C draws 40.5 mA of quiescent
@@ -809,7 +809,7 @@ measured figures.
      - Passed in the transient check. A constant-gm reference of plain
        devices and rppd feeds the replica; the quiescent current is 15.7 mA
        at ss_cold, 16.3 at ff_cold, 19.3 at tt and 23.2 to 23.4 at the hot
-       corners, and the operating current at most 28.55 mA (ff_cold). It
+       corners, and the operating current at most 28.56 mA (ff_cold). It
        settles within 1 % 67 to 161 ns after EN_BIAS.
    * - H4
      - 45 minutes on two cores does not fit the plan's table of 35 us of

@@ -336,13 +336,13 @@ The design at tt
 
    drain load, "39.0 ohm, ideal Class-E 28.3 mW and 31.4 mA at 0.9 V, peak 3.65 VDD", L-section and trap into 50 ohm
    "feed (3 turns, 15 um, d_in 120 um)", "27.71 ohm with its -4.25 ohm return, q = 1.426, X / R = -0.039", 2.12 nH (passives deck)
-   shunt, 1176.3 fF, "drain 589.6 fF (extracted switch_ilpa) + feed end 64.9 fF + added cap_cmim 521.8 fF, 18.60 um square"
+   shunt, 1176.3 fF, "drain 590.0 fF (extracted switch_ilpa) + feed end 64.9 fF + added cap_cmim 521.4 fF, 18.59 um square"
    "series spiral (3 turns, 15 um, d_in 125 um) and C0", 19.19 ohm of series reactance, "2.21 nH and C0 4.672 pF, 55.75 um square"
    "trap (4 turns, 15 um, d_in 98 um)", "359.9 fF, tuned to 4.8 GHz", 3.05 nH and a 15.44 um square
    load shunt, 79.5 fF, 7.23 um square
    bias reference, "53.2 uA into the 2 um replica at 1.007 V, 19.34 mA of quiescent current in the switch", "ilpa_bias_ref, 130.5 uA from VDDH in all"
    "gate tank (L_t 3 turns, 15 um, d_in 87 um, TopMetal1 shunt, 1.52 nH, 30 pF bias capacitor)", 3205 fF to resonate at 2.4 GHz, "switch input (stage deck), L_t end 90.9 fF, coupling 0.306 pF, trim bank, no fixed capacitor"
-   trim unit, 144.4 fF for a 40 MHz step at tt, "9.76 um square, bit b switched by 4 x 2^b fingers"
+   trim unit, 144.5 fF for a 40 MHz step at tt, "9.76 um square, bit b switched by 4 x 2^b fingers"
 
 The tank holds 490.5 fF more than L_t resonates at 2.4 GHz at the middle code,
 so there is no fixed capacitor and every code sits below 2.4 GHz at tt by the
@@ -396,14 +396,14 @@ hand calculation at 2.4 GHz.
 .. csv-table::
    :header: corner, C1 (fF), R at 2.4 GHz (ohm), L_X at 2.4 GHz (nH), "eq. (2) solved (mS)", "G1, AC (mS)", eq. (3) (MHz), solved root (MHz), AC zero crossing (MHz)
 
-   tt,      1176.3, 15.13, 1.127, -13.46, -3.71, 4385, 4315, 4332
+   tt,      1176.3, 15.13, 1.127, -13.46, -3.71, 4385, 4315, 4333
    ss_hot,  1236.3, 15.46, 1.055, -8.21,  -2.03, 4237, 4105, 4087
    ss_cold, 1127.8, 14.64, 1.192, -16.14, -4.66, 4525, 4486, 4524
-   ff_cold, 1118.2, 14.64, 1.192, -18.99, -5.32, 4537, 4501, 4525
-   ff_hot,  1225.6, 15.46, 1.055, -9.33,  -2.25, 4249, 4117, 4093
+   ff_cold, 1118.2, 14.64, 1.192, -18.99, -5.32, 4537, 4501, 4526
+   ff_hot,  1225.6, 15.46, 1.055, -9.33,  -2.25, 4249, 4117, 4094
 
 With the network's own equivalent, eq. (3) lands within 3.9 % of the AC run's
-zero crossing at every corner (4385 against 4332 MHz at tt). The earlier form,
+zero crossing at every corner (4385 against 4333 MHz at tt). The earlier form,
 with C1 less the feed's susceptance and L_X the network's small excess at
 2.4 GHz, put it at 7.8 to 10.5 GHz, where G1 is strongly positive. The band of
 negative conductance thus runs from the carrier to about 4.1 to 4.5 GHz. The
@@ -418,11 +418,11 @@ Five corners in the transient check
 .. csv-table::
    :header: corner, "code, rule", Pout (dBm), DE (%), PAE (%), PA DC (mA), "injected, in phase (mA)", preamplifier DC (mW), budget for 25 % / 27 % PAE (mW), total over fundamental, drain peak (V), drain to gate (V), gate swing (V), runs free
 
-   tt,      "5, driven", 11.02, 51.3, 34.3, 27.41, 9.56 / 7.03,  10.96, 24.43 / 20.75, 1.0154, 2.52, 2.87, 1.381, no
-   ss_hot,  "3, driven", 8.91,  36.1, 25.8, 23.89, 6.74 / 5.60,  7.17,  8.13 / 5.90,   1.0090, 2.01, 1.66, 0.803, no
-   ss_cold, "3, free",   11.23, 53.5, 39.5, 27.60, 11.34 / 2.75, 7.68,  26.85 / 22.98, 1.0147, 2.67, 2.68, 1.102, at 2389 MHz
-   ff_cold, "2, free",   11.54, 55.5, 37.1, 28.55, 13.67 / 3.34, 11.48, 29.76 / 25.61, 1.0162, 2.76, 3.13, 1.291, at 2413 MHz
-   ff_hot,  "2, driven", 9.29,  37.9, 27.0, 24.91, 7.63 / 5.87,  7.68,  10.12 / 7.68,  1.0098, 2.08, 1.98, 0.877, no
+   tt,      "5, driven", 11.02, 51.3, 34.3, 27.41, 9.56 / 7.02,  10.96, 24.42 / 20.75, 1.0155, 2.52, 2.87, 1.381, no
+   ss_hot,  "3, driven", 8.91,  36.1, 25.8, 23.89, 6.74 / 5.60,  7.17,  8.12 / 5.89,   1.0090, 2.01, 1.66, 0.803, no
+   ss_cold, "3, free",   11.23, 53.5, 39.5, 27.60, 11.34 / 2.75, 7.68,  26.84 / 22.98, 1.0148, 2.67, 2.68, 1.102, at 2389 MHz
+   ff_cold, "2, free",   11.54, 55.5, 37.1, 28.56, 13.67 / 3.34, 11.48, 29.75 / 25.60, 1.0162, 2.76, 3.13, 1.291, at 2413 MHz
+   ff_hot,  "2, driven", 9.29,  37.9, 27.0, 24.91, 7.63 / 5.87,  7.68,  10.12 / 7.67,  1.0098, 2.08, 1.98, 0.878, no
 
 Where the stage is driven, at ss_hot and ff_hot, most of the injected 6.74
 and 7.63 mA is in phase with the gate. At ss_cold and ff_cold the stage runs
@@ -430,7 +430,7 @@ free and locks to the input with most of the current in quadrature. The
 injection spreads by about 2 over the corners (6.74 mA at ss_hot, 13.67 mA at
 ff_cold) against the 25 % that the plan asks. At ff_cold, with VDDH at 3.6 V
 (review finding G4), the total over fundamental is 1.0162, the highest, the
-PA draws 28.55 mA and the drain peaks at 2.76 V, within 1.02, 30 mA and the
+PA draws 28.56 mA and the drain peaks at 2.76 V, within 1.02, 30 mA and the
 drain's 3.3 V. The drain-to-gate peak there is 3.13 V, over the model card's
 3.0 V of the stretch row ``vdg_peak_v``, while the other corners stay within
 2.87 V. The preamplifier has no amplitude control. Its DC at tt and the cold
@@ -450,7 +450,7 @@ points in hand (see The gate tank's loss and G1).
    ss_hot,  "1.48, 2.55, 2.88", "1.45, 2.41, 2.78", "1.71, 3.17, 2.80", "2.13, 2.70, 2.76", "0.00, 2.80, 2.80", "3.172, driver_n Vgd"
    ss_cold, "1.79, 2.94, 3.19", "1.81, 2.77, 3.00", "1.88, 3.69, 3.14", "2.47, 3.01, 3.08", "0.00, 3.14, 3.14", "3.693, driver_n Vgd"
    ff_cold, "1.61, 3.48, 3.56", "1.59, 3.41, 3.65", "2.21, 4.19, 3.58", "2.28, 4.28, 3.70", "0.00, 3.58, 3.58", "4.284, driver_p Vgd"
-   ff_hot,  "1.28, 2.47, 2.70", "1.26, 2.50, 2.80", "1.64, 2.97, 2.66", "1.82, 3.06, 2.91", "0.00, 2.66, 2.66", "3.057, driver_p Vgd"
+   ff_hot,  "1.28, 2.47, 2.70", "1.26, 2.50, 2.80", "1.64, 2.97, 2.66", "1.82, 3.06, 2.91", "0.00, 2.66, 2.66", "3.056, driver_p Vgd"
 
 The driver's output swings nearly from rail to rail on VDDH while its gates
 swing the other way, so its Vgd passes 3.6 V (review finding H1) at tt,
@@ -465,7 +465,7 @@ operating current stay within the regulator's 30 mA (review finding H3):
    tt,      19.26, 27.41
    ss_hot,  23.18, 23.89
    ss_cold, 15.68, 27.60
-   ff_cold, 16.26, 28.55
+   ff_cold, 16.26, 28.56
    ff_hot,  23.03, 24.91
 
 Margin and frequency at every code
@@ -488,14 +488,13 @@ point and one of 1.01, and a set where one code stops oscillating.
    1, "0.86, decays", "1.56, 2451 MHz", "1.80, 2444 MHz", "8.79, 35.3, 25.2", "9.25, 37.6, 26.7"
    2, "0.83, decays", "1.50, 2419 MHz", "1.74, 2413 MHz", "8.88, 35.9, 25.6", "9.29, 37.9, 27.0"
    3, "0.80, decays", "1.45, 2389 MHz", "1.69, 2383 MHz", "8.91, 36.1, 25.8", "9.27, 37.8, 27.1"
-   4, "0.77, decays", "1.40, 2357 MHz", "1.63, 2350 MHz", "8.85, 35.8, 25.8", "9.11, 36.8, 26.9"
+   4, "0.77, decays", "1.40, 2357 MHz", "1.64, 2350 MHz", "8.85, 35.8, 25.8", "9.11, 36.8, 26.9"
    5, "0.75, decays", "1.35, 2328 MHz", "1.59, 2320 MHz", "8.67, 34.6, 25.3", "8.82, 35.1, 26.0"
    6, "0.72, decays", "1.30, 2298 MHz", "1.54, 2289 MHz", "8.35, 32.5, 24.1", "8.40, 32.5, 24.4"
    7, "0.70, decays", "1.26, 2271 MHz", "1.50, 2260 MHz", "7.96, 30.0, 22.5", "7.97, 29.7, 22.5"
 
-The hand margin aims for 1.5 and reaches it at codes 0 to 6 at ff_cold and at
-codes 0 to 2 at ss_cold, while ff_cold code 7 falls just short of it (1.50 as
-printed). The free runs are more generous than the hand margin, since with
+The hand margin aims for 1.5 and reaches it at every code at ff_cold, code 7
+by 0.0003 (1.5003), and at codes 0 to 2 at ss_cold. The free runs are more generous than the hand margin, since with
 EN_INJ low the coupling capacitor no longer loads the tank in full. Every code
 runs free at both cold corners, ss_cold code 7 with a hand margin of 1.26
 included, from 2484 to 2271 MHz at ss_cold and 2476 to 2260 MHz at ff_cold,
@@ -508,7 +507,7 @@ no frequency at any code and must be driven there.
 
 At ss_hot and ff_hot, driven at every code, one code of detuning from the
 chosen one costs at most 0.22 points of PAE at ss_hot (25.82 % at code 3,
-25.60 % and 25.76 % at codes 2 and 4) and 0.29 points at ff_hot (26.99 % at
+25.60 % and 25.75 % at codes 2 and 4) and 0.29 points at ff_hot (26.99 % at
 code 2, 26.70 % and 27.12 % at codes 1 and 3), within the 1 point of D4.
 
 The gate tank's loss and G1
@@ -544,15 +543,15 @@ most.
 .. csv-table:: Gate tank conductance at 2.4 GHz, mS (share of the whole), make sizing on the committed parameters
    :header: corner, code, preamplifier, whole, L_t, bit 0, bit 1, bit 2, switch input, bias network, coupling branch, rest, G1_fb, margin
 
-   tt,     5, on,  8.312,  4.011 (48.3), 0.163 (2.0), 0.014 (0.2), 0.658 (7.9),  0.610 (7.3),  0.127 (1.5), 2.725 (32.8), 0.000, -4.323, 0.520
-   tt,     5, off, 5.696,  4.011 (70.4), 0.163 (2.9), 0.014 (0.2), 0.658 (11.5), 0.610 (10.7), 0.127 (2.2), 0.109 (1.9),  0.000, -4.323, 0.759
-   tt,     2, off, 5.218,  4.011 (76.9), 0.010 (0.2), 0.328 (6.3), 0.020 (0.4),  0.610 (11.7), 0.127 (2.4), 0.109 (2.1),  0.000, -4.323, 0.829
-   ss_hot, 3, on,  11.039, 5.866 (53.1), 0.298 (2.7), 0.599 (5.4), 0.023 (0.2),  0.579 (5.2),  0.121 (1.1), 3.547 (32.1), 0.000, -2.607, 0.236
-   ss_hot, 3, off, 7.678,  5.866 (76.4), 0.298 (3.9), 0.599 (7.8), 0.023 (0.3),  0.579 (7.5),  0.121 (1.6), 0.186 (2.4),  0.000, -2.607, 0.339
-   ss_hot, 4, off, 7.983,  5.866 (73.5), 0.010 (0.1), 0.014 (0.2), 1.201 (15.0), 0.579 (7.3),  0.121 (1.5), 0.186 (2.3),  0.000, -2.607, 0.327
-   ff_hot, 2, on,  11.182, 5.866 (52.5), 0.009 (0.1), 0.526 (4.7), 0.019 (0.2),  0.642 (5.7),  0.121 (1.1), 3.993 (35.7), 0.000, -2.894, 0.259
-   ff_hot, 2, off, 7.372,  5.866 (79.6), 0.009 (0.1), 0.526 (7.1), 0.019 (0.3),  0.642 (8.7),  0.121 (1.6), 0.182 (2.5),  0.000, -2.894, 0.393
-   ff_hot, 5, off, 8.149,  5.866 (72.0), 0.262 (3.2), 0.013 (0.2), 1.056 (13.0), 0.642 (7.9),  0.121 (1.5), 0.182 (2.2),  0.000, -2.894, 0.355
+   tt,     5, on,  8.312,  4.011 (48.3), 0.164 (2.0), 0.014 (0.2), 0.658 (7.9),  0.609 (7.3),  0.127 (1.5), 2.725 (32.8), 0.000, -4.325, 0.520
+   tt,     5, off, 5.696,  4.011 (70.4), 0.164 (2.9), 0.014 (0.2), 0.658 (11.6), 0.610 (10.7), 0.127 (2.2), 0.109 (1.9),  0.000, -4.325, 0.759
+   tt,     2, off, 5.218,  4.011 (76.9), 0.010 (0.2), 0.328 (6.3), 0.020 (0.4),  0.610 (11.7), 0.127 (2.4), 0.109 (2.1),  0.000, -4.325, 0.829
+   ss_hot, 3, on,  11.039, 5.866 (53.1), 0.299 (2.7), 0.599 (5.4), 0.023 (0.2),  0.579 (5.2),  0.121 (1.1), 3.547 (32.1), 0.000, -2.608, 0.236
+   ss_hot, 3, off, 7.678,  5.866 (76.4), 0.299 (3.9), 0.599 (7.8), 0.023 (0.3),  0.579 (7.5),  0.121 (1.6), 0.186 (2.4),  0.000, -2.608, 0.340
+   ss_hot, 4, off, 7.984,  5.866 (73.5), 0.010 (0.1), 0.014 (0.2), 1.202 (15.1), 0.579 (7.3),  0.121 (1.5), 0.186 (2.3),  0.000, -2.608, 0.327
+   ff_hot, 2, on,  11.183, 5.866 (52.5), 0.009 (0.1), 0.526 (4.7), 0.019 (0.2),  0.642 (5.7),  0.121 (1.1), 3.993 (35.7), 0.000, -2.895, 0.259
+   ff_hot, 2, off, 7.372,  5.866 (79.6), 0.009 (0.1), 0.526 (7.1), 0.019 (0.3),  0.642 (8.7),  0.121 (1.6), 0.182 (2.5),  0.000, -2.895, 0.393
+   ff_hot, 5, off, 8.149,  5.866 (72.0), 0.262 (3.2), 0.013 (0.2), 1.056 (13.0), 0.642 (7.9),  0.121 (1.5), 0.182 (2.2),  0.000, -2.895, 0.355
 
 Every case closes within 0.1 %. An on bit costs far more than an off one
 (bit 2 on takes 0.66 mS at tt, off 0.02 mS), because its switch's 140 ohm a
@@ -568,13 +567,13 @@ third of the whole.
 .. csv-table:: Gate drive at the chosen code, transient check and AC budget of make sizing on the committed parameters (into the gate, half the in-phase current times the swing)
    :header: corner, code, "injected in phase (mA)", gate swing (V), into the gate (mW), "same, AC budget (mW)", preamplifier DC (mW), budget for 25 % / 27 % (mW), mA per mW for 25 % / 27 %, mA that 1.2 mA per mW fits at 27 %
 
-   ss_hot, 3, 5.60, 0.803, 2.25, 2.72, 7.17, 8.13 / 5.90,  0.69 / 0.95, 7.08
-   ff_hot, 2, 5.87, 0.877, 2.57, 3.19, 7.68, 10.12 / 7.68, 0.58 / 0.76, 9.21
+   ss_hot, 3, 5.60, 0.803, 2.25, 2.72, 7.17, 8.12 / 5.89,  0.69 / 0.95, 7.07
+   ff_hot, 2, 5.87, 0.878, 2.57, 3.19, 7.68, 10.12 / 7.67, 0.58 / 0.76, 9.21
 
 So 25 % needs 0.69 mA in phase per mW at ss_hot and 0.58 at ff_hot, which
 the preamplifier gives (5.60 mA for 7.17 mW, 5.87 mA for 7.68 mW), and 27 %
 needs 0.95 and 0.76. At tt with the preamplifier off at code 5, -G1 / omega
-C_tank is 0.0771 and Q_tank 9.84, a margin of 0.76. L_t alone has a Q of
+C_tank is 0.0772 and Q_tank 9.84, a margin of 0.76. L_t alone has a Q of
 13.23 there, so with every other loss gone the margin would be at most 1.02.
 A margin of 1.2 needs -G1 / omega C_tank of 0.122 at today's Q_tank, 1.58
 times today's, or 0.0907 if every loss but L_t's were removed.
@@ -591,12 +590,12 @@ Cgd Cdg in the second, the hand figure meets the AC run within 0.38 mS:
 .. csv-table:: G1 with an added drain-to-gate capacitor, mS, make sizing on the committed parameters
    :header: corner, added (fF), "G1_fb, AC", hand, gm term, direct term, "hand, Cdg for both", Zd (ohm)
 
-   tt,     0,   -4.323, -4.620, -6.334, 1.714, -11.912, 24.84 + j12.48
-   tt,     200, -4.854, -5.181, -8.751, 3.570, -10.346, 26.66 + j10.89
-   tt,     400, -3.295, -3.649, -9.792, 6.143, -6.308,  28.31 + j8.91
-   ss_hot, 0,   -2.607, -2.877, -4.493, 1.616, -7.093,  24.36 + j10.25
-   ss_hot, 200, -2.331, -2.633, -5.976, 3.344, -5.073,  25.79 + j8.62
-   ss_hot, 400, -0.318, -0.643, -6.346, 5.703, -1.079,  27.01 + j6.69
+   tt,     0,   -4.325, -4.622, -6.335, 1.713, -11.916, 24.84 + j12.48
+   tt,     200, -4.857, -5.184, -8.754, 3.570, -10.352, 26.66 + j10.89
+   tt,     400, -3.300, -3.654, -9.796, 6.142, -6.317,  28.30 + j8.91
+   ss_hot, 0,   -2.608, -2.878, -4.494, 1.616, -7.097,  24.35 + j10.25
+   ss_hot, 200, -2.334, -2.636, -5.979, 3.343, -5.078,  25.78 + j8.62
+   ss_hot, 400, -0.323, -0.647, -6.350, 5.703, -1.086,  27.00 + j6.70
 
 The drain at small signal is not purely inductive. Re(Zd) is about 25 ohm,
 so the direct term grows as the square of the capacitance, while the gm term

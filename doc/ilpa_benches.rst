@@ -186,8 +186,8 @@ outside signoff all fail.
 Figures on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure of the two tables comes from the signoff run of the gate
-drive redesign on the committed schematic (ngspice-45, 8 cores), with the
+Every figure of the two tables comes from the signoff run of the switch's
+tie row on the committed schematic (ngspice-45, 8 cores), with the
 split-biased preamplifier and the bias reference (the sizing document,
 sections Bias and supplies and The preamplifier). The benches chose the
 sizing's code at ss_hot, ff_cold and ff_hot; at tt the search chose code 4
@@ -197,11 +197,11 @@ check chose 3 (see The trim search and the freerun bench).
 .. csv-table:: fft bench
    :header: corner, "code, rule", Pout (dBm), DE (%), PAE (%), H2 (dBc), preamplifier (mA), DE agreement (%), feed (mA), drift (deg)
 
-   tt,      "4, driven", 10.97, 51.08, 33.87, -21.7, 3.40, 1.55, 27.18, 0.15
-   ss_hot,  "3, driven", 8.91,  36.21, 25.52, -22.9, 2.52, 0.91, 23.85, 1.59
-   ss_cold, "2, free",   11.04, 51.69, 38.75, -24.0, 2.38, 1.29, 27.32, 0.69
-   ff_cold, "2, free",   11.46, 55.00, 36.77, -23.4, 3.16, 1.64, 28.26, 0.78
-   ff_hot,  "2, driven", 9.26,  37.82, 26.85, -22.6, 2.58, 0.98, 24.78, 0.26
+   tt,      "4, driven", 10.97, 51.07, 33.86, -21.7, 3.40, 1.55, 27.18, 0.15
+   ss_hot,  "3, driven", 8.91,  36.20, 25.52, -22.9, 2.52, 0.91, 23.86, 1.59
+   ss_cold, "2, free",   11.04, 51.67, 38.74, -24.0, 2.38, 1.29, 27.32, 0.69
+   ff_cold, "2, free",   11.46, 54.99, 36.76, -23.4, 3.16, 1.64, 28.26, 0.78
+   ff_hot,  "2, driven", 9.26,  37.82, 26.84, -22.6, 2.58, 0.98, 24.78, 0.26
 
 .. csv-table:: drain bench (peaks are the worse of the chosen code and code 000)
    :header: corner, drain peak (V), drain to gate (V), zvs at the chosen code (%), trim switch peak (V), drain peak at code 000 (V)
@@ -214,8 +214,8 @@ check chose 3 (see The trim search and the freerun bench).
 
 Pout holds at every corner with more than the 1 dB in hand (8.91 dBm at
 ss_hot against 5). DE holds at every corner, and at ss_hot, the least, by
-6.21 points. PAE now holds 25 % at every corner on the schematic, 25.52 %
-at ss_hot and 26.85 % at ff_hot, though not the 27 % that would keep 2
+6.20 points. PAE now holds 25 % at every corner on the schematic, 25.52 %
+at ss_hot and 26.84 % at ff_hot, though not the 27 % that would keep 2
 points in hand before layout. The drain peaks at 2.75 V at ff_cold against
 3.3 V, and the two DE figures agree within 1.64 % against 2 %, the worst at
 ff_cold. Of the stretch rows, the trim switch peaks hold 3.0 V, the
@@ -230,8 +230,8 @@ ss_hot. The preamplifier's bias servo, which moved for about 150 ns in a
 0.3 points, may cause it; that was not checked.
 
 The bench agrees with the sizing's transient check within 0.3 points of PAE
-and 0.1 points of DE at ss_hot (36.21 against 36.1 % DE, 25.52 against
-25.82 % PAE), and within 0.4 points of PAE at ff_cold (36.77 against
+and 0.1 points of DE at ss_hot (36.20 against 36.1 % DE, 25.52 against
+25.82 % PAE), and within 0.4 points of PAE at ff_cold (36.76 against
 37.1 %). With one netlist, ff_cold draws 28.26 mA through the feed against
 the regulator's 30 mA, and the preamplifier draws 2.52 mA at ss_hot and
 3.16 mA at ff_cold, 1.26 times apart.
@@ -349,13 +349,13 @@ its inductor, which stops the oscillation, it prints the follow band and no
 lock figures. The stand-in grows and pulls in slowly, so its steps settle
 for 240 periods in the test.
 
-.. csv-table:: lock bench on the schematic (the signoff run of the gate drive redesign)
+.. csv-table:: lock bench on the schematic (the signoff run of the switch's tie row)
    :header: corner, code, runs free, lock or follow band (MHz), range (MHz), eq. (4) (MHz), I_inj / I_osc, steps
 
    tt,      4, no,  follows 2260 to 2630,     none, ,    ,     13
    ss_hot,  3, no,  follows 2230 to 2600,     none, ,    ,     15
-   ss_cold, 2, yes, locks 2316.85 to 2726.85, 410,  553, 3.81, 14
-   ff_cold, 2, yes, locks 2308.31 to 2588.31, 280,  494, 3.69, 14
+   ss_cold, 2, yes, locks 2316.93 to 2726.93, 410,  553, 3.81, 14
+   ff_cold, 2, yes, locks 2308.39 to 2588.39, 280,  494, 3.69, 14
    ff_hot,  2, no,  follows 2220 to 2600,     none, ,    ,     15
 
 Where the stage runs free the range holds the rows with room: 410 and

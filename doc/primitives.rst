@@ -38,8 +38,8 @@ sharing their sources and drains, with the gates vertical.
 Each source and drain is 0.38 um of diffusion, just the contact and its two
 contact-to-gate spaces, with a column of contacts, 0.22 um of Metal1, Via1
 cuts and 0.22 um of Metal2 over it. Drain columns run up on Metal2 to the
-drain strap above the fingers, and source columns run down on Metal2, over
-the gate bus, to the source strap below. The gates are joined under the
+drain strap 1.46 um above the diffusion, and source columns run down on
+Metal2, over the gate bus, to the source strap 1.0 um below the bus. The gates are joined under the
 diffusion by a poly strip that is contacted along its whole length to a
 Metal1 gate bus.
 
@@ -75,7 +75,7 @@ not drawn.
 
 These figures were taken on switch_max while the feed was developed. The
 test now runs on switch_ilpa, the stage's own switch (90 fingers of 10 um at
-L = 0.45 um), where the extracted gate gives 2.044 pF and 0.796 mS against
+L = 0.45 um), where the extracted gate gives 2.042 pF and 0.796 mS against
 2.093 pF and 0.808 mS for the schematic (a run of the test file by itself).
 Only switch_min and switch_ilpa are extracted with their wiring resistance.
 switch_max keeps its wiring capacitance alone, because Magic's resistor
@@ -109,6 +109,19 @@ substrate ring for an n switch and an n-well ring with its well for a p
 switch. The ports are D and S on Metal5 at the left end of their straps, G
 on the top layer of the gate strap and B on the ring.
 
+A tie row of the ring's diffusion, 0.30 um wide with a row of contacts and
+Metal1 over it, runs across the ring 0.45 um above the diffusion and joins
+the ring at both ends. Rules LU.a and LU.b (SG13G2 Layout Rules, section
+7.2.2) allow 20 um from any part of the diffusion to a tie, and the ring
+alone is farther than that from the middle of a wide switch, because straps
+for 14 mA hold it about 30 um above and below the fingers. With the row
+every part of the diffusion is within the finger width plus 0.45 um of a
+tie, 10.45 um at the widest finger. The 0.45 um keeps pSD 0.42 um from an n
+gate in ThickGateOx and lets pSD enclose a p gate by as much, where rules
+pSD.j1 and pSD.i1 ask for 0.40 um. The row's Metal1 must keep 0.60 um from
+the 28 um Metal1 drain strap (rule M1.f), which is why the drain strap
+starts 1.46 um above the diffusion.
+
 The schematic is written from the same dict, one instance per finger as
 Magic extracts it, because the kit's model adds its gate resistance once per
 instance. A shared source or drain is split evenly between its two fingers
@@ -119,9 +132,10 @@ drain capacitance from the extracted switch.
 
 switch_ilpa is the power switch of the transmitter stage, 90 fingers of
 10 um at L = 0.45 um with straps for 14 mA, and its extraction gives the
-stage's sizing the drain capacitance of that geometry. In a run of
-``signoff run signoff/prims.toml`` it passed drc, lvs and pex, with 6099 um2
-of area and 546.9 fF of extracted wiring capacitance.
+stage's sizing the drain capacitance of that geometry. In the run of
+``signoff run signoff/prims.toml`` that followed the tie row, it passed drc,
+lvs and pex, with 6131 um2 of area and 551.2 fF of extracted wiring
+capacitance, and the sizing takes 590.0 fF of drain capacitance from it.
 
 Matched rows
 ------------
@@ -774,7 +788,8 @@ Guard-ring check
 ----------------
 
 ``rules/guard.py`` reads a GDS and fails when a tap diffusion is not a
-closed ring, is not covered by Metal1, has a stretch more than 1 um from a
+closed ring (a ring with a tie row across it has two holes and counts as
+closed, and its outer edge bounds what it guards), is not covered by Metal1, has a stretch more than 1 um from a
 contact, has no Metal1 label, or has the wrong implant for its well. p+ rings
 outside NWell and n+ rings inside it are checked alike. It also fails when a
 MOS gate is not inside a closed ring of the right kind and when the cell
@@ -813,3 +828,22 @@ tests/guard.test.tcl.
    * - inductor_max with the slots filled
      - 100 %
      - fail
+
+Latch-up check
+--------------
+
+``rules/latchup.py`` reads a GDS and fails when any part of the n+
+diffusion outside NWell lies more than 20 um from a contacted p+ substrate
+tie (LU.b), or any part of the p+ diffusion in an NWell more than 20 um
+from a contacted n+ tie in the same NWell (LU.a). It grows the ties by a
+64-sided polygon inside the 20 um circle, so the distance is exact along x
+and y and at most 25 nm short on a slant, and it reports each part out of
+reach by the lower left corner of its box. The kit's DRC deck, which the
+sign-off command runs, flags only a diffusion polygon of which no part
+comes within 20 um of a tie, so it passes a long switch whose ends are near
+the ring. ``make latchup`` runs our check on every cell in build/gds, and
+``make test`` runs it on every cell, on the cases of
+tests/cases/latchup_cases.py (an edge at 20.000 um passes and one at
+20.005 um fails, for each rule) and on switch_ilpa with its tie row removed.
+The sign-off command's faults remove the same tie row and expect
+``make latchup`` to name it.

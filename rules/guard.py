@@ -84,6 +84,8 @@ def place(box):
 def check_rings(taps, metal1, contacts, texts, kind):
     """Each tap polygon must be a closed, covered, contacted and labelled ring.
 
+    A ring with tie rows across it has more than one hole; it counts as
+    closed, and its outer edge bounds what it guards.
     Returns the problems and, for each closed ring, (inside, kind, ring, clean).
     """
     problems = []
@@ -91,8 +93,8 @@ def check_rings(taps, metal1, contacts, texts, kind):
     reach = contacts.sized(CONTACT_REACH)
     for polygon in taps.each():
         where = f"{kind} tap at {place(polygon.bbox())}"
-        if polygon.holes() != 1:
-            problems.append(f"{where} is not a closed ring ({polygon.holes()} holes)")
+        if polygon.holes() == 0:
+            problems.append(f"{where} is not a closed ring (no hole)")
             continue
         found = []
         ring = db.Region(polygon)
@@ -233,31 +235,36 @@ def check_file(path):
     return [f"{path}: {problem}" for problem in problems], [f"{path}: {note}" for note in notes]
 
 
-def main(paths):
+def run(name, check, paths):
+    """Runs check on each file, prints its problems or a pass, and returns the exit status."""
     if not paths:
-        print("guard: no GDS given", file=sys.stderr)
+        print(f"{name}: no GDS given", file=sys.stderr)
         return 2
     status = 0
     for path in paths:
         try:
-            problems, notes = check_file(path)
+            problems, notes = check(path)
         except Unreadable as error:
-            print(f"guard: FAIL {error}")
+            print(f"{name}: FAIL {error}")
             status = 2
             continue
         except Exception as error:
-            print(f"guard: FAIL {path}: the check crashed: {type(error).__name__}: {error}")
+            print(f"{name}: FAIL {path}: the check crashed: {type(error).__name__}: {error}")
             status = 2
             continue
         if problems:
             status = max(status, 1)
             for problem in problems:
-                print(f"guard: FAIL {problem}")
+                print(f"{name}: FAIL {problem}")
         else:
             for note in notes:
-                print(f"guard: note {note}")
-            print(f"guard: pass {path}")
+                print(f"{name}: note {note}")
+            print(f"{name}: pass {path}")
     return status
+
+
+def main(paths):
+    return run("guard", check_file, paths)
 
 
 if __name__ == "__main__":

@@ -4,18 +4,6 @@
 set guard_gds [file join $root build gds]
 set guard_case_dir [file join [file dirname $guard_gds] tests guard]
 
-proc guard_run {args} {
-    variable root
-    return [run [python_exe] [file join $root rules guard.py] {*}$args]
-}
-
-# guard.py on one file must exit with code and print a line matching pattern
-proc guard_expect {path code pattern} {
-    lassign [guard_run $path] got output
-    assert {$got == $code} "exit $got: $output"
-    assert {[string match $pattern $output]} "output: $output"
-}
-
 # guard_ntap parameters
 set ntap_good {inner_width 10.0 inner_height 10.0 ring_width 0.60}
 ok guard_ntap_defaults { arlic::check guard_ntap [arlic::guard_ntap::defaults] }
@@ -61,7 +49,7 @@ ok guard_every_cell_built {
 }
 foreach path $built {
     ok guard_passes_[file rootname [file tail $path]] {
-        lassign [guard_run $path] code output
+        lassign [rule_run guard $path] code output
         foreach line [split $output \n] {
             if {[string match "guard: note *" $line]} {
                 puts "  $line"
@@ -79,6 +67,7 @@ set damaged {
     no_label 1 "p+ tap at (*, *) has no Metal1 label"
     no_contacts 1 "p+ tap at (*, *) has a stretch with no contact within 1.0 um"
     no_ring 1 "p MOS gate at (*, *) is not inside a closed n+ ring"
+    ring_cut_below 1 "p MOS gate at (*, *) is not inside a closed n+ ring"
     shield_removed 1 "inductor at (*, *) was drawn with a shield and has lost it"
     shield_half 1 "inductor at (*, *) was drawn with a shield and has lost it"
     shield_off_ring 1 "inductor at (*, *) has a shield that is not joined by Metal1 to a closed p+ ring"
@@ -89,23 +78,16 @@ set damaged {
 }
 foreach {name code message} $damaged {
     set path [file join $guard_case_dir $name.gds]
-    ok guard_fails_$name [list guard_expect $path $code "*guard: FAIL $path: $message*"]
+    ok guard_fails_$name [list rule_expect guard $path $code "*guard: FAIL $path: $message*"]
 }
-ok guard_passes_shield_two_strips_lost [list guard_expect \
+ok guard_passes_shield_two_strips_lost [list rule_expect guard \
     [file join $guard_case_dir shield_two_strips_lost.gds] 0 "*guard: pass *"]
 
 # files that can't be read
-ok guard_fails_garbled_file [list guard_expect [file join $root tests cases guard_garbled.txt] \
-    2 "*can't read*"]
-ok guard_fails_missing_file [list guard_expect [file join $root build tests no_such.gds] \
-    2 "*no_such.gds: can't read*"]
-ok guard_fails_without_input {
-    lassign [guard_run] code output
-    assert {$code == 2} "exit $code: $output"
-}
+rule_unreadable_cases guard
 ok guard_reads_every_file {
     set clean [file join $guard_gds guard_ntap_min.gds]
-    lassign [guard_run [file join $root tests cases guard_garbled.txt] $clean] code output
+    lassign [rule_run guard [file join $root tests cases guard_garbled.txt] $clean] code output
     assert {$code == 2} "exit $code: $output"
     assert {[string match "*guard: pass $clean*" $output]} "output: $output"
 }
@@ -121,7 +103,7 @@ foreach {fault cell message} {
         lassign [run [python_exe] [file join $root tests cases guard_faults.py] $fault $copy] \
             code output
         assert {$code == 0} "guard_faults.py: $output"
-        guard_expect $copy 1 "*guard: FAIL $copy: $message*"
+        rule_expect guard $copy 1 "*guard: FAIL $copy: $message*"
     }
 }
 ok guard_fault_unknown {

@@ -111,6 +111,32 @@ proc ::t::run {args} {
     return [list $code $output]
 }
 
+# One of our GDS checks in rules/ on some files; returns {exit_code output}
+proc ::t::rule_run {rule args} {
+    variable root
+    return [run [python_exe] [file join $root rules $rule.py] {*}$args]
+}
+
+# The check on one file must exit with code and print a line matching pattern
+proc ::t::rule_expect {rule path code pattern} {
+    lassign [rule_run $rule $path] got output
+    assert {$got == $code} "exit $got: $output"
+    assert {[string match $pattern $output]} "output: $output"
+}
+
+# A garbled file, a missing one and no file at all must fail the check
+proc ::t::rule_unreadable_cases {rule} {
+    variable root
+    ok ${rule}_fails_garbled_file [list rule_expect $rule \
+        [file join $root tests cases guard_garbled.txt] 2 "*can't read*"]
+    ok ${rule}_fails_missing_file [list rule_expect $rule \
+        [file join $root build tests no_such.gds] 2 "*no_such.gds: can't read*"]
+    ok ${rule}_fails_without_input [list apply {{rule} {
+        lassign [rule_run $rule] code output
+        assert {$code == 2} "exit $code: $output"
+    } ::t} $rule]
+}
+
 # At and just past each limit of a key: {key below low high above} rows
 proc ::t::limit_cases {primitive base limits} {
     foreach {key below low high above} $limits {

@@ -15,10 +15,15 @@ namespace eval arlic::switch {
     variable column_nm 220
     variable min_strap_um 1.0
     variable gap_nm 1000
+    variable drain_gap_nm 1400
     variable via_band_nm 2400
     variable riser_nm 680
     variable ring_nm 600
     variable clearance_nm 1500
+    variable tie_space_nm 450
+    variable tie_nm 300
+    variable ties {ptap hvpsd ntap hvnsd}
+    variable tie_contacts {ptap hvpsc ntap hvnsc}
 }
 
 proc arlic::switch::defaults {} {
@@ -78,10 +83,15 @@ proc arlic::switch::draw {name params} {
     variable sd_nm
     variable column_nm
     variable gap_nm
+    variable drain_gap_nm
     variable via_band_nm
     variable riser_nm
     variable ring_nm
     variable clearance_nm
+    variable tie_space_nm
+    variable tie_nm
+    variable ties
+    variable tie_contacts
 
     set type [dict get $params type]
     set fingers [scan [dict get $params fingers] %d]
@@ -122,7 +132,7 @@ proc arlic::switch::draw {name params} {
     arlic::paint_box metal1 0 $gate_y0 $x_end -350
 
     set strap_max [tcl::mathfunc::max {*}[dict values $straps]]
-    set drain_y0 [expr {$width + 60 + $gap_nm}]
+    set drain_y0 [expr {$width + 60 + $drain_gap_nm}]
     set source_y1 [expr {$gate_y0 - $gap_nm}]
 
     # Source and drain columns; even regions are sources. Vias are painted
@@ -196,6 +206,16 @@ proc arlic::switch::draw {name params} {
     set inner_y1 [expr {$drain_y0 + $strap_max + $clearance_nm}]
     lassign [arlic::draw_ring $ring $inner_x0 $inner_y0 $inner_x1 $inner_y1 $ring_nm] \
         ox0 oy0 ox1 oy1
+
+    # Tie row between the gate ends and the drain strap, joined to the ring
+    # at both ends, so that every part of the diffusion lies within the
+    # finger width plus 0.45 um of a tie (LU.a and LU.b allow 20 um).
+    set tie_y0 [expr {$width + $tie_space_nm}]
+    set tie_y1 [expr {$tie_y0 + $tie_nm}]
+    arlic::paint_box [dict get $ties $ring] $inner_x0 $tie_y0 $inner_x1 $tie_y1
+    arlic::paint_box metal1 $inner_x0 $tie_y0 $inner_x1 $tie_y1
+    arlic::paint_box [dict get $tie_contacts $ring] [expr {$inner_x0 + 250}] [expr {$tie_y0 + 70}] \
+        [expr {$inner_x1 - 250}] [expr {$tie_y1 - 70}]
     if {$type eq "p"} {
         arlic::paint_box nwell [expr {$ox0 - 620}] [expr {$oy0 - 620}] \
             [expr {$ox1 + 620}] [expr {$oy1 + 620}]

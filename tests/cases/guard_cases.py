@@ -58,6 +58,32 @@ def drop_ring(layout, cell):
     cut(layout, cell, [METAL1], metal1)
 
 
+def tie_rows(layout, cell):
+    """The bands of a MOS cell's tap that run across the inside of its ring."""
+    taps = region(layout, cell, ACTIV).not_interacting(region(layout, cell, GATPOLY))
+    rows = db.Region()
+    for polygon in taps.each():
+        if polygon.holes() < 2:
+            continue
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        inner = db.Region()
+        for index in range(polygon.holes()):
+            inner += db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+        inside = db.Region(inner.bbox())
+        rows += (hull & inside) - inner
+    if rows.is_empty():
+        raise ValueError("no tie row found")
+    return rows
+
+
+def drop_tie_rows(layout, cell):
+    """Removes the tie rows inside a MOS cell's ring: their Activ, contacts, pSD and Metal1."""
+    for row in tie_rows(layout, cell).each():
+        box = row.bbox()
+        cut(layout, cell, [ACTIV, CONT, PSD, METAL1],
+            db.Box(box.left, box.bottom - 100, box.right, box.top + 100))
+
+
 def shield_area(layout, cell):
     """The inside of the tap ring around the IND marker, where the shield lies."""
     marker = region(layout, cell, IND)
@@ -135,6 +161,15 @@ def main(source, out):
     layout, cell = open_cell(switch)
     drop_ring(layout, cell)
     write(layout, os.path.join(out, "no_ring.gds"))
+
+    # switch whose ring is cut below the fingers, so that only the loop
+    # above its tie row stays closed
+    layout, cell = open_cell(switch)
+    activ = region(layout, cell, ACTIV)
+    quarter = (3 * activ.bbox().left + activ.bbox().right) // 4
+    cut(layout, cell, [ACTIV, CONT, PSD, METAL1],
+        db.Box(quarter - 100, activ.bbox().bottom - 1000, quarter + 100, activ.bbox().bottom + 1000))
+    write(layout, os.path.join(out, "ring_cut_below.gds"))
 
     # shield gone, half gone, two strips gone
     layout, cell = open_cell(inductor)

@@ -41,7 +41,7 @@ capacitance.
 |---|---|
 | Magic 8.3 with the kit's `ihp-sg13g2.tech` | drawing every layout and writing GDS |
 | ngspice 45, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` | benches and the project's simulation tests |
-| KLayout and its Python module (`klayout.db`) | the kit's DRC deck, and our own guard-ring check `rules/guard.py` |
+| KLayout and its Python module (`klayout.db`) | the kit's DRC deck, our own guard-ring check `rules/guard.py` and latch-up check `rules/latchup.py` |
 | netgen | layout against schematic |
 | Tcl 8.6 (`tclsh`) and GNU make | the build and the test runner |
 | Python 3 with numpy | the second FFT that the fft bench's test compares with |
@@ -60,8 +60,10 @@ On a fresh machine, from the repository root:
     make        # layouts and netlists into build/, then signoff run on each configuration
 
 `make` stops at once with a message when `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech`
-is missing. `make layout` draws only the layouts, and `make guard` runs
-our guard-ring and shield check `rules/guard.py` on the drawn cells.
+is missing. `make layout` draws only the layouts, `make guard` runs
+our guard-ring and shield check `rules/guard.py` on the drawn cells, and
+`make latchup` runs our tie-reach check `rules/latchup.py` (LU.a and LU.b)
+on them.
 `make sizing` runs the sizing of the transmitter stage,
 `blocks/ilpa/sizing.tcl` with its parameters in `blocks/ilpa/ilpa.params`,
 at every corner of `signoff/ilpa.limits.toml` (Injection-locked Class-E
