@@ -64,6 +64,22 @@ over their corners) and its faults at 496 s. Its faults took 496 s against the
 799 s of the run of a22db7e; the cause of the difference was not looked
 into.
 
+The clean-clone run of commit 377a97b, the switch's tie row, held to two
+cores in the same way, spent 46 min 56 s in its parts and 83.2
+core-minutes in all: ``make
+test`` 184 s (891 passed, 0 failed, 10 listed misses), ``signoff run
+signoff/prims.toml`` 315 s and 8.2 core-minutes with its new fault, and
+``signoff run signoff/ilpa.toml`` 2317 s and 71.7 core-minutes, with its
+spec check at 1592 s (fft 612 s, drain 671 s, lock 1603 s and freerun
+184 s over their corners). The block's schematic changed only in the size
+of four capacitors, by under 0.1 %. The lock bench at ss_cold, run twice
+at the same time on one core each with ``signoff sim`` and the cores
+swapped between the two pairs, took 265 and 265 s of processor time on
+854d74b and 279 and 248 s on 377a97b, so the rise is the machine's own
+spread, as between the runs of 9ab1715 and 2e78c3e. The run
+stays within the 60 minutes and the 90 core-minutes, but over the 45
+minutes planned.
+
 Each ilpa bench run, from its first file to its last, in the run of
 9ab1715:
 
