@@ -62,15 +62,21 @@ proc arlic::new_cell {name} {
     erase *
 }
 
+# Magic's diffusion and contact layers of a tap, ptap (substrate) or ntap
+# (n-well)
+proc arlic::tap_layers {kind} {
+    switch -- $kind {
+        ptap {return {hvpsd hvpsc}}
+        ntap {return {hvnsd hvnsc}}
+        default {error "arlic: unknown ring kind '$kind'"}
+    }
+}
+
 # A closed tap ring around the inner box x0 y0 x1 y1, ring_nm wide, with a
 # full row of contacts and Metal1 over the whole ring. kind is ptap
 # (substrate) or ntap (n-well, which the caller paints).
 proc arlic::draw_ring {kind x0 y0 x1 y1 ring_nm} {
-    switch -- $kind {
-        ptap {set diffusion hvpsd; set contact hvpsc}
-        ntap {set diffusion hvnsd; set contact hvnsc}
-        default {error "arlic: unknown ring kind '$kind'"}
-    }
+    lassign [tap_layers $kind] diffusion contact
     set ox0 [expr {$x0 - $ring_nm}]
     set oy0 [expr {$y0 - $ring_nm}]
     set ox1 [expr {$x1 + $ring_nm}]

@@ -22,8 +22,6 @@ namespace eval arlic::switch {
     variable clearance_nm 1500
     variable tie_space_nm 450
     variable tie_nm 300
-    variable ties {ptap hvpsd ntap hvnsd}
-    variable tie_contacts {ptap hvpsc ntap hvnsc}
 }
 
 proc arlic::switch::defaults {} {
@@ -90,8 +88,6 @@ proc arlic::switch::draw {name params} {
     variable clearance_nm
     variable tie_space_nm
     variable tie_nm
-    variable ties
-    variable tie_contacts
 
     set type [dict get $params type]
     set fingers [scan [dict get $params fingers] %d]
@@ -212,9 +208,10 @@ proc arlic::switch::draw {name params} {
     # finger width plus 0.45 um of a tie (LU.a and LU.b allow 20 um).
     set tie_y0 [expr {$width + $tie_space_nm}]
     set tie_y1 [expr {$tie_y0 + $tie_nm}]
-    arlic::paint_box [dict get $ties $ring] $inner_x0 $tie_y0 $inner_x1 $tie_y1
+    lassign [arlic::tap_layers $ring] tie_diffusion tie_contact
+    arlic::paint_box $tie_diffusion $inner_x0 $tie_y0 $inner_x1 $tie_y1
     arlic::paint_box metal1 $inner_x0 $tie_y0 $inner_x1 $tie_y1
-    arlic::paint_box [dict get $tie_contacts $ring] [expr {$inner_x0 + 250}] [expr {$tie_y0 + 70}] \
+    arlic::paint_box $tie_contact [expr {$inner_x0 + 250}] [expr {$tie_y0 + 70}] \
         [expr {$inner_x1 - 250}] [expr {$tie_y1 - 70}]
     if {$type eq "p"} {
         arlic::paint_box nwell [expr {$ox0 - 620}] [expr {$oy0 - 620}] \
